@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# Makefile   Netlists, benches and tests of the Dintaf macro
+# ---------------------------------------------------------------------------
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi
+NETLISTS  := $(CELLS:%=build/netlists/%.spice)
+CONFIG    := signoff/dintaf.toml
+BENCH     ?= macro
+CORNER    ?= tt
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists sim main test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Leaf netlists
+# xschem exits 1 without a netlist where HOME has no .xschem folder, so make it first.
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# One bench at one corner
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+main: netlists
+	signoff sim $(CONFIG) macro --corner tt
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+Rejection of 50 mV supply ripple at 1 MHz
+* ---------------------------------------------------------------------------
+* psrr.sp   Supply ripple at the differential output, after lock
+* ---------------------------------------------------------------------------
+* The ripple starts at 30 us, after lock, and the last 10 us are written
+* for the DFT. Only mismatch samples show a finite rejection.
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/netlists/gm_cell.spice
+.include build/netlists/cmfb.spice
+.include build/netlists/bias.spice
+.include build/netlists/refdrv.spice
+.include build/netlists/phase_detect.spice
+.include build/netlists/tune_vi.spice
+.include spice/slave.sp
+.include spice/master.sp
+.include spice/tune.sp
+.include spice/dintaf.sp
+
+.param vcm = 1.45
+.param tripple = 30u
+
+* ---------------------------------------------------------------------------
+* Supply with ripple, power-down and clock
+* ---------------------------------------------------------------------------
+vdd   vdd 0 dc {vdd} sin({vdd} 50m 1meg {tripple})
+vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd   pd_src pd 1k
+vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+rclk  clk_src clk_ref 200
+
+* Inputs idle at the common mode
+vsp   sp_src 0 {vcm}
+vsn   sn_src 0 {vcm}
+rsp   sp_src inp 1k
+rsn   sn_src inn 1k
+
+* ---------------------------------------------------------------------------
+* Macro and load
+* ---------------------------------------------------------------------------
+xdut  inp inn outp outn clk_ref pd vdd 0 dintaf
+clp   outp 0 200f
+cln   outn 0 200f
+
+.tran 5n 45u 35u 5n
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn)
+run
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp) - v(outn)
+linearize v(vdd) vout
+wrdata psrr.txt v(vdd) vout
+.endc
+.end

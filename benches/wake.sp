@@ -1,0 +1,70 @@
+Settling of the loop capacitor after power-down release
+* ---------------------------------------------------------------------------
+* wake.sp   Loop settling and supply current after wake-up
+* ---------------------------------------------------------------------------
+* The macro leaves a settled power-down at 1 us with the clock running.
+* The post script takes the settling time from the release.
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/netlists/gm_cell.spice
+.include build/netlists/cmfb.spice
+.include build/netlists/bias.spice
+.include build/netlists/refdrv.spice
+.include build/netlists/phase_detect.spice
+.include build/netlists/tune_vi.spice
+.include spice/slave.sp
+.include spice/master.sp
+.include spice/tune.sp
+.include spice/dintaf.sp
+
+.param vcm = 1.45
+
+* ---------------------------------------------------------------------------
+* Supply, power-down and clock
+* ---------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rpd   pd_src pd 1k
+vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+rclk  clk_src clk_ref 200
+
+* Inputs idle at the common mode
+vsp   sp_src 0 {vcm}
+vsn   sn_src 0 {vcm}
+rsp   sp_src inp 1k
+rsn   sn_src inn 1k
+
+* ---------------------------------------------------------------------------
+* Macro and load
+* ---------------------------------------------------------------------------
+xdut  inp inn outp outn clk_ref pd vdd 0 dintaf
+clp   outp 0 200f
+cln   outn 0 200f
+
+.tran 10n 60u 0 10n
+
+.control
+set num_threads=1
+save v(xdut.vc) v(xdut.xtune.xvi.preset) i(vdd)
+run
+
+* End of the preset, the last fall of the preset flag
+let preset_end = -1
+meas tran preset_end when v(xdut.xtune.xvi.preset)=1.5 fall=last
+if preset_end <= 1.001e-6
+  echo "wake.sp: the preset never ends after the release"
+  quit 1
+end
+echo "release 1.001e-6" > wake_meta.txt
+echo "preset_end $&preset_end" >> wake_meta.txt
+
+set wr_singlescale
+set wr_vecnames
+let vc = v(xdut.vc)
+let idd = -i(vdd)
+linearize vc idd
+wrdata wake.txt vc idd
+.endc
+.end

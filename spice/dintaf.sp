@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* dintaf.sp   Tuned gm-C lowpass macro, top level
+* ---------------------------------------------------------------------------
+
+.subckt dintaf inp inn outp outn clk_ref pd vdd vss
+
+* Bias and reference clock
+xbias   pd pd_b ready vcm vbn vbp vdd vss bias
+xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok vdd vss refdrv
+
+* Tuning loop
+xmaster refp refn lpp lpn vcm vtune vbn vbp vdd vss master
+xtune   lo lo_b lpp lpn pd_b ready clk_ok vc vtune vbn vbp vdd vss tune
+
+* Signal path
+xslave  inp inn outp outn vcm vtune vbn vbp vdd vss slave
+
+.ends dintaf

@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* master.sp   Q = 1 biquad of gm_cells for the tuning loop
+* ---------------------------------------------------------------------------
+* The LP output lags the input by 90 degrees when G/C matches the slave's
+* 2.00 MHz cutoff. Node A integrates the input, node B is the LP output.
+
+.subckt master refp refn lpp lpn vcm vtune vbn vbp vdd vss
+
+* Node A
+xin   refp refn ap an cma vtune vbn vbp vdd vss gm_cell
+xdamp ap an an ap cma vtune vbn vbp vdd vss gm_cell
+xfb   lpp lpn an ap cma vtune vbn vbp vdd vss gm_cell
+
+* Node B
+xlp   ap an lpp lpn cmb vtune vbn vbp vdd vss gm_cell
+
+* Common-mode feedback
+xcma  ap an vcm cma vbn vbp vdd vss cmfb
+xcmb  lpp lpn vcm cmb vbn vbp vdd vss cmfb
+
+* Integrating capacitors
+* Centred at the typical corner so that the locked slave gain at 2 MHz
+* comes out at -3.0 dB, which takes up the cells' excess phase.
+xcap  ap vss cap_cmim w=31.5u l=31.5u
+xcan  an vss cap_cmim w=31.5u l=31.5u
+xcbp  lpp vss cap_cmim w=31.5u l=31.5u
+xcbn  lpn vss cap_cmim w=31.5u l=31.5u
+
+.ends master

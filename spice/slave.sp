@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* slave.sp   Third-order inverse-Chebyshev leapfrog ladder
+* ---------------------------------------------------------------------------
+* Node 1 and node 3 are the shunt capacitors of the doubly terminated
+* prototype, node 2 the inductor current. Every cell is the same gm_cell.
+
+.subckt slave inp inn outp outn vcm vtune vbn vbp vdd vss
+
+* Input, 2G for 0 dB passband gain
+xin1  inp inn n1p n1n cm1 vtune vbn vbp vdd vss gm_cell
+xin2  inp inn n1p n1n cm1 vtune vbn vbp vdd vss gm_cell
+
+* Node 1
+xrs   n1p n1n n1n n1p cm1 vtune vbn vbp vdd vss gm_cell
+xl21  n2p n2n n1n n1p cm1 vtune vbn vbp vdd vss gm_cell
+
+* Node 2
+xl12  n1p n1n n2p n2n cm2 vtune vbn vbp vdd vss gm_cell
+xl32  outp outn n2n n2p cm2 vtune vbn vbp vdd vss gm_cell
+
+* Node 3
+xl23  n2p n2n outp outn cm3 vtune vbn vbp vdd vss gm_cell
+xrl   outp outn outn outp cm3 vtune vbn vbp vdd vss gm_cell
+
+* Common-mode feedback
+xcm1  n1p n1n vcm cm1 vbn vbp vdd vss cmfb
+xcm2  n2p n2n vcm cm2 vbn vbp vdd vss cmfb
+xcm3  outp outn vcm cm3 vbn vbp vdd vss cmfb
+
+* Integrating capacitors
+* Per side, less the cells' own load. Node 3 also carries 200 fF of
+* output load on each side, outside the macro.
+xc1p  n1p vss cap_cmim w=31.5u l=31.5u
+xc1n  n1n vss cap_cmim w=31.5u l=31.5u
+xc2p  n2p vss cap_cmim w=44.6u l=44.6u
+xc2n  n2n vss cap_cmim w=44.6u l=44.6u
+xc3p  outp vss cap_cmim w=29.3u l=29.3u
+xc3n  outn vss cap_cmim w=29.3u l=29.3u
+
+* Bridge capacitor, finite zero at 6.95 MHz
+xcbp  n1p outp cap_cmim w=6.8u l=6.8u
+xcbn  n1n outn cap_cmim w=6.8u l=6.8u
+
+.ends slave
