@@ -11,7 +11,7 @@ CORNER    ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim main test signoff clean
+.PHONY: all netlists sim main test signoff check headroom clean
 
 all: netlists
 
@@ -36,6 +36,15 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# Tests, the whole sign-off, then the open items
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
+
+# Cell headroom at the slow corner, outside the rows
+headroom: netlists
+	signoff sim $(CONFIG) headroom --corner ss_cold
 
 clean:
 	rm -rf build

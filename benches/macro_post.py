@@ -48,6 +48,7 @@ def figures(folder):
     if abs(clock) < MIN_LOCK_V or abs(master) < MIN_LOCK_V:
         raise MeasureError("lock.txt: no 2 MHz fundamental on vref or vlp")
     lag = cmath.phase(master / clock)
+    swing = measure.peak_to_peak(time, vref, start, WINDOW_S)
 
     return {
         "gain_2m_db":      measure.db20(gain[CUTOFF_HZ] / reference),
@@ -55,6 +56,7 @@ def figures(folder):
         "atten_worst_mhz": worst / 1e6,
         "gain_200k_db":    measure.db20(reference),
         "lock_phase_deg":  math.degrees(lag),
+        "ref_mvpk":        0.5e3 * swing,
     }
 
 

@@ -8,7 +8,6 @@ Start-up time of the bias reference
 .lib cornerCAP.lib cap_typ
 
 * t_release and t_stop are repeated in the control block below.
-.param vdd       = 3.3
 .param t_release = 2u
 .param t_stop    = 10u
 

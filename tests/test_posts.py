@@ -70,11 +70,12 @@ def test_macro_figures(tmp_path, wrdata, run_post, figures, losses, worst_db, wo
     write_macro(tmp_path, wrdata, losses=losses)
     result = figures(run_post("macro_post.py", tmp_path))
     assert set(result) == {"gain_2m_db", "atten_db", "atten_worst_mhz", "gain_200k_db",
-                           "lock_phase_deg"}
+                           "lock_phase_deg", "ref_mvpk"}
     assert result["gain_2m_db"] == pytest.approx(-3.0, abs=1e-3)
     assert result["atten_db"] == pytest.approx(worst_db, abs=2e-3)
     assert result["atten_worst_mhz"] == worst_mhz
     assert result["gain_200k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert result["ref_mvpk"] == pytest.approx(150.0, abs=1e-6)
 
 
 def test_macro_tones_are_whole_periods():
