@@ -48,12 +48,12 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(xdut.vc) v(xdut.xtune.xvi.preset) i(vdd)
+save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd)
 run
 
-* End of the preset, the last fall of the preset flag
+* End of the preset, the last fall of the hold flag
 let preset_end = -1
-meas tran preset_end when v(xdut.xtune.xvi.preset)=1.5 fall=last
+meas tran preset_end when v(xdut.xtune.xvi.hold)=1.5 fall=last
 if preset_end <= 41.001e-6
   echo "wake_pulse.sp: the preset never ends after the release"
   quit 1
