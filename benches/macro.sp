@@ -66,7 +66,9 @@ xdut  inp inn outp outn clk_ref pd vdd 0 dintaf
 clp   outp 0 200f
 cln   outn 0 200f
 
-.tran 2.5n 50u 40u 2.5n
+* The run starts from zero volts with pd high, which defines every node,
+* because the operating point of the whole macro does not converge.
+.tran 2.5n 50u 40u 2.5n uic
 
 .control
 set num_threads=1

@@ -39,7 +39,9 @@ xdut  inp inn outp outn clk_ref pd vdd 0 dintaf
 clp   outp 0 200f
 cln   outn 0 200f
 
-.tran 1n 5u
+* The run starts from zero volts with pd high, which defines every node,
+* because the operating point of the whole macro does not converge.
+.tran 1n 5u uic
 
 .control
 set num_threads=1

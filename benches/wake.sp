@@ -43,7 +43,9 @@ xdut  inp inn outp outn clk_ref pd vdd 0 dintaf
 clp   outp 0 200f
 cln   outn 0 200f
 
-.tran 10n 60u 0 10n
+* The run starts from zero volts with pd high, which defines every node,
+* because the operating point of the whole macro does not converge.
+.tran 10n 60u 0 10n uic
 
 .control
 set num_threads=1
