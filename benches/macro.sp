@@ -3,9 +3,10 @@ Locked slave gain at 2 MHz and stopband attenuation
 * macro.sp   Locked gain and attenuation of the whole macro
 * ---------------------------------------------------------------------------
 * The macro wakes from power-down at 1 us with the clock running. Probe
-* tones enter at 30 us, three loop time constants after the wake bench's
-* settling time, and the last 10 us are written for the DFT. The tone list
-* is the one in macro_post.py.
+* tones enter at 20 us, at least three loop time constants after the
+* settling time of the wake bench, and the last 10 us are written for the
+* DFT. The tone list is the one in macro_post.py. Steps of at most 5 ns
+* keep 40 MHz within a few tenths of a dB.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -21,7 +22,7 @@ Locked slave gain at 2 MHz and stopband attenuation
 .include spice/tune.sp
 .include spice/dintaf.sp
 
-.param tprobe = 30u
+.param tprobe = 20u
 .param probe = 10m
 .param vcm = 1.45
 
@@ -38,22 +39,22 @@ rclk  clk_src clk_ref 200
 * Probe tones
 * ---------------------------------------------------------------------------
 * Schroeder phases keep the crest of the 15 tones near 0.1 V differential.
-bsig  sig 0 v = (time > tprobe) * probe * (
-+ sin(2*pi*200000*(time-tprobe)+0.0000)
-+ sin(2*pi*2e+06*(time-tprobe)+0.2094)
-+ sin(2*pi*7e+06*(time-tprobe)+0.8378)
-+ sin(2*pi*8e+06*(time-tprobe)+1.8850)
-+ sin(2*pi*9e+06*(time-tprobe)+3.3510)
-+ sin(2*pi*1e+07*(time-tprobe)+5.2360)
-+ sin(2*pi*1.1e+07*(time-tprobe)+1.2566)
-+ sin(2*pi*1.2e+07*(time-tprobe)+3.9794)
-+ sin(2*pi*1.4e+07*(time-tprobe)+0.8378)
-+ sin(2*pi*1.6e+07*(time-tprobe)+4.3982)
-+ sin(2*pi*2e+07*(time-tprobe)+2.0944)
-+ sin(2*pi*2.5e+07*(time-tprobe)+0.2094)
-+ sin(2*pi*3e+07*(time-tprobe)+5.0265)
-+ sin(2*pi*3.5e+07*(time-tprobe)+3.9794)
-+ sin(2*pi*4e+07*(time-tprobe)+3.3510) )
+bsig  sig 0 v = (time > {tprobe}) * {probe} * (
++ sin(2*pi*200000*(time-{tprobe})+0.0000)
++ + sin(2*pi*2e+06*(time-{tprobe})+0.2094)
++ + sin(2*pi*7e+06*(time-{tprobe})+0.8378)
++ + sin(2*pi*8e+06*(time-{tprobe})+1.8850)
++ + sin(2*pi*9e+06*(time-{tprobe})+3.3510)
++ + sin(2*pi*1e+07*(time-{tprobe})+5.2360)
++ + sin(2*pi*1.1e+07*(time-{tprobe})+1.2566)
++ + sin(2*pi*1.2e+07*(time-{tprobe})+3.9794)
++ + sin(2*pi*1.4e+07*(time-{tprobe})+0.8378)
++ + sin(2*pi*1.6e+07*(time-{tprobe})+4.3982)
++ + sin(2*pi*2e+07*(time-{tprobe})+2.0944)
++ + sin(2*pi*2.5e+07*(time-{tprobe})+0.2094)
++ + sin(2*pi*3e+07*(time-{tprobe})+5.0265)
++ + sin(2*pi*3.5e+07*(time-{tprobe})+3.9794)
++ + sin(2*pi*4e+07*(time-{tprobe})+3.3510) )
 esp   sp_src 0 vol = 'vcm + 0.5 * v(sig)'
 esn   sn_src 0 vol = 'vcm - 0.5 * v(sig)'
 rsp   sp_src inp 1k
@@ -68,7 +69,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 2.5n 50u 40u 2.5n uic
+.tran 2.5n 40u 30u 5n uic
 
 .control
 set num_threads=1

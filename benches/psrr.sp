@@ -2,7 +2,7 @@ Rejection of 50 mV supply ripple at 1 MHz
 * ---------------------------------------------------------------------------
 * psrr.sp   Supply ripple at the differential output, after lock
 * ---------------------------------------------------------------------------
-* The ripple starts at 30 us, after lock, and the last 10 us are written
+* The ripple starts at 20 us, after lock, and the last 10 us are written
 * for the DFT. Only mismatch samples show a finite rejection.
 
 .lib cornerMOShv.lib mos_tt
@@ -20,7 +20,7 @@ Rejection of 50 mV supply ripple at 1 MHz
 .include spice/dintaf.sp
 
 .param vcm = 1.45
-.param tripple = 30u
+.param tripple = 20u
 
 * ---------------------------------------------------------------------------
 * Supply with ripple, power-down and clock
@@ -46,7 +46,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 5n 45u 35u 5n uic
+.tran 5n 35u 25u 5n uic
 
 .control
 set num_threads=1

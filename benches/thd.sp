@@ -2,7 +2,7 @@ Harmonic distortion of a 500 kHz tone at 200 mVpp output
 * ---------------------------------------------------------------------------
 * thd.sp   THD of the locked slave at 200 mVpp output
 * ---------------------------------------------------------------------------
-* The tone enters at 30 us, after lock, and the last 10 us (five tone
+* The tone enters at 20 us, after lock, and the last 10 us (five tone
 * periods, twenty clock periods) are written for the DFT.
 
 .lib cornerMOShv.lib mos_tt
@@ -20,7 +20,7 @@ Harmonic distortion of a 500 kHz tone at 200 mVpp output
 .include spice/dintaf.sp
 
 .param vcm = 1.45
-.param tprobe = 30u
+.param tprobe = 20u
 .param amplitude = 0.105
 
 * ---------------------------------------------------------------------------
@@ -36,7 +36,7 @@ rclk  clk_src clk_ref 200
 * Tone
 * ---------------------------------------------------------------------------
 * 105 mV peak differential gives a little over 200 mVpp at the output.
-bsig  sig 0 v = (time > tprobe) * amplitude * sin(2*pi*500e3*(time-tprobe))
+bsig  sig 0 v = (time > {tprobe}) * {amplitude} * sin(2*pi*500e3*(time-{tprobe}))
 esp   sp_src 0 vol = 'vcm + 0.5 * v(sig)'
 esn   sn_src 0 vol = 'vcm - 0.5 * v(sig)'
 rsp   sp_src inp 1k
@@ -51,7 +51,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 5n 45u 35u 5n uic
+.tran 5n 35u 25u 5n uic
 
 .control
 set num_threads=1

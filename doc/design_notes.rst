@@ -39,3 +39,133 @@ resistance with the quad gate capacitance) and node losses, which act
 differently in a Q = 1 biquad and in the ladder. The master capacitors
 are centred at the typical corner with simulated values, as planned for
 systematic errors.
+
+2 Bias
+======
+
+2.1 Weak start-up kick
+----------------------
+The power-down switch first sat between vdd and the start-up PMOS. At
+release its rising source lifted the start node to about 1.05 V through
+the gate capacitance, and the kick was weak. The kick PMOS now has its
+source on vdd, so release pulls the start node below vss and the kick is
+strongest when it is needed.
+
+2.2 Slow ready clear
+--------------------
+ready first fell 4.4 to 5.2 ns after pd, because the timer reset drove a
+long-L inverter. A NOR with the buffered pd now clears ready in under
+1 ns at every corner.
+
+2.3 Supply spike from the timer
+-------------------------------
+The slow timer ramp through short-L inverters drew a spike of about
+200 uA for 20 ns. The first inverter now has L = 4 um and the output
+stage is smaller.
+
+2.4 Start-up bench passing a dead block
+---------------------------------------
+With the start-up removed, the leakage current settled within 5 % of its
+own value of about 1e-14 A, and the startup bench printed 0.014 us. The
+bench now requires both measured units to carry at least 0.5 uA before
+it prints a start-up time. The dead-block deck and a deck with 8000 load
+units both print no figure.
+
+2.5 vcm against crossed passives
+--------------------------------
+vcm is the gate-source voltage of an NMOS scaled by an rppd ratio. With
+the paired corners its threshold spread is largely cancelled by its bias
+current, and scratch runs give 1.418 to 1.530 V over tt, ss_cold,
+ff_hot, ss at 85 C and ff at -20 C. With the resistor corner crossed
+against the MOS corner it reaches 1.600 V (ss, bcs, -20 C, 3.0 V) and
+1.352 V (ff, wcs, 85 C, 3.6 V), outside the 1.40 to 1.55 V window. This
+case is open.
+
+3 Tuning loop
+=============
+
+3.1 Comparator output not a logic level
+---------------------------------------
+tune_vi's first reach comparator was a plain PMOS-input pair whose output
+rose only to its tail voltage, about 1.6 V. An NMOS gain stage and an
+inverter now follow it, with power-down pulls on both nodes.
+
+3.2 Preset disturbed by detector ripple
+---------------------------------------
+A 5 uA follower driver let a 4 uA square wave on iin move vc by 60 mV.
+The driver now carries 10 uA and is switched off while the loop runs.
+
+3.3 Preset ending at once after a short pd pulse
+------------------------------------------------
+With ready and clk_ok held high through a 1 us power-down pulse, the
+preset ended 68 ns after release with vc still at 0 V. The replica output
+and vc both started at vss, so the comparator saw them equal. The replica
+voltage is now pulled to vdd in power-down, so it settles from above.
+
+3.4 Preset ending early while the replica settled
+-------------------------------------------------
+The preset then ended at -8 %. The replica and the driver share a gate
+node, so vc followed a replica that was still settling, and the
+comparator tripped early. A current limit in the driver's drain pushed
+the replica 2.5 % high through the driver's gate-source capacitance, and
+an RC filter on the driver's gate slowed the replica, so neither was
+kept. A 50 kohm rppd now sits between the preset switch and vc. vc lags
+(tau about 0.15 us) while the replica settles from above, and the
+comparator can trip only once the replica has settled.
+
+3.5 Comparator tail pulled below vss
+------------------------------------
+At ff_hot the replica's 2.8 V fall at release coupled through the pair's
+gate capacitance into its tail and n-wells, driving the tail to -0.9 V,
+and the comparator tripped with vc 53 % short. The pair's wells are now
+tied to vdd.
+
+3.6 Filter pole low at ss_cold
+------------------------------
+The first ripple filter pole was 247 kHz at ss_cold, because the
+resistor's own capacitance adds to the nodes. R1 is now 640 kohm, which
+gives 257 to 385 kHz over the corners and crossings.
+
+3.7 Comparator threshold and crowbar current
+--------------------------------------------
+A 2:1 comparator pair tripped 19 to 24 mV below the replica, over the
+20 mV aim when hot, so the ratio is now 3:2 (14 to 20 mV). Its output
+inverter drew up to 17 uA while vc hovered at the trip point, and longer
+devices now limit that.
+
+3.8 Phase detector offset from the LO crossing
+----------------------------------------------
+The first phase_detect gave 18 nA at exact quadrature (0.8 degrees) with
+complementary 2 ns LO pulses. The mean of the 0 and 180 degree currents
+was only -3 nA, so the error was a phase shift, not a current offset.
+The quad sources sat near 2.0 V, so both halves of the quad were off for
+about 1 ns around each LO crossing. The RF pair discharged its drains in
+that gap and the next half returned the charge, which moved the
+effective commutation ahead of the LO midpoint. NMOS cascodes now hold
+the quad sources near 1.1 V, the RF pair and quad are small, and
+refdrv's cross-coupled NAND pair makes lo and lo_b overlap high by about
+0.12 ns. The offset is now 0.3 nA with ideal pulses and 0.8 nA (0.03
+degrees) with refdrv's LO.
+
+3.9 Detector random offset
+--------------------------
+iout is the difference of two 2.5 uA mirror paths, so 1 degree at three
+sigma needs about 0.3 % matching. The mirrors use 200 to 400 um2 per
+device, and the NMOS output mirror is degenerated by 60 kohm rppd, which
+keeps 0.5 V of compliance. A 200-sample DC mismatch run at tt gives
+sigma = 6.96 nA, 0.79 degrees at three sigma. The cost is a mirror pole
+near 0.6 MHz, which adds 6 to 10 degrees of lag at 60 to 100 kHz.
+
+3.10 Reference steps from switch charge
+---------------------------------------
+refdrv's first reference stepped 60 mV the wrong way at each edge,
+because the steering switches coupled gate charge into refp and refn.
+Half-size dummy switches driven by the opposite phase removed it.
+
+3.11 Reference common-mode error
+--------------------------------
+The first common-mode buffer of the reference, a five-transistor OTA at
+1.25 uA per side, gave a 6.4 mV sigma common-mode error, because its
+80 kohm closed-loop output resistance carried the mismatch between its
+PMOS sources and NMOS tail. With the pair in weak inversion at 2.5 uA per
+side the error is 2.7 mV sigma.

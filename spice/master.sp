@@ -21,9 +21,9 @@ xcmb  lpp lpn vcm cmb vbn vbp vdd vss cmfb
 * Integrating capacitors
 * Centred at the typical corner so that the locked slave gain at 2 MHz
 * comes out at -3.0 dB, which takes up the cells' excess phase.
-xcap  ap vss cap_cmim w=31.5u l=31.5u
-xcan  an vss cap_cmim w=31.5u l=31.5u
-xcbp  lpp vss cap_cmim w=31.5u l=31.5u
-xcbn  lpn vss cap_cmim w=31.5u l=31.5u
+xcap  ap vss cap_cmim w=30.85u l=30.85u
+xcan  an vss cap_cmim w=30.85u l=30.85u
+xcbp  lpp vss cap_cmim w=30.85u l=30.85u
+xcbn  lpn vss cap_cmim w=30.85u l=30.85u
 
 .ends master

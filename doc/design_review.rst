@@ -1,0 +1,4 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+placeholder
