@@ -41,9 +41,9 @@ xl12  n1p n1n n2p n2n c2 vtune vbn vbp vdd 0 gm_cell
 xl32  n3p n3n n2n n2p c2 vtune vbn vbp vdd 0 gm_cell
 xl23  n2p n2n n3p n3n c3 vtune vbn vbp vdd 0 gm_cell
 xrl   n3p n3n n3n n3p c3 vtune vbn vbp vdd 0 gm_cell
-xcm1  n1p n1n vcm o1 vbn vbp vdd 0 cmfb
-xcm2  n2p n2n vcm o2 vbn vbp vdd 0 cmfb
-xcm3  n3p n3n vcm o3 vbn vbp vdd 0 cmfb
+xcm1  n1p n1n vcm o1 vdd vbn vbp vdd 0 cmfb
+xcm2  n2p n2n vcm o2 vdd vbn vbp vdd 0 cmfb
+xcm3  n3p n3n vcm o3 vdd vbn vbp vdd 0 cmfb
 xc1p  n1p 0 cap_cmim w=31.5u l=31.5u
 xc1n  n1n 0 cap_cmim w=31.5u l=31.5u
 xc2p  n2p 0 cap_cmim w=44.6u l=44.6u
@@ -62,8 +62,8 @@ xmin  inp inn ap an c4 vtune vbn vbp vdd 0 gm_cell
 xmdp  ap an an ap c4 vtune vbn vbp vdd 0 gm_cell
 xmfb  bp bn an ap c4 vtune vbn vbp vdd 0 gm_cell
 xmlp  ap an bp bn c5 vtune vbn vbp vdd 0 gm_cell
-xcm4  ap an vcm o4 vbn vbp vdd 0 cmfb
-xcm5  bp bn vcm o5 vbn vbp vdd 0 cmfb
+xcm4  ap an vcm o4 vdd vbn vbp vdd 0 cmfb
+xcm5  bp bn vcm o5 vdd vbn vbp vdd 0 cmfb
 xcap  ap 0 cap_cmim w=31.5u l=31.5u
 xcan  an 0 cap_cmim w=31.5u l=31.5u
 xcbp2 bp 0 cap_cmim w=31.5u l=31.5u
@@ -103,7 +103,7 @@ vr5 sr5 0 0.6
 * CMFB loading of a node
 * ---------------------------------------------------------------------------
 * A lone cmfb driven differentially at 2 MHz around the common mode of node 1
-xcml  lp ln vcm ol vbn vbp vdd 0 cmfb
+xcml  lp ln vcm ol vdd vbn vbp vdd 0 cmfb
 xdl   ol ol 0 0 sg13_hv_nmos w=2u l=4u m=8
 vlp   lp 0 dc 1.45 ac 0.5
 vln   ln 0 dc 1.45 ac -0.5

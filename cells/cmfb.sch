@@ -15,10 +15,11 @@ C {ipin.sym} 0 0 0 0 {name=p1 lab=outp}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=outn}
 C {ipin.sym} 0 60 0 0 {name=p3 lab=vcm}
 C {opin.sym} 0 90 0 0 {name=p4 lab=cmc}
-C {ipin.sym} 0 120 0 0 {name=p5 lab=vbn}
-C {ipin.sym} 0 150 0 0 {name=p6 lab=vbp}
-C {iopin.sym} 0 180 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 0 210 0 0 {name=p8 lab=vss}
+C {ipin.sym} 0 120 0 0 {name=p9 lab=ready}
+C {ipin.sym} 0 150 0 0 {name=p5 lab=vbn}
+C {ipin.sym} 0 180 0 0 {name=p6 lab=vbp}
+C {iopin.sym} 0 210 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 0 240 0 0 {name=p8 lab=vss}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MIa l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdd}
@@ -100,6 +101,16 @@ C {lab_pin.sym} 1120 330 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l56 lab=vss}
 T {vbn unit, cmc near vbn at balance} 1150 290 0 0 0.2 0.2 {}
 
+T {Node equaliser} 1280 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 1 {name=l61 lab=outp}
+C {lab_pin.sym} 1280 600 0 0 {name=l62 lab=ready}
+C {lab_pin.sym} 1320 630 0 1 {name=l63 lab=outn}
+C {lab_pin.sym} 1320 600 0 1 {name=l64 lab=vdd}
+T {shorts the node until ready, 10 ns} 1350 590 0 0 0.2 0.2 {}
+T {A cross-coupled quad's current falls back beyond its input range, so a
+node that starts far off balance can latch. The node is held balanced
+until the bias has settled.} 1280 680 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l57 lab=sc}
 C {lab_pin.sym} 1300 330 0 1 {name=l58 lab=vss}

@@ -9,10 +9,10 @@ xbias   pd pd_b ready vcm vbn vbp vdd vss bias
 xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok vdd vss refdrv
 
 * Tuning loop
-xmaster refp refn lpp lpn vcm vtune vbn vbp vdd vss master
+xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd vss master
 xtune   lo lo_b lpp lpn pd_b ready clk_ok vc vtune vbn vbp vdd vss tune
 
 * Signal path
-xslave  inp inn outp outn vcm vtune vbn vbp vdd vss slave
+xslave  inp inn outp outn vcm vtune ready vbn vbp vdd vss slave
 
 .ends dintaf

@@ -4,7 +4,7 @@
 * The LP output lags the input by 90 degrees when G/C matches the slave's
 * 2.00 MHz cutoff. Node A integrates the input, node B is the LP output.
 
-.subckt master refp refn lpp lpn vcm vtune vbn vbp vdd vss
+.subckt master refp refn lpp lpn vcm vtune ready vbn vbp vdd vss
 
 * Node A
 xin   refp refn ap an cma vtune vbn vbp vdd vss gm_cell
@@ -15,8 +15,8 @@ xfb   lpp lpn an ap cma vtune vbn vbp vdd vss gm_cell
 xlp   ap an lpp lpn cmb vtune vbn vbp vdd vss gm_cell
 
 * Common-mode feedback
-xcma  ap an vcm cma vbn vbp vdd vss cmfb
-xcmb  lpp lpn vcm cmb vbn vbp vdd vss cmfb
+xcma  ap an vcm cma ready vbn vbp vdd vss cmfb
+xcmb  lpp lpn vcm cmb ready vbn vbp vdd vss cmfb
 
 * Integrating capacitors
 * Centred at the typical corner so that the locked slave gain at 2 MHz

@@ -4,7 +4,7 @@
 * Node 1 and node 3 are the shunt capacitors of the doubly terminated
 * prototype, node 2 the inductor current. Every cell is the same gm_cell.
 
-.subckt slave inp inn outp outn vcm vtune vbn vbp vdd vss
+.subckt slave inp inn outp outn vcm vtune ready vbn vbp vdd vss
 
 * Input, 2G for 0 dB passband gain
 xin1  inp inn n1p n1n cm1 vtune vbn vbp vdd vss gm_cell
@@ -23,9 +23,9 @@ xl23  n2p n2n outp outn cm3 vtune vbn vbp vdd vss gm_cell
 xrl   outp outn outn outp cm3 vtune vbn vbp vdd vss gm_cell
 
 * Common-mode feedback
-xcm1  n1p n1n vcm cm1 vbn vbp vdd vss cmfb
-xcm2  n2p n2n vcm cm2 vbn vbp vdd vss cmfb
-xcm3  outp outn vcm cm3 vbn vbp vdd vss cmfb
+xcm1  n1p n1n vcm cm1 ready vbn vbp vdd vss cmfb
+xcm2  n2p n2n vcm cm2 ready vbn vbp vdd vss cmfb
+xcm3  outp outn vcm cm3 ready vbn vbp vdd vss cmfb
 
 * Integrating capacitors
 * Per side, less the cells' own load. Node 3 also carries 200 fF of
