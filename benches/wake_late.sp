@@ -46,7 +46,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 10n 55u 0 10n uic
+.tran 10n 45u 0 10n uic
 
 .control
 set num_threads=1

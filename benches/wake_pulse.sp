@@ -2,7 +2,7 @@ Settling of the loop capacitor after a 1 us power-down pulse
 * ---------------------------------------------------------------------------
 * wake_pulse.sp   Wake-up after a short power-down pulse
 * ---------------------------------------------------------------------------
-* The macro wakes at 1 us and locks. At 25 us pd is pulsed high for 1 us,
+* The macro wakes at 1 us and locks. At 16 us pd is pulsed high for 1 us,
 * which empties the loop capacitor while the reference nodes stay partly
 * charged. The settling time is taken from the second release.
 
@@ -26,7 +26,7 @@ Settling of the loop capacitor after a 1 us power-down pulse
 * Supply, power-down and clock
 * ---------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
-vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 25u 0 25.002u {vdd} 26u {vdd} 26.002u 0)
+vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 16u 0 16.002u {vdd} 17u {vdd} 17.002u 0)
 rpd   pd_src pd 1k
 vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rclk  clk_src clk_ref 200
@@ -46,7 +46,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 10n 70u 0 10n uic
+.tran 10n 50u 0 10n uic
 
 .control
 set num_threads=1
@@ -56,11 +56,11 @@ run
 * End of the preset, the last fall of the hold flag
 let preset_end = -1
 meas tran preset_end when v(xdut.xtune.xvi.hold)=1.5 fall=last
-if preset_end <= 26.001e-6
+if preset_end <= 17.001e-6
   echo "wake_pulse.sp: the preset never ends after the release"
   quit 1
 end
-echo "release 26.001e-6" > wake_meta.txt
+echo "release 17.001e-6" > wake_meta.txt
 echo "preset_end $&preset_end" >> wake_meta.txt
 
 set wr_singlescale

@@ -166,6 +166,19 @@ C {lab_pin.sym} 1440 1330 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1700 1300 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1700 1270 0 1 {name=l93 lab=rf_n}
 C {lab_pin.sym} 1700 1330 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 1300 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1960 1270 0 1 {name=l95 lab=tail_p}
+C {lab_pin.sym} 1960 1330 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2220 1300 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2220 1270 0 1 {name=l97 lab=tail_n}
+C {lab_pin.sym} 2220 1330 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2480 1300 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2480 1270 0 1 {name=l99 lab=quad_p}
+C {lab_pin.sym} 2480 1330 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2740 1300 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2740 1270 0 1 {name=l101 lab=quad_n}
+C {lab_pin.sym} 2740 1330 0 1 {name=l102 lab=vss}
+T {tails: 20 um of metal1 and the rppd head; quads: 20 um to the cascodes} 1960 1380 0 0 0.2 0.2 {}
 T {Average iout leaves the cell when rfp-rfn lags lo by more than 90 degrees.} 2480 0 0 0 0.25 0.25 {}
 T {M15 and M16 hold the quad sources near 1.1 V, so the quad turns on soon after
 lo and lo_b cross mid-rail. If both were low for long, the RF charge of that gap

@@ -40,6 +40,27 @@ differently in a Q = 1 biquad and in the ladder. The master capacitors
 are centred at the typical corner with simulated values, as planned for
 systematic errors.
 
+1.4 Node latched after a short power-down pulse
+-----------------------------------------------
+In the first wake_pulse run (tt, 1 us pd pulse from lock) a master node
+started far off balance at the second release and stayed latched, so the
+loop did not lock. Beyond its input range the cross-coupled quad's
+output current falls back, so an integrating node that starts with a
+large differential voltage can hold itself there against its feedback
+cell. cmfb now carries a PMOS equaliser across its node, gated by ready,
+which holds every integrating node of the master and the slave balanced
+until the bias has settled.
+
+1.5 Gain spread from cell mismatch
+----------------------------------
+Eight fixed-seed mismatch samples of the whole macro at tt (macro bench,
+whole sign-off run) spread the slave gain at 2 MHz from -3.43 to
+-2.66 dB with a sigma of 0.245 dB, while the master locked within
+-89.18 to -89.81 degrees in every sample. The spread is random
+master-to-slave tracking error of the cells, as expected for 2 um by
+2 um quad devices and 1 um by 2.6 um triode devices. Three sigma is
+0.74 dB, over the 0.6 dB window. This case is open.
+
 2 Bias
 ======
 
@@ -169,3 +190,51 @@ The first common-mode buffer of the reference, a five-transistor OTA at
 80 kohm closed-loop output resistance carried the mismatch between its
 PMOS sources and NMOS tail. With the pair in weak inversion at 2.5 uA per
 side the error is 2.7 mV sigma.
+
+3.12 Lock short of quadrature at ff_hot
+---------------------------------------
+In the whole sign-off run the master locked at -83.77 degrees at ff_hot,
+against -89.43 degrees at tt and ss_cold, and the slave gain at 2 MHz
+was -2.22 dB. The loop capacitor ended at 0.38 V, below the detector
+output's compliance of about 0.5 V, because the fast cells need less
+tuning current than the V-to-I stage gives with vc above that level.
+This case is open.
+
+4 Simulation
+============
+
+4.1 CPU time of the macro transients
+------------------------------------
+A whole-macro transient runs at about 5 to 8 s per simulated microsecond
+on one thread with method gear and reltol 1e-3, depending on the load of
+the machine, and about 1.6 to 2 times longer at reltol 1e-4 (scratch run of the wake bench at ss_cold: 3 min 50 s
+at 1e-3 against 6 min 22 s at 1e-4, three runs sharing the machine). The
+benches therefore run at reltol 1e-3. The two wake benches of the
+second review first ran 70 and 55 us, and one wake_pulse run took 508 s
+of one thread. They now end 33 and 34 us after their event, which still
+covers more than twice the slowest settling time seen (12.2 us at
+ss_cold), and the drift check of the final window fails a run that has
+not settled.
+
+4.2 Timestep too small at rising clock edges
+--------------------------------------------
+The first whole sign-off run at reltol 1e-3 lost 12 of its 54 runs, at
+every corner, nominal and mismatch, with "timestep too small" 0.6 to
+1.2 ns after a rising clock edge. The node named in each message (the pd
+pin or the detector tail) was only the first matrix node to fail the
+convergence test. A block deck of bias and refdrv alone failed in 4 of 8
+tt mismatch seeds within 60 us, while refdrv with an ideal bias passed all
+8, and removing any one section of either block did not remove the
+failures. A 1 ohm supply resistance, 1 Mohm leaks on the floating stack
+nodes of refdrv, a maximum step of 2 ns or 1 ns, gmin, itl4, rshunt,
+abstol with vntol, method trap and the sparse solver each left failures.
+reltol 1e-4 and 3e-4 passed the block deck but cost up to twice the time,
+and 3e-4 still lost a wake run.
+
+The failures follow the truncation-error control. trtol 1 to 4 passed
+the block deck in all 8 seeds with 1.10 to 1.44 times the time points of
+the default trtol of 7, and trtol 3 carried the eight failed macro, thd,
+wake and psrr runs to the end at about their former run time (180 to
+225 s, eight runs sharing the machine). The configuration now sets
+trtol 3. The figures do not move with it: tt mismatch sample 5 of the
+psrr bench gives 64.519 dB at trtol 3 and 64.519 dB at reltol 1e-4.

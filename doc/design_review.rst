@@ -57,7 +57,7 @@ CORNER` on the schematic netlists; their figures are in section 3.
      - Serious
      - Master capacitors centred at tt on the simulated locked gain
      - macro bench at every corner, lock_phase_deg and the split in
-       section 2
+       section 3.1
    * - DR6
      - Detector harmonic error varies from -0.45 to +0.65 % with
        amplitude
@@ -67,7 +67,7 @@ CORNER` on the schematic netlists; their figures are in section 3.
    * - DR7
      - An 80 us wake run and 39 macro transients fill the CI time
      - Minor
-     - Benches of 35 to 70 us, reltol 1e-3, at most 5 ns steps
+     - Benches of 35 to 70 us, reltol 1e-3 with trtol 3
      - CI time in section 3
    * - DR8
      - 150 mV per line overdrives the master cells
@@ -120,21 +120,34 @@ schematic, and the result is given in the following table.
      - Random cell mismatch between master and slave is not in the
        cutoff budget, and no gain run has mismatch
      - Serious
-     - CASE1
-     - CASE1COV
+     - Holds. Eight fixed-seed mismatch samples of the whole macro at
+       tt give gain_2m from -3.43 to -2.66 dB, a sigma of 0.245 dB, so
+       three sigma (0.74 dB) alone exceeds the 0.6 dB window. The budget
+       needs an allotment for random cell and mirror mismatch and larger
+       quads and V_B sources to meet it. Still open and listed
+     - gain_2m_mismatch row (macro bench, eight samples at tt, three
+       sigma about the mean)
    * - 2
      - The cmfb phase margin is taken on the most loaded node, while
        node 1 has four cells on 1.5 pF and the smallest margin
      - Serious
      - The cmfb bench breaks the loop on all five nodes with their own
        cells, capacitors and loads and prints the smallest margin.
-       Node 1 is the weakest, as the case says
+       Node 1 is the weakest, as the case says, but its margin is
+       55.5 to 62.0 degrees over the corners, not the 24 degrees that
+       the case estimated
      - cmfb bench (pm_deg, pm_node1 to pm_node5)
    * - 3
      - After a 1 us pd pulse the loop could restart near vss without
        its preset
      - Serious
-     - CASE3
+     - ready is cleared by pd within 1 ns, and the replica voltage is
+       pulled to vdd in power-down, so at release the comparator cannot
+       find vc and the replica equal. The preset ends only when ready,
+       clk_ok and vc at the replica all hold. The cmfb equaliser keeps
+       every integrating node balanced until ready, so no master node
+       can latch during the restart. Settling after the second release
+       is 4.23, 12.18 and 7.84 us at tt, ss_cold and ff_hot
      - wake_pulse bench and row
    * - 4
      - With clk_ref static after release the detector drives vc to the
@@ -143,5 +156,120 @@ schematic, and the result is given in the following table.
      - refdrv raises clk_ok only while clk_ref toggles (low about 2 us
        after the clock stops), and tune_vi holds the preset until clk_ok
        is high and restores it when clk_ok falls. The 40 us wake-up holds
-       from the later of pd release and the first clock edge
+       from the later of pd release and the first clock edge. With the
+       clock starting 10 us after release, settling from the first edge
+       is 4.85, 10.67 and 6.32 us at tt, ss_cold and ff_hot
      - wake_late bench and row
+
+3 Figures
+=========
+
+The figures of this section come from one whole sign-off run,
+`signoff run signoff/dintaf.toml`, on the schematic netlists with method
+gear, reltol 1e-3 and trtol 3.
+
+3.1 Split of the cutoff error
+-----------------------------
+The macro bench prints the master's lock phase (the LP output against
+the reference at 2.00 MHz, -90 degrees at exact lock) beside the slave's
+gain, so that a gain error can be assigned to the master lock or to the
+master-to-slave tracking. The split is given in the following table. A
+lock phase error of 1 degree moves the master by about 0.9 % of its
+cutoff in a Q = 1 biquad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_phase_deg
+     - gain_2m_db
+     - gain_200k_db
+     - ref_mvpk
+   * - tt
+     - -89.43
+     - -3.053
+     - 0.127
+     - 156.6
+   * - ss_cold
+     - -89.43
+     - -3.137
+     - 0.243
+     - 136.6
+   * - ff_hot
+     - -83.77
+     - -2.220
+     - 0.085
+     - 189.0
+
+At tt and ss_cold the master locks within 0.6 degrees, and the 0.08 dB
+between them is tracking error. At ff_hot the loop capacitor ends at
+0.38 V (wake bench), below the detector's output compliance of about
+0.5 V, and the loop stops 6.2 degrees short of quadrature. The master
+then runs about 5 % above the reference and the slave gain is 0.8 dB
+high, since the fast cells need less tuning current than the loop can
+reach with vc above 0.5 V. This
+is listed in signoff/pending. The eight tt mismatch samples lock within
+-89.18 to -89.81 degrees while their gain spreads over 0.77 dB, so the
+mismatch error of case 1 is tracking error between master and slave
+cells, not a lock error.
+
+3.2 Wake-up and loop
+--------------------
+The wake benches print the settling time, the preset error at the end of
+the preset and the loop-capacitor ripple, as given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - settle_us
+     - preset_err_pct
+     - ripple_pct
+   * - wake
+     - tt / ss_cold / ff_hot
+     - 4.22 / 12.15 / 8.04
+     - 15.3 / -42.4 / 202.7
+     - 0.073 / 0.026 / 0.138
+   * - wake_pulse
+     - tt / ss_cold / ff_hot
+     - 4.23 / 12.18 / 7.84
+     - 15.0 / -42.7 / 201.5
+     - 0.073 / 0.027 / 0.138
+   * - wake_late
+     - tt / ss_cold / ff_hot
+     - 4.85 / 10.67 / 6.32
+     - 13.2 / -43.6 / 195.9
+     - 0.074 / 0.026 / 0.139
+
+The preset error is large at both outer corners, because the replica sets
+the nominal tuning current while the locked current moves with the
+process. The settling time stays within 12.2 us, so the preset still
+serves its purpose of starting the loop away from the rail.
+
+3.3 Common-mode loops and headroom
+----------------------------------
+The cmfb bench breaks the common-mode loop of each of the five nodes.
+Node 1 of the slave has the smallest margin at every corner (58.95, 61.96
+and 55.48 degrees at tt, ss_cold and ff_hot), against 83 to 85 degrees at
+node 2. The conductance that a cmfb adds to its node at 2 MHz is below
+0.001 uS at every corner. The headroom bench is run by `make headroom`
+(`signoff sim signoff/dintaf.toml headroom --corner ss_cold`) and is not
+part of the sign-off. Its run on the gm_cell schematic gives a smallest
+saturation margin of 10 mV in the cell, a linear range of 0.094 V and
+G = 26.5 uS at ss_cold. The 10 mV margin is thin, and the cell is to be
+resized with the mismatch work of case 1.
+
+3.4 CI time
+-----------
+The whole sign-off run took 24 min 54 s on 8 cores, of which the 24 psrr
+samples and the 8 macro mismatch samples take the larger part. Runs of
+one thread, five at a time on the same machine, took 267 s (psrr,
+35 us), 307 s (wake, 45 us) and 334 s (macro, 40 us) at ff_hot, and a
+70 us wake_pulse run took 508 s. The wake_pulse bench now pulses pd at
+16 us and ends at 50 us, and wake_late ends at 45 us, which leaves 33
+and 34 us of record after the event. A 50 us wake_pulse run took 361 s at
+ff_hot and a 45 us wake_late run 247 s at ss_cold. The 5 minute aim for
+one run is still missed by the macro, wake and wake_pulse benches, and
+this is listed.
