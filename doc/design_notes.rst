@@ -207,9 +207,10 @@ This case is open.
 ------------------------------------
 A whole-macro transient runs at about 5 to 8 s per simulated microsecond
 on one thread with method gear and reltol 1e-3, depending on the load of
-the machine, and about 1.6 to 2 times longer at reltol 1e-4 (scratch run of the wake bench at ss_cold: 3 min 50 s
-at 1e-3 against 6 min 22 s at 1e-4, three runs sharing the machine). The
-benches therefore run at reltol 1e-3. The two wake benches of the
+the machine, and about 1.6 to 2 times longer at reltol 1e-4 (scratch
+runs of the wake bench at ss_cold: 3 min 50 s at 1e-3 against 6 min 22 s
+at 1e-4, three runs sharing the machine). The benches therefore run at
+reltol 1e-3. The two wake benches of the
 second review first ran 70 and 55 us, and one wake_pulse run took 508 s
 of one thread. They now end 33 and 34 us after their event, which still
 covers more than twice the slowest settling time seen (12.2 us at

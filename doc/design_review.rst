@@ -147,7 +147,7 @@ schematic, and the result is given in the following table.
        clk_ok and vc at the replica all hold. The cmfb equaliser keeps
        every integrating node balanced until ready, so no master node
        can latch during the restart. Settling after the second release
-       is 4.23, 12.18 and 7.84 us at tt, ss_cold and ff_hot
+       is 4.23, 12.17 and 7.84 us at tt, ss_cold and ff_hot
      - wake_pulse bench and row
    * - 4
      - With clk_ref static after release the detector drives vc to the
@@ -164,9 +164,9 @@ schematic, and the result is given in the following table.
 3 Figures
 =========
 
-The figures of this section come from one whole sign-off run,
-`signoff run signoff/dintaf.toml`, on the schematic netlists with method
-gear, reltol 1e-3 and trtol 3.
+The figures of this section come from the whole sign-off run,
+`signoff run signoff/dintaf.toml` as .ci/run calls it on a clean clone,
+on the schematic netlists with method gear, reltol 1e-3 and trtol 3.
 
 3.1 Split of the cutoff error
 -----------------------------
@@ -234,14 +234,14 @@ table.
      - 0.073 / 0.026 / 0.138
    * - wake_pulse
      - tt / ss_cold / ff_hot
-     - 4.23 / 12.18 / 7.84
-     - 15.0 / -42.7 / 201.5
+     - 4.23 / 12.17 / 7.84
+     - 15.0 / -42.6 / 201.5
      - 0.073 / 0.027 / 0.138
    * - wake_late
      - tt / ss_cold / ff_hot
      - 4.85 / 10.67 / 6.32
      - 13.2 / -43.6 / 195.9
-     - 0.074 / 0.026 / 0.139
+     - 0.073 / 0.027 / 0.138
 
 The preset error is large at both outer corners, because the replica sets
 the nominal tuning current while the locked current moves with the
@@ -263,7 +263,8 @@ resized with the mismatch work of case 1.
 
 3.4 CI time
 -----------
-The whole sign-off run took 24 min 54 s on 8 cores, of which the 24 psrr
+.ci/run on a clean clone took 27 min 38 s on 8 cores, with pip,
+pytest and 1645 s in the sign-off's spec check, of which the 24 psrr
 samples and the 8 macro mismatch samples take the larger part. Runs of
 one thread, five at a time on the same machine, took 267 s (psrr,
 35 us), 307 s (wake, 45 us) and 334 s (macro, 40 us) at ff_hot, and a

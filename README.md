@@ -71,10 +71,10 @@ clk_ref is static (clk_ok low, about 2 us after the last edge) and starts the
 loop only when the clock toggles, so a late or paused clock never drives the
 loop to a rail.
 
-The leaf cells and their ports are listed in the following table. Ports that
-differ from the plan are marked.
+The leaf cells and their ports are listed in the following table, with the
+ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 
-| Cell         | Ports                                                            | Differs from the plan                                 |
+| Cell         | Ports                                                            | Differs from the architecture                         |
 |--------------|------------------------------------------------------------------|-------------------------------------------------------|
 | gm_cell      | inp inn outp outn cmc vtune vbn vbp vdd vss                      |                                                       |
 | cmfb         | outp outn vcm cmc ready vbn vbp vdd vss                          | ready and vbp added (node equaliser, PMOS followers)  |
@@ -86,7 +86,8 @@ differ from the plan are marked.
 ## 3 Results
 
 The results of the last whole sign-off run, `signoff run
-signoff/dintaf.toml`, are given in the following table. Every figure is from
+signoff/dintaf.toml` as .ci/run calls it on a clean clone, are given in the
+following table. Every figure is from
 the schematic view (ngspice, method gear, reltol 1e-3, trtol 3) and names its
 bench and corner. The mismatch rows take eight fixed-seed samples at each of
 their corners.
@@ -105,7 +106,7 @@ their corners.
 | cmfb_pm          | at least 45       | 58.95   | 61.96   | 55.48   | deg  | cmfb       | met               |
 | startup          | at most 5         | 0.438   | 0.458   | 0.408   | us   | startup    | met               |
 | model_gain       | -0.5 to 0.5       |         |         |         | dB   | model      | no model yet      |
-| wake_pulse       | at most 40        | 4.23    | 12.18   | 7.84    | us   | wake_pulse | met               |
+| wake_pulse       | at most 40        | 4.23    | 12.17   | 7.84    | us   | wake_pulse | met               |
 | wake_late_clock  | at most 40        | 4.85    | 10.67   | 6.32    | us   | wake_late  | met               |
 | gain_2m_mismatch | -3.6 to -2.4      | -3.72 to -2.25 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
 | thd_stretch      | at most -46       | -55.9   | -49.3   | -67.5   | dBc  | thd        | met (stretch)     |
