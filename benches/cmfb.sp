@@ -64,10 +64,11 @@ xmfb  bp bn an ap c4 vtune vbn vbp vdd 0 gm_cell
 xmlp  ap an bp bn c5 vtune vbn vbp vdd 0 gm_cell
 xcm4  ap an vcm o4 vdd vbn vbp vdd 0 cmfb
 xcm5  bp bn vcm o5 vdd vbn vbp vdd 0 cmfb
-xcap  ap 0 cap_cmim w=31.5u l=31.5u
-xcan  an 0 cap_cmim w=31.5u l=31.5u
-xcbp2 bp 0 cap_cmim w=31.5u l=31.5u
-xcbn2 bn 0 cap_cmim w=31.5u l=31.5u
+* Same capacitors as in master.sp
+xcap  ap 0 cap_cmim w=30.85u l=30.85u
+xcan  an 0 cap_cmim w=30.85u l=30.85u
+xcbp2 bp 0 cap_cmim w=30.85u l=30.85u
+xcbn2 bn 0 cap_cmim w=30.85u l=30.85u
 
 * ---------------------------------------------------------------------------
 * Loop breaks
