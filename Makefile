@@ -6,6 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi
 NETLISTS  := $(CELLS:%=build/netlists/%.spice)
 CONFIG    := signoff/dintaf.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH     ?= macro
 CORNER    ?= tt
 
@@ -35,11 +36,11 @@ test: netlists
 	python3 -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Tests, the whole sign-off, then the open items
+# Tests, the whole sign-off of every configuration, then the open items
 check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
 
 # Cell headroom at the slow corner, outside the rows
