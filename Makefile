@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi
+CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
 NETLISTS  := $(CELLS:%=build/netlists/%.spice)
 CONFIG    := signoff/dintaf.toml
 BENCH     ?= macro

@@ -14,6 +14,8 @@ Common-mode loop phase margin of every integrating node
 .lib cornerCAP.lib cap_typ
 .include build/netlists/gm_cell.spice
 .include build/netlists/cmfb.spice
+.include build/netlists/cap_slave.spice
+.include build/netlists/cap_master.spice
 
 * ---------------------------------------------------------------------------
 * Supply and bias
@@ -44,14 +46,7 @@ xrl   n3p n3n n3n n3p c3 vtune vbn vbp vdd 0 gm_cell
 xcm1  n1p n1n vcm o1 vdd vbn vbp vdd 0 cmfb
 xcm2  n2p n2n vcm o2 vdd vbn vbp vdd 0 cmfb
 xcm3  n3p n3n vcm o3 vdd vbn vbp vdd 0 cmfb
-xc1p  n1p 0 cap_cmim w=31.5u l=31.5u
-xc1n  n1n 0 cap_cmim w=31.5u l=31.5u
-xc2p  n2p 0 cap_cmim w=44.6u l=44.6u
-xc2n  n2n 0 cap_cmim w=44.6u l=44.6u
-xc3p  n3p 0 cap_cmim w=29.3u l=29.3u
-xc3n  n3n 0 cap_cmim w=29.3u l=29.3u
-xcbp  n1p n3p cap_cmim w=6.8u l=6.8u
-xcbn  n1n n3n cap_cmim w=6.8u l=6.8u
+xcs   n1p n1n n2p n2n n3p n3n 0 cap_slave
 cl3p  n3p 0 200f
 cl3n  n3n 0 200f
 
@@ -64,11 +59,7 @@ xmfb  bp bn an ap c4 vtune vbn vbp vdd 0 gm_cell
 xmlp  ap an bp bn c5 vtune vbn vbp vdd 0 gm_cell
 xcm4  ap an vcm o4 vdd vbn vbp vdd 0 cmfb
 xcm5  bp bn vcm o5 vdd vbn vbp vdd 0 cmfb
-* Same capacitors as in master.sp
-xcap  ap 0 cap_cmim w=30.85u l=30.85u
-xcan  an 0 cap_cmim w=30.85u l=30.85u
-xcbp2 bp 0 cap_cmim w=30.85u l=30.85u
-xcbn2 bn 0 cap_cmim w=30.85u l=30.85u
+xcm   ap an bp bn 0 cap_master
 
 * ---------------------------------------------------------------------------
 * Loop breaks

@@ -18,12 +18,12 @@ xlp   ap an lpp lpn cmb vtune vbn vbp vdd vss gm_cell
 xcma  ap an vcm cma ready vbn vbp vdd vss cmfb
 xcmb  lpp lpn vcm cmb ready vbn vbp vdd vss cmfb
 
+* Node clamps
+* Matching loads for the slave's clamps; they stay off at the reference swing.
+xclpa ap an vbn vbp vdd vss clamp
+xclpb lpp lpn vbn vbp vdd vss clamp
+
 * Integrating capacitors
-* Centred at the typical corner so that the locked slave gain at 2 MHz
-* comes out at -3.0 dB, which takes up the cells' excess phase.
-xcap  ap vss cap_cmim w=30.85u l=30.85u
-xcan  an vss cap_cmim w=30.85u l=30.85u
-xcbp  lpp vss cap_cmim w=30.85u l=30.85u
-xcbn  lpn vss cap_cmim w=30.85u l=30.85u
+xcap  ap an lpp lpn vss cap_master
 
 .ends master

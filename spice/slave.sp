@@ -27,18 +27,12 @@ xcm1  n1p n1n vcm cm1 ready vbn vbp vdd vss cmfb
 xcm2  n2p n2n vcm cm2 ready vbn vbp vdd vss cmfb
 xcm3  outp outn vcm cm3 ready vbn vbp vdd vss cmfb
 
-* Integrating capacitors
-* Per side, less the cells' own load. Node 3 also carries 200 fF of
-* output load on each side, outside the macro.
-xc1p  n1p vss cap_cmim w=31.5u l=31.5u
-xc1n  n1n vss cap_cmim w=31.5u l=31.5u
-xc2p  n2p vss cap_cmim w=44.6u l=44.6u
-xc2n  n2n vss cap_cmim w=44.6u l=44.6u
-xc3p  outp vss cap_cmim w=29.3u l=29.3u
-xc3n  outn vss cap_cmim w=29.3u l=29.3u
+* Node clamps
+xclp1 n1p n1n vbn vbp vdd vss clamp
+xclp2 n2p n2n vbn vbp vdd vss clamp
+xclp3 outp outn vbn vbp vdd vss clamp
 
-* Bridge capacitor, finite zero at 6.95 MHz
-xcbp  n1p outp cap_cmim w=6.8u l=6.8u
-xcbn  n1n outn cap_cmim w=6.8u l=6.8u
+* Integrating and bridge capacitors
+xcap  n1p n1n n2p n2n outp outn vss cap_slave
 
 .ends slave
