@@ -11,7 +11,12 @@ CORNER    ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim main test signoff check headroom clean
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CAP_CELLS := cap_slave cap_master
+CAP_GDS   := $(CAP_CELLS:%=build/gds/%.gds)
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists sim main test signoff check headroom layout-caps doc-caps clean
 
 all: netlists
 
@@ -45,6 +50,19 @@ check: test
 # Cell headroom at the slow corner, outside the rows
 headroom: netlists
 	signoff sim $(CONFIG) headroom --corner ss_cold
+
+# Capacitor arrays from their Magic scripts
+layout-caps: $(CAP_GDS)
+
+build/gds/%.gds: layout/%.tcl layout/cap_units.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@
+
+# Pictures of the arrays for the documents
+doc-caps: layout-caps
+	$(PYTHON_EXE) layout/render_caps.py
 
 clean:
 	rm -rf build
