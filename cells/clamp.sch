@@ -12,9 +12,11 @@ T {Negative side} 680 -20 0 0 0.3 0.3 {}
 T {MDp sits on np with its gate one rppd drop above its drain, so gp is
 np + VGS(MDp) - 2.5 uA x Rp. MCp, at the same current density, turns on
 once np is that drop above nn, near 0.35 V, and its threshold follows
-the replica over process and temperature. Each level shift sources
-2.5 uA into its node, and a vbn unit takes it back out, because a
-master node with one cell cannot sink it and its common mode rises. Below 0.2 V the clamp leaks under 50 nA at every corner.} 80 820 0 0 0.25 0.25 {}
+the replica over process and temperature. It passes 5 to 30 nA at 0.2 V
+across the node and 48 to 160 uA at 0.6 V over the corners. Each level
+shift sources 2.5 uA into its node, and a vbn unit takes it back out,
+because a master node with one cell cannot sink it and its common mode
+rises.} 80 820 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=np}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=nn}
 C {ipin.sym} 0 60 0 0 {name=p6 lab=vbn}
