@@ -7,10 +7,10 @@ E {}
 T {-----------------------------------------------------------------------
 cap_master.sch   Integrating capacitors of the master biquad
 -----------------------------------------------------------------------} 0 -250 0 0 0.4 0.4 {}
-T {The unit is that of cap_slave. The counts are centred on the simulated
-slave gain at 2 MHz at the typical corner, which takes up the cells'
-excess phase. Node B carries one unit more than node A, which moves the
-lock by half a unit's share and Q by 1.3 %.} 0 -150 0 0 0.25 0.25 {}
+T {The unit is that of cap_slave. With the slave's counts, the count is
+centred on the simulated slave gain at 2 MHz at the typical corner,
+which takes up the cells' excess phase. One unit on one node moves that
+gain by about 0.2 dB.} 0 -150 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=ap}
 C {iopin.sym} 0 30 0 0 {name=p2 lab=an}
 C {iopin.sym} 0 60 0 0 {name=p3 lab=bp}
@@ -27,10 +27,10 @@ C {lab_pin.sym} 420 150 0 0 {name=l4 lab=vss}
 T {39 units} 260 150 0 0 0.2 0.2 {}
 
 T {Node B} 200 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=CBP[39:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=CBP[38:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l5 lab=bp}
 C {lab_pin.sym} 220 350 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=CBN[39:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=CBN[38:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l7 lab=bn}
 C {lab_pin.sym} 420 350 0 0 {name=l8 lab=vss}
-T {40 units} 260 350 0 0 0.2 0.2 {}
+T {39 units} 260 350 0 0 0.2 0.2 {}

@@ -29,13 +29,13 @@ C {lab_pin.sym} 420 150 0 0 {name=l4 lab=vss}
 T {41 units} 260 150 0 0 0.2 0.2 {}
 
 T {Node 2} 200 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=C2P[83:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=C2P[82:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l5 lab=n2p}
 C {lab_pin.sym} 220 350 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=C2N[83:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=C2N[82:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l7 lab=n2n}
 C {lab_pin.sym} 420 350 0 0 {name=l8 lab=vss}
-T {84 units} 260 350 0 0 0.2 0.2 {}
+T {83 units} 260 350 0 0 0.2 0.2 {}
 
 T {Node 3} 200 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 220 520 0 0 {name=C3P[34:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}

@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/cap_units.tcl
 
-set counts {ap 39 an 39 bp 40 bn 40}
+set counts {ap 39 an 39 bp 39 bn 39}
 set height 7
 set top    [expr {$height * $unit_pitch}]
 

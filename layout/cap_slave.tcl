@@ -20,7 +20,7 @@ box 0um 0um 0um 0um
 # Node 2
 set x 0.0
 foreach net {n2p n2n} {
-    set group [unit_group $net $x 0.0 84 $height]
+    set group [unit_group $net $x 0.0 83 $height]
     top_strap $group $top $net
     bottom_strap $group 0.0 ""
     set x [expr {[lindex $group 1] + $group_gap}]
