@@ -19,7 +19,7 @@ xcma  ap an vcm cma ready vbn vbp vdd vss cmfb
 xcmb  lpp lpn vcm cmb ready vbn vbp vdd vss cmfb
 
 * Node clamps
-* Matching loads for the slave's clamps; they stay off at the reference swing.
+* Matching loads for the slave's clamps. They stay off at the reference swing.
 xclpa ap an vbn vbp vdd vss clamp
 xclpb lpp lpn vbn vbp vdd vss clamp
 
