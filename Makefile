@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi
+CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
 NETLISTS  := $(CELLS:%=build/netlists/%.spice)
 CONFIG    := signoff/dintaf.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,10 +12,15 @@ CORNER    ?= tt
 
 export PDK := ihp-sg13g2
 
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CAP_CELLS := cap_slave cap_master
+CAP_GDS   := $(CAP_CELLS:%=build/gds/%.gds)
+PYTHON_EXE ?= python3
+
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf,fs
 JOBS      ?= 4
 
-.PHONY: all netlists sim main test signoff check headroom crossings mismatch clean
+.PHONY: all netlists sim main test signoff check headroom layout-caps doc-caps crossings mismatch clean
 
 all: netlists
 
@@ -49,6 +54,19 @@ check: test
 # Cell headroom at the slow corner, outside the rows
 headroom: netlists
 	signoff sim $(CONFIG) headroom --corner ss_cold
+
+# Capacitor arrays from their Magic scripts
+layout-caps: $(CAP_GDS)
+
+build/gds/%.gds: layout/%.tcl layout/cap_units.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@
+
+# Pictures of the arrays for the documents
+doc-caps: layout-caps
+	$(PYTHON_EXE) layout/render_caps.py
 
 # Records outside CI
 # Each writes the whole output of its run and signoff's row table under
