@@ -146,30 +146,91 @@ C {lab_pin.sym} 520 950 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 520 920 0 1 {name=l90 lab=vss}
 T {4 units for the gate load} 560 910 0 0 0.15 0.15 {}
 T {------------------------------\nCommon-mode reference\n------------------------------} 900 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 800 0 0 {name=M50 l=2u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 880 800 0 0 {name=l92 lab=core_p}
-C {lab_pin.sym} 920 830 0 1 {name=l93 lab=vcm}
-C {lab_pin.sym} 920 800 0 1 {name=l94 lab=vdd}
-T {5 uA} 960 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 920 0 0 {name=M51 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 890 0 1 {name=l95 lab=vcm}
-C {lab_pin.sym} 880 920 0 0 {name=l96 lab=vcm_tap}
-C {lab_pin.sym} 920 950 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 920 920 0 1 {name=l98 lab=vss}
-T {VGS multiplier} 960 910 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R50 w=0.5e-6 l=97.5e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 1200 770 0 1 {name=l99 lab=vcm}
-C {lab_pin.sym} 1200 830 0 1 {name=l100 lab=vcm_tap}
-T {ratio sets vcm} 1240 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 920 0 0 {name=R51 w=0.5e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 1200 890 0 1 {name=l101 lab=vcm_tap}
-C {lab_pin.sym} 1200 950 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 860 0 0 {name=C50 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1350 830 0 1 {name=l103 lab=vcm}
-C {lab_pin.sym} 1350 890 0 1 {name=l104 lab=vss}
-T {quiet node} 1390 850 0 0 0.15 0.15 {}
-T {vcm is VGS(M51) times 1 + R50/R51. The threshold of M51 moves with\nthe MOS corner and its current falls as the rppd sheet rises, so the\ntwo largely cancel in the paired corners (ss with wcs, ff with bcs).} 860 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 760 0 0 {name=M50 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 730 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 880 760 0 0 {name=l202 lab=core_p}
+C {lab_pin.sym} 920 790 0 1 {name=l203 lab=ptat_a}
+C {lab_pin.sym} 920 760 0 1 {name=l204 lab=vdd}
+T {seed, about 0.1 uA} 960 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 880 0 0 {name=M52 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 850 0 1 {name=l205 lab=ptat_a}
+C {lab_pin.sym} 880 880 0 0 {name=l206 lab=ptat_a}
+C {lab_pin.sym} 920 910 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 920 880 0 1 {name=l208 lab=vss}
+T {weak inversion} 960 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 880 0 0 {name=M53 l=1u w=40u ng=4 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 850 0 1 {name=l209 lab=ptat_b}
+C {lab_pin.sym} 1080 880 0 0 {name=l210 lab=ptat_a}
+C {lab_pin.sym} 1120 910 0 1 {name=l211 lab=ptat_r}
+C {lab_pin.sym} 1120 880 0 1 {name=l212 lab=vss}
+T {eight units} 1160 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 980 0 0 {name=R52 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 950 0 1 {name=l213 lab=ptat_r}
+C {lab_pin.sym} 1100 1010 0 1 {name=l214 lab=vss}
+T {1.6 uA, n Ut ln 8} 1140 970 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 760 0 0 {name=M54 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 730 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1080 760 0 0 {name=l216 lab=ptat_b}
+C {lab_pin.sym} 1120 790 0 1 {name=l217 lab=ptat_b}
+C {lab_pin.sym} 1120 760 0 1 {name=l218 lab=vdd}
+T {long L, low vdd pull} 1160 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 760 0 0 {name=M55 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 730 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1280 760 0 0 {name=l220 lab=ptat_b}
+C {lab_pin.sym} 1320 790 0 1 {name=l221 lab=ptat_a}
+C {lab_pin.sym} 1320 760 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 760 0 0 {name=M56 l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 1480 760 0 0 {name=l224 lab=ptat_b}
+C {lab_pin.sym} 1520 790 0 1 {name=l225 lab=vcm}
+C {lab_pin.sym} 1520 760 0 1 {name=l226 lab=vdd}
+T {four times the PTAT current} 1560 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 880 0 0 {name=M51 l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 1 {name=l227 lab=vcm}
+C {lab_pin.sym} 1480 880 0 0 {name=l228 lab=vcm_tap}
+C {lab_pin.sym} 1520 910 0 1 {name=l229 lab=vcm_s}
+C {lab_pin.sym} 1520 880 0 1 {name=l230 lab=vss}
+T {weak inversion, CTAT} 1560 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 980 0 0 {name=R53 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 950 0 1 {name=l231 lab=vcm_s}
+C {lab_pin.sym} 1500 1010 0 1 {name=l232 lab=vss}
+T {PTAT drop, zero TC} 1540 970 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1700 820 0 0 {name=R50 w=0.5e-6 l=97.7e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1700 790 0 1 {name=l233 lab=vcm}
+C {lab_pin.sym} 1700 850 0 1 {name=l234 lab=vcm_tap}
+C {sg13g2_pr/rppd.sym} 1700 940 0 0 {name=R51 w=0.5e-6 l=133.1e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1700 910 0 1 {name=l235 lab=vcm_tap}
+C {lab_pin.sym} 1700 970 0 1 {name=l236 lab=vss}
+T {ratio sets vcm} 1740 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1850 880 0 0 {name=C50 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1850 850 0 1 {name=l237 lab=vcm}
+C {lab_pin.sym} 1850 910 0 1 {name=l238 lab=vss}
+T {quiet node} 1890 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=M57 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 1280 1000 0 0 {name=l240 lab=pd_b}
+C {lab_pin.sym} 1320 1030 0 1 {name=l241 lab=ptat_b}
+C {lab_pin.sym} 1320 1000 0 1 {name=l242 lab=vdd}
+T {rail gate, L rule} 1360 990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1120 0 0 {name=M58 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1090 0 1 {name=l243 lab=ptat_a}
+C {lab_pin.sym} 1280 1120 0 0 {name=l244 lab=pd_int}
+C {lab_pin.sym} 1320 1150 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 1320 1120 0 1 {name=l246 lab=vss}
+T {rail gate, L rule} 1360 1110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1000 0 0 {name=M59 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 970 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1680 1000 0 0 {name=l232 lab=start}
+C {lab_pin.sym} 1720 1030 0 1 {name=l233 lab=ptat_kick}
+C {lab_pin.sym} 1720 1000 0 1 {name=l234 lab=vdd}
+T {kick, as M20} 1760 990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1120 0 0 {name=M48 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1090 0 1 {name=l235 lab=ptat_kick}
+C {lab_pin.sym} 1680 1120 0 0 {name=l236 lab=pd_int}
+C {lab_pin.sym} 1720 1150 0 1 {name=l237 lab=ptat_a}
+C {lab_pin.sym} 1720 1120 0 1 {name=l238 lab=vdd}
+T {off in power-down} 1760 1110 0 0 0.15 0.15 {}
+T {vcm is (VGS(M51) + I R53) times 1 + R50/R51, with I from the\nweak-inversion PTAT pair M52, M53. The PTAT drop cancels the\nthreshold drift with temperature, and every term is a ratio of\nrppd, so the sheet corner drops out. M59 kicks the pair at release\nand M50 keeps it from resting at zero current.} 900 1180 0 0 0.2 0.2 {}
 T {------------------------------\nReady flag\n------------------------------} 200 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=M60 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l105 lab=vdd}
@@ -241,6 +302,12 @@ C {lab_pin.sym} 700 1580 0 1 {name=l150 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1550 0 0 {name=C76 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 1520 0 1 {name=l151 lab=pd_b}
 C {lab_pin.sym} 800 1580 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1550 0 0 {name=C78 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 1520 0 1 {name=l247 lab=ptat_a}
+C {lab_pin.sym} 1000 1580 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 1550 0 0 {name=C79 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 1520 0 1 {name=l249 lab=ptat_b}
+C {lab_pin.sym} 1100 1580 0 1 {name=l250 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 1550 0 0 {name=C77 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 1520 0 1 {name=l153 lab=ready}
 C {lab_pin.sym} 900 1580 0 1 {name=l154 lab=vss}
