@@ -1,82 +1,175 @@
-Saturation margin and linear range of the gm_cell
+Saturation margin and linear range of the gm_cell at its locked transconductance
 * ---------------------------------------------------------------------------
 * headroom.sp   Saturation margin and quad linear range of one cell
 * ---------------------------------------------------------------------------
-* Outputs are held at the common mode by sources, which read the output
-* current. The tuning current is the top of the tuning range, where the
-* V_B sources drop the most.
+* vcm, vbn and vbp come from the bias block as generated. The tuning current
+* is searched so that the cell carries the transconductance that the loop
+* locks to at this corner, 20 uS scaled by the cap_cmim corner.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/netlists/gm_cell.spice
+.include build/netlists/bias.spice
 
-.param vcm = 1.55
-.param itune = 9u
+.param g_typ = 20u
 
+* ---------------------------------------------------------------------------
 * Supply and bias
-vdd   vdd 0 {vdd}
-ibn   vdd vbn 2.5u
-xdn   vbn vbn 0 0 sg13_hv_nmos w=2u l=4u
-ibp   vbp 0 2.5u
-xdp   vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
-it    vtune 0 {itune}
-xdt   vtune vtune vdd vdd sg13_hv_pmos w=8u l=1u
-vcmc  cmc 0 dc 0.9
+* ---------------------------------------------------------------------------
+vdd   vdd    0      {vdd}
+vpd   pd_src 0      0
+rpd   pd_src pd     1k
+xbias pd pd_b ready vcm vbn vbp vdd 0 bias
 
+* Tuning current into a copy of the tuning mirror master
+it    vtune  0      12u
+xdt   vtune  vtune  vdd    vdd    sg13_hv_pmos w=8u l=1u m=2
+vcmc  cmc    0      dc 0.8
+
+* ---------------------------------------------------------------------------
 * Cell under test
-vic   ic 0 {vcm}
-vid   id 0 0
-eip   inp ic id 0 0.5
-ein   inn ic id 0 -0.5
+* ---------------------------------------------------------------------------
+* Inputs and outputs sit at vcm plus half of vid and vod. The output
+* sources read the output current, and a buffer keeps it off the vcm node.
+ecm   cm     0      vcm    0      1
+vid   id     0      0
+vod   od     0      0
+eip   inp    cm     id     0      0.5
+ein   inn    cm     id     0      -0.5
+eop   outpx  cm     od     0      0.5
+eon   outnx  cm     od     0      -0.5
 xdut  inp inn outp outn cmc vtune vbn vbp vdd 0 gm_cell
-vop   outp 0 {vcm}
-von   outn 0 {vcm}
+vop   outp   outpx  0
+von   outn   outnx  0
+
+* ---------------------------------------------------------------------------
+* Capacitor corner
+* ---------------------------------------------------------------------------
+* 30 um by 30 um of cap_cmim is 1.3548 pF at the typical corner.
+vcap  cap    0      dc 0 ac 1
+xcap  cap    0      cap_cmim w=30u l=30u
 
 .control
 set num_threads=1
 
+* Capacitor corner and target transconductance
+ac lin 1 1meg 1meg
+let g_target = 20e-6 * mag(i(vcap)) / (2 * pi * 1e6) / 1.3548e-12
+set target = "$&g_target"
+
+* Generated vcm
+op
+let vcm_v = v(vcm)
+set vcm_gen = "$&vcm_v"
+if (vcm_v lt 1) or (vcm_v gt 2)
+  echo "headroom: bias did not start, vcm = $vcm_gen"
+  quit 1
+end
+
 * Common-mode control
-* The cmfb sets cmc so that the output stage balances; here the bench
-* searches it, so that neither output source carries a common current.
-let vc = 0.6
-let step = 0.2
-repeat 12
-  alter vcmc dc = vc
+* The cmfb sets cmc so that the output stage balances; here it is searched
+* so that the output sources carry no common current. A positive sum is
+* current leaving the cell, which needs more pull-down. Loop state is kept
+* in variables, because every op opens a new plot.
+set vc = 0.8
+set step = 0.4
+repeat 14
+  alter vcmc dc = $vc
   op
   let icm = i(vop) + i(von)
   if icm > 0
-    let vc = vc - step
+    let next = $vc + $step
   else
-    let vc = vc + step
+    let next = $vc - $step
   end
-  let step = step / 2
+  set vc = "$&next"
+  let half = $step / 2
+  set step = "$&half"
 end
-alter vcmc dc = vc
+alter vcmc dc = $vc
 
-* Saturation margin at rest and at +/-0.2 V
+* Tuning current for the target
+* Bisection on the tuning current, with G from the output current at
+* +/-10 mV of vid.
+set low = 2e-6
+set high = 40e-6
+repeat 16
+  let itry = sqrt($low * $high)
+  set trial = "$&itry"
+  alter it dc = $trial
+  alter vid dc = 0.01
+  op
+  let ip = i(vop) - i(von)
+  set ipos = "$&ip"
+  alter vid dc = -0.01
+  op
+  let g = ($ipos - i(vop) + i(von)) / 0.02
+  if abs(g) lt $target
+    set low = $trial
+  else
+    set high = $trial
+  end
+end
+let itune = sqrt($low * $high)
+alter it dc = itune
+alter vid dc = 0
+set itune_ua = "$&itune"
+
+* The output stage balance moves with the tuning current, so cmc is
+* searched once more.
+set step = 0.1
+repeat 10
+  alter vcmc dc = $vc
+  op
+  let icm = i(vop) + i(von)
+  if icm > 0
+    let next = $vc + $step
+  else
+    let next = $vc - $step
+  end
+  set vc = "$&next"
+  let half = $step / 2
+  set step = "$&half"
+end
+alter vcmc dc = $vc
+
+* Saturation margin
+* Every input and output level of +/-0.2 V differential, in each
+* combination.
 set nmos = ( xm1 xm2 xm3 xm4 xmt xmn1 xmn2 xms1 xms2 xms1f xms2f xmb4 )
 set pmos = ( xmbp xmbn xmfp xmfn xmp1 xmp2 xmc1 xmc2 xmb3 )
 set margin = 10
+set worst = none
 foreach level 0 0.2 -0.2
   alter vid dc = $level
-  op
-  foreach dev $nmos
-    set path = "n.xdut.$dev"
-    let slack = abs(@{$path}.nsg13_hv_nmos[vds]) - @{$path}.nsg13_hv_nmos[vdss]
-    if slack < $margin
-      set margin = "$&slack"
+  foreach outlevel 0 0.2 -0.2
+    alter vod dc = $outlevel
+    op
+    foreach dev $nmos
+      set path = "n.xdut.$dev"
+      let slack = abs(@{$path}.nsg13_hv_nmos[vds]) - @{$path}.nsg13_hv_nmos[vdss]
+      if slack < $margin
+        set margin = "$&slack"
+        set worst = "$dev"
+      end
     end
-  end
-  foreach dev $pmos
-    set path = "n.xdut.$dev"
-    let slack = abs(@{$path}.nsg13_hv_pmos[vds]) - abs(@{$path}.nsg13_hv_pmos[vdss])
-    if slack < $margin
-      set margin = "$&slack"
+    foreach dev $pmos
+      set path = "n.xdut.$dev"
+      let slack = abs(@{$path}.nsg13_hv_pmos[vds]) - abs(@{$path}.nsg13_hv_pmos[vdss])
+      if slack < $margin
+        set margin = "$&slack"
+        set worst = "$dev"
+      end
     end
   end
 end
+alter vod dc = 0
+echo "headroom: smallest margin in $worst"
 echo "sat_margin_v = $margin"
+let itune_ua = 1e6 * $itune_ua
+echo "itune_ua = $&itune_ua"
+echo "vcm_v = $vcm_gen"
 
 * Quad linear range
 * The smallest input at which the output current leaves 1 % of the line
@@ -94,7 +187,7 @@ let lower = 1
 meas dc upper when excess=0 rise=1 from=0.01 to=0.5
 meas dc lower when excess=0 fall=last from=-0.5 to=-0.01
 if upper <= 0 or lower >= 0
-  echo "headroom.sp: linear range not found"
+  echo "headroom: linear range not found"
   quit 1
 end
 let range = min(upper, -lower)

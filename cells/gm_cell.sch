@@ -13,8 +13,10 @@ T {Folded cascode output} 1120 60 0 0 0.3 0.3 {}
 T {Cascode bias} 1480 60 0 0 0.3 0.3 {}
 T {Estimated wire loads} 1800 440 0 0 0.3 0.3 {}
 T {G = 2 K V_B in square law, with V_B the drop across the triode
-PMOS. Each V_B source carries the mirrored tuning current, 6 uA
-at lock, so that the triode R and the quad gates give no lead.} 60 900 0 0 0.25 0.25 {}
+PMOS. Each V_B source carries twice the tuning mirror current, about
+12 uA at lock, so that the triode R and the quad gates give little
+lead. The quad runs at a lower V_B than its threshold spread would
+like, because the V_B source must stay in saturation at 3.0 V.} 60 900 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 0 30 0 0 {name=p2 lab=inn}
 C {opin.sym} 0 60 0 0 {name=p3 lab=outp}
@@ -26,58 +28,58 @@ C {ipin.sym} 0 210 0 0 {name=p8 lab=vbp}
 C {iopin.sym} 0 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 0 270 0 0 {name=p10 lab=vss}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MBp l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MBp l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vtune}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=xp}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {tuning mirror unit} 150 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=MRp l=2.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {two tuning mirror units} 150 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=MRp l=1.5u w=1.675u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} 80 250 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 120 280 0 1 {name=l7 lab=yp}
 C {lab_pin.sym} 120 250 0 1 {name=l8 lab=xp}
-T {triode, V_B about 0.2 V} 150 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 400 0 0 {name=MFp l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {triode, V_B about 0.15 V, small for a short RC} 150 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 400 0 0 {name=MFp l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l9 lab=yp}
 C {lab_pin.sym} 80 400 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 120 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 400 0 1 {name=l12 lab=yp}
-T {level shift, body tied} 150 390 0 0 0.2 0.2 {}
+T {level shift, body tied, wide for headroom} 150 390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MBn l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MBn l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vtune}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=xn}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MRn l=2.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MRn l=1.5u w=1.675u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l17 lab=xn}
 C {lab_pin.sym} 280 250 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 320 280 0 1 {name=l19 lab=yn}
 C {lab_pin.sym} 320 250 0 1 {name=l20 lab=xn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MFn l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MFn l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l21 lab=yn}
 C {lab_pin.sym} 280 400 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 320 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l24 lab=yn}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=M1 l=3.3u w=4.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l25 lab=f1}
 C {lab_pin.sym} 480 600 0 0 {name=l26 lab=xp}
 C {lab_pin.sym} 520 630 0 1 {name=l27 lab=t}
 C {lab_pin.sym} 520 600 0 1 {name=l28 lab=vss}
-T {four equal, long L for square law} 480 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 600 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four equal, area up to the V_B source pole} 480 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 600 0 0 {name=M4 l=3.3u w=4.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 570 0 1 {name=l29 lab=f1}
 C {lab_pin.sym} 630 600 0 0 {name=l30 lab=yn}
 C {lab_pin.sym} 670 630 0 1 {name=l31 lab=t}
 C {lab_pin.sym} 670 600 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M2 l=3.3u w=4.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l33 lab=f2}
 C {lab_pin.sym} 780 600 0 0 {name=l34 lab=xn}
 C {lab_pin.sym} 820 630 0 1 {name=l35 lab=t}
 C {lab_pin.sym} 820 600 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 950 600 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 600 0 0 {name=M3 l=3.3u w=4.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 570 0 1 {name=l37 lab=f2}
 C {lab_pin.sym} 930 600 0 0 {name=l38 lab=yp}
 C {lab_pin.sym} 970 630 0 1 {name=l39 lab=t}
@@ -161,12 +163,12 @@ C {lab_pin.sym} 1670 320 0 1 {name=l93 lab=vcp}
 C {lab_pin.sym} 1630 350 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 1670 380 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1670 350 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1650 200 0 0 {name=MD4 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 200 0 0 {name=MD4 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 170 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1630 200 0 0 {name=l98 lab=vcp}
 C {lab_pin.sym} 1670 230 0 1 {name=l99 lab=vcp}
 C {lab_pin.sym} 1670 200 0 1 {name=l100 lab=vdd}
-T {weak diode, f1 near vdd - 0.4 V} 1700 190 0 0 0.2 0.2 {}
+T {weak diode, f1 near vdd - 0.5 V} 1700 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 1 {name=l101 lab=outp}
@@ -183,15 +185,15 @@ C {lab_pin.sym} 2100 630 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2200 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 1 {name=l109 lab=t}
 C {lab_pin.sym} 2200 630 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 750 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 750 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 1 {name=l111 lab=xp}
 C {lab_pin.sym} 1800 780 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 750 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1900 750 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1900 720 0 1 {name=l113 lab=xn}
 C {lab_pin.sym} 1900 780 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 750 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 750 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2000 720 0 1 {name=l115 lab=yp}
 C {lab_pin.sym} 2000 780 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 750 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 750 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 720 0 1 {name=l117 lab=yn}
 C {lab_pin.sym} 2100 780 0 1 {name=l118 lab=vss}
