@@ -11,7 +11,7 @@ CORNER    ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists sim main test signoff check headroom clean
+.PHONY: all netlists sim main test signoff check headroom layout clean
 
 all: netlists
 
@@ -45,6 +45,15 @@ check: test
 # Cell headroom at the slow corner, outside the rows
 headroom: netlists
 	signoff sim $(CONFIG) headroom --corner ss_cold
+
+# Drawn gm_cell
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: layout/gm_cell.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl
+	@test -s $@
 
 clean:
 	rm -rf build

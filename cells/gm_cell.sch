@@ -11,7 +11,6 @@ T {V_B sources} 60 -20 0 0 0.3 0.3 {}
 T {Bias-offset quad} 480 440 0 0 0.3 0.3 {}
 T {Folded cascode output} 1120 60 0 0 0.3 0.3 {}
 T {Cascode bias} 1480 60 0 0 0.3 0.3 {}
-T {Estimated wire loads} 1800 440 0 0 0.3 0.3 {}
 T {G = 2 K V_B in square law, with V_B the drop across the triode
 PMOS. Each V_B source carries twice the tuning mirror current, about
 12 uA at lock, so that the triode R and the quad gates give little
@@ -169,31 +168,3 @@ C {lab_pin.sym} 1630 200 0 0 {name=l98 lab=vcp}
 C {lab_pin.sym} 1670 230 0 1 {name=l99 lab=vcp}
 C {lab_pin.sym} 1670 200 0 1 {name=l100 lab=vdd}
 T {weak diode, f1 near vdd - 0.5 V} 1700 190 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 1800 630 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 600 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1900 570 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 1900 630 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 1 {name=l105 lab=f1}
-C {lab_pin.sym} 2000 630 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 1 {name=l107 lab=f2}
-C {lab_pin.sym} 2100 630 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2200 570 0 1 {name=l109 lab=t}
-C {lab_pin.sym} 2200 630 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 750 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 720 0 1 {name=l111 lab=xp}
-C {lab_pin.sym} 1800 780 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 750 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1900 720 0 1 {name=l113 lab=xn}
-C {lab_pin.sym} 1900 780 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 750 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 720 0 1 {name=l115 lab=yp}
-C {lab_pin.sym} 2000 780 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 750 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 720 0 1 {name=l117 lab=yn}
-C {lab_pin.sym} 2100 780 0 1 {name=l118 lab=vss}
