@@ -334,10 +334,13 @@ ring MD4 vdd   b7 1.4
 # ---------------------------------------------------------------------------
 # Buses and trunks
 # ---------------------------------------------------------------------------
-# Nets on more than one band meet on a metal4 trunk at the cell's edge,
-# p-side nets on the left and n-side nets on the right.
-set left  {vss t vbn vcn vcp outn f1 xp yp}
-set right {outp f2 xn yn vdd}
+# Nets on more than one band meet on a metal4 trunk. The V_B nodes and the
+# folding nodes run on short trunks just outside the quad, which keeps
+# their capacitance down; the others run at the cell's edge, p-side nets on
+# the left and n-side nets on the right.
+array set trunk {xp -17.6 f1 -18.5 yp -19.4 xn 17.6 f2 18.5 yn 19.4}
+set left  {vss t vbn vcn vcp outn}
+set right {outp vdd}
 set xl -38.0
 set xr  38.0
 foreach net $left {
