@@ -42,9 +42,12 @@ check: test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
 
-# Cell headroom at the slow corner, outside the rows
+# Cell headroom at the slow corner and the crossings, outside the rows
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf,fs
+
 headroom: netlists
 	signoff sim $(CONFIG) headroom --corner ss_cold
+	signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS)
 
 # Drawn gm_cell
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
