@@ -1,11 +1,9 @@
 # ---------------------------------------------------------------------------
 # gm_cell.tcl   Layout of the bias-offset transconductor cell
 # ---------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gm_cell.tcl
-# Devices come from the kit's generators. Device terminals stay on the
-# generators' metal2; the wiring uses metal3 bars, metal4 stubs and one
-# metal5 bus per net and channel, joined by metal4 trunks at the left edge.
+# Device terminals stay on the generators' metal2. The wiring above them
+# uses metal3 bars, metal4 stubs and metal5 buses, so that it never has to
+# pass between the generators' own strips.
 
 units microns
 snap internal
