@@ -1,62 +1,54 @@
 # ---------------------------------------------------------------------------
-# Makefile   Netlists, benches and tests of the Dintaf macro
+# Makefile   Netlists, layouts, benches and tests of the Dintaf macro
 # ---------------------------------------------------------------------------
-PDK_ROOT  ?= /opt/pdk
-XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS     := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
-NETLISTS  := $(CELLS:%=build/netlists/%.spice)
-CONFIG    := signoff/dintaf.toml
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCH     ?= macro
-CORNER    ?= tt
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+CELLS      := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
+NETLISTS   := $(CELLS:%=build/netlists/%.spice)
+CAP_CELLS  := cap_slave cap_master
+DRAWN      := gm_cell $(CAP_CELLS)
+GDS        := $(DRAWN:%=build/gds/%.gds)
+
+CONFIG     := signoff/dintaf.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS  := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf,fs
+BENCH      ?= macro
+CORNER     ?= tt
+JOBS       ?= 4
 
 export PDK := ihp-sg13g2
 
-MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CAP_CELLS := cap_slave cap_master
-CAP_GDS   := $(CAP_CELLS:%=build/gds/%.gds)
-PYTHON_EXE ?= python3
+.PHONY: all netlists layout layout-caps doc-layout sim main test signoff check \
+        headroom crossings mismatch clean
 
-CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf,fs
-JOBS      ?= 4
-
-.PHONY: all netlists sim main test signoff check headroom layout-caps doc-caps crossings mismatch clean
-
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
+# ---------------------------------------------------------------------------
 # Leaf netlists
+# ---------------------------------------------------------------------------
 # xschem exits 1 without a netlist where HOME has no .xschem folder, so make it first.
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# One bench at one corner
-sim: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# ---------------------------------------------------------------------------
+# Drawn cells
+# ---------------------------------------------------------------------------
+layout: $(GDS)
 
-main: netlists
-	signoff sim $(CONFIG) macro --corner tt
+layout-caps: $(CAP_CELLS:%=build/gds/%.gds)
 
-test: netlists
-	python3 -m pytest -q tests
-
-signoff: netlists
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-
-# Tests, the whole sign-off of every configuration, then the open items
-check: test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
-
-# Cell headroom at the slow corner, outside the rows
-headroom: netlists
-	signoff sim $(CONFIG) headroom --corner ss_cold
-
-# Capacitor arrays from their Magic scripts
-layout-caps: $(CAP_GDS)
+build/gds/gm_cell.gds: layout/gm_cell.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl > build/gds/gm_cell.log 2>&1 < /dev/null
+	@test -s $@
 
 build/gds/%.gds: layout/%.tcl layout/cap_units.tcl
 	@mkdir -p $(@D)
@@ -64,22 +56,50 @@ build/gds/%.gds: layout/%.tcl layout/cap_units.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@
 
-# Pictures of the arrays for the documents
-doc-caps: layout-caps
+# Pictures of the drawn cells for the documents
+doc-layout: layout
 	$(PYTHON_EXE) layout/render_caps.py
+	$(PYTHON_EXE) layout/gm_cell_png.py
 
+# ---------------------------------------------------------------------------
+# Benches and sign-off
+# ---------------------------------------------------------------------------
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+main: all
+	signoff sim $(CONFIG) macro --corner tt
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Tests, the whole sign-off of every configuration, then the open items
+check: test layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
+
+# Cell headroom at the slow corner and the crossings, outside the rows
+headroom: all
+	signoff sim $(CONFIG) headroom --corner ss_cold
+	signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS)
+
+# ---------------------------------------------------------------------------
 # Records outside CI
+# ---------------------------------------------------------------------------
 # Each writes the whole output of its run and signoff's row table under
 # doc/records/, failures included, with the command that made it.
-crossings: netlists
+crossings: all
 	@mkdir -p doc/records
 	{ echo "Generated by make crossings on $$(date -u +%Y-%m-%d)."; \
-	  echo "signoff sim crossings/crossings.toml startup cmfb headroom pd macro wake --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; echo; \
-	  signoff sim crossings/crossings.toml startup cmfb headroom pd macro wake \
+	  echo "signoff sim crossings/crossings.toml startup cmfb headroom pd macro wake overload --corner $(CROSSINGS) --samples 0 -j $(JOBS)"; echo; \
+	  signoff sim crossings/crossings.toml startup cmfb headroom pd macro wake overload \
 	    --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings 2>&1; \
 	  echo; cat build/crossings/spec/table.md; } > doc/records/crossings.txt
 
-mismatch: netlists
+mismatch: all
 	@mkdir -p doc/records
 	{ echo "Generated by make mismatch on $$(date -u +%Y-%m-%d)."; \
 	  echo "signoff sim signoff/dintaf.toml macro --corner tt,ss_cold --samples 30 -j $(JOBS)"; echo; \
