@@ -73,7 +73,7 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn) v(xdut.vc)
 run
 set wr_singlescale
 set wr_vecnames
@@ -81,8 +81,9 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vref = v(xdut.refp) - v(xdut.refn)
 let vlp = v(xdut.lpp) - v(xdut.lpn)
-linearize vin vout vref vlp
+let vc = v(xdut.vc)
+linearize vin vout vref vlp vc
 wrdata macro.txt vin vout
-wrdata lock.txt vref vlp
+wrdata lock.txt vref vlp vc
 .endc
 .end

@@ -41,7 +41,7 @@ def figures(folder):
     worst = min(STOPBAND_HZ, key=attenuation.get)
 
     # Master phase at lock, reference square wave to LP output
-    time, vref, vlp = measure.read_table(folder / "lock.txt", ("time", "vref", "vlp"))
+    time, vref, vlp, vc = measure.read_table(folder / "lock.txt", ("time", "vref", "vlp", "vc"))
     start = measure.record_end(time) - WINDOW_S
     clock = measure.phasor(time, vref, CUTOFF_HZ, start, WINDOW_S)
     master = measure.phasor(time, vlp, CUTOFF_HZ, start, WINDOW_S)
@@ -49,6 +49,9 @@ def figures(folder):
         raise MeasureError("lock.txt: no 2 MHz fundamental on vref or vlp")
     lag = cmath.phase(master / clock)
     swing = measure.peak_to_peak(time, vref, start, WINDOW_S)
+    loop = measure.mean_over(time, vc, start, WINDOW_S)
+    if not loop > 0:
+        raise MeasureError(f"lock.txt: loop-capacitor voltage of {loop:.6g} V is not positive")
 
     return {
         "gain_2m_db":      measure.db20(gain[CUTOFF_HZ] / reference),
@@ -57,6 +60,7 @@ def figures(folder):
         "gain_200k_db":    measure.db20(reference),
         "lock_phase_deg":  math.degrees(lag),
         "ref_mvpk":        0.5e3 * swing,
+        "vc_v":            loop,
     }
 
 

@@ -49,7 +49,7 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd)
+save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
 run
 
 * End of the preset, the last fall of the hold flag
@@ -66,7 +66,10 @@ set wr_singlescale
 set wr_vecnames
 let vc = v(xdut.vc)
 let idd = -i(vdd)
-linearize vc idd
+let vref = v(xdut.refp) - v(xdut.refn)
+let vlp = v(xdut.lpp) - v(xdut.lpn)
+linearize vc idd vref vlp
 wrdata wake.txt vc idd
+wrdata lock.txt vref vlp
 .endc
 .end

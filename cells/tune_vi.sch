@@ -28,10 +28,10 @@ C {sg13g2_pr/rppd.sym} 550 50 0 0 {name=R1 w=0.5e-6 l=61.5e-6 model=rppd body=vs
 C {lab_pin.sym} 550 20 0 1 {name=l3 lab=iin}
 C {lab_pin.sym} 550 80 0 1 {name=l4 lab=vc}
 T {640 k, pole near 310 kHz} 620 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 20 0 1 {name=l5 lab=vc}
 C {lab_pin.sym} 800 80 0 1 {name=l6 lab=vss}
-T {loop capacitor, 3.0 pF} 870 30 0 0 0.2 0.2 {}
+T {loop capacitor, 5.0 pF} 870 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 220 0 1 {name=l7 lab=iin}
 C {lab_pin.sym} 300 280 0 1 {name=l8 lab=vss}
@@ -47,67 +47,43 @@ C {lab_pin.sym} 1380 50 0 0 {name=l12 lab=vtune}
 C {lab_pin.sym} 1420 80 0 1 {name=l13 lab=vtune}
 C {lab_pin.sym} 1420 50 0 1 {name=l14 lab=vdd}
 T {two V_B source units} 1470 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 50 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 20 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1680 50 0 0 {name=l16 lab=vbp}
-C {lab_pin.sym} 1720 80 0 1 {name=l17 lab=shift}
-C {lab_pin.sym} 1720 50 0 1 {name=l18 lab=vdd}
-T {follower bias, 1.25 uA} 1770 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 220 0 1 {name=l19 lab=shift}
-C {lab_pin.sym} 1680 250 0 0 {name=l20 lab=vc}
-C {lab_pin.sym} 1720 280 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 1720 250 0 1 {name=l22 lab=shift}
-T {level shift, well at source} 1770 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M4 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M4 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 1 {name=l23 lab=vtune}
-C {lab_pin.sym} 1380 250 0 0 {name=l24 lab=shift}
+C {lab_pin.sym} 1380 250 0 0 {name=l24 lab=vc}
 C {lab_pin.sym} 1420 280 0 1 {name=l25 lab=degeneration}
 C {lab_pin.sym} 1420 250 0 1 {name=l26 lab=vss}
 T {two units of M9} 1470 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 450 0 0 {name=R2 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 450 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 420 0 1 {name=l27 lab=degeneration}
 C {lab_pin.sym} 1400 480 0 1 {name=l28 lab=vss}
-T {110 k, 3.3 uA/V per source} 1470 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {80 k, 12 uA/V} 1470 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 220 0 1 {name=l29 lab=vtune}
 C {lab_pin.sym} 1080 250 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1120 280 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 250 0 1 {name=l32 lab=vss}
-T {floor, 2.2 bias units} 1170 230 0 0 0.2 0.2 {}
+T {floor, 1.4 bias units} 1170 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 50 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 20 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 1100 80 0 1 {name=l34 lab=vss}
-T {The shift lets the current rise from vc = 0,
-so the loop has no dead zone above the floor.} 1100 560 0 0 0.2 0.2 {}
+T {vc drives M4 directly. A PMOS level shift ahead of it ran out of
+headroom near vc = 1.7 V at 3.0 V, below where the slow hot corners lock.} 1100 560 0 0 0.2 0.2 {}
 T {----------------------------------------
 Replica input stage and preset driver
 ----------------------------------------} 1400 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 820 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1380 850 0 0 {name=l36 lab=vbp}
-C {lab_pin.sym} 1420 880 0 1 {name=l37 lab=replica_shift}
-C {lab_pin.sym} 1420 850 0 1 {name=l38 lab=vdd}
-T {as M2} 1470 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1050 0 0 {name=M7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1020 0 1 {name=l39 lab=replica_shift}
-C {lab_pin.sym} 1380 1050 0 0 {name=l40 lab=replica_level}
-C {lab_pin.sym} 1420 1080 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1420 1050 0 1 {name=l42 lab=replica_shift}
-T {as M3} 1470 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=10.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 820 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1680 850 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 1720 880 0 1 {name=l45 lab=replica_drain}
 C {lab_pin.sym} 1720 850 0 1 {name=l46 lab=vdd}
 T {half the nominal M4 current} 1770 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1050 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1050 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1020 0 1 {name=l47 lab=replica_drain}
-C {lab_pin.sym} 1680 1050 0 0 {name=l48 lab=replica_shift}
+C {lab_pin.sym} 1680 1050 0 0 {name=l48 lab=replica_level}
 C {lab_pin.sym} 1720 1080 0 1 {name=l49 lab=replica_degeneration}
 C {lab_pin.sym} 1720 1050 0 1 {name=l50 lab=vss}
 T {one unit} 1770 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 1250 0 0 {name=R3 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1700 1250 0 0 {name=R3 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 1700 1220 0 1 {name=l51 lab=replica_degeneration}
 C {lab_pin.sym} 1700 1280 0 1 {name=l52 lab=vss}
 T {twice R2} 1770 1230 0 0 0.2 0.2 {}
@@ -180,11 +156,6 @@ C {lab_pin.sym} 620 1020 0 1 {name=l93 lab=iin}
 C {lab_pin.sym} 580 1050 0 0 {name=l94 lab=pd}
 C {lab_pin.sym} 620 1080 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 620 1050 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1250 0 0 {name=M19 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1220 0 1 {name=l97 lab=shift}
-C {lab_pin.sym} 280 1250 0 0 {name=l98 lab=pd}
-C {lab_pin.sym} 320 1280 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 320 1250 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1250 0 0 {name=M20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1220 0 1 {name=l101 lab=replica_drain}
 C {lab_pin.sym} 580 1250 0 0 {name=l102 lab=pd}

@@ -43,14 +43,15 @@ def macro_record(attenuation_db, length=12e-6, step=STEP, skip=()):
     return time, vin, vout
 
 
-def write_lock(folder, wrdata, lag_deg=-91.5, length=12e-6, step=STEP):
-    """Square reference of 0.15 V and a master output lagging by lag_deg."""
+def write_lock(folder, wrdata, lag_deg=-91.5, length=12e-6, step=STEP, vc=1.35):
+    """Square reference of 0.15 V, a master output lagging by lag_deg and vc with ripple."""
     time = grid(length, step)
     omega = 2 * np.pi * macro_post.CUTOFF_HZ
     # Edges fall on samples, where sign() gives the mid level.
     vref = 0.15 * np.sign(np.sin(omega * time))
     vlp = 0.17 * np.sin(omega * time + np.radians(lag_deg)) + 0.01 * np.sin(3 * omega * time)
-    return wrdata(folder / "lock.txt", ("time", "vref", "vlp"), time, vref, vlp)
+    loop = vc + 2e-3 * np.cos(2 * omega * time)
+    return wrdata(folder / "lock.txt", ("time", "vref", "vlp", "vc"), time, vref, vlp, loop)
 
 
 def write_macro(folder, wrdata, **options):
@@ -70,12 +71,13 @@ def test_macro_figures(tmp_path, wrdata, run_post, figures, losses, worst_db, wo
     write_macro(tmp_path, wrdata, losses=losses)
     result = figures(run_post("macro_post.py", tmp_path))
     assert set(result) == {"gain_2m_db", "atten_db", "atten_worst_mhz", "gain_200k_db",
-                           "lock_phase_deg", "ref_mvpk"}
+                           "lock_phase_deg", "ref_mvpk", "vc_v"}
     assert result["gain_2m_db"] == pytest.approx(-3.0, abs=1e-3)
     assert result["atten_db"] == pytest.approx(worst_db, abs=2e-3)
     assert result["atten_worst_mhz"] == worst_mhz
     assert result["gain_200k_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
     assert result["ref_mvpk"] == pytest.approx(150.0, abs=1e-6)
+    assert result["vc_v"] == pytest.approx(1.35, abs=1e-6)
 
 
 def test_macro_tones_are_whole_periods():
@@ -135,7 +137,12 @@ def test_macro_lock_phase(tmp_path, wrdata, run_post, figures, lag_deg):
 
 def test_macro_rejects_bad_lock_file(tmp_path, wrdata, run_post):
     write_macro(tmp_path, wrdata)
-    _garble(tmp_path / "lock.txt", 0, " time  vlp  vref")
+    _garble(tmp_path / "lock.txt", 0, " time  vlp  vref  vc")
+    assert fails(run_post("macro_post.py", tmp_path))
+    write_macro(tmp_path, wrdata)
+    _garble(tmp_path / "lock.txt", 0, " time  vref  vlp")
+    assert fails(run_post("macro_post.py", tmp_path))
+    write_lock(tmp_path, wrdata, vc=-0.2)
     assert fails(run_post("macro_post.py", tmp_path))
     (tmp_path / "lock.txt").unlink()
     assert fails(run_post("macro_post.py", tmp_path))
@@ -219,9 +226,14 @@ TAU      = 3e-6
 
 
 def write_wake(folder, wrdata, tau=TAU, length=50e-6, current=0.8e-3,
-               meta="release 5.0e-06\npreset_end 6.0e-06\n"):
+               meta="release 5.0e-06\npreset_end 6.0e-06\n", lag_deg=-90.5):
     """vc held at 70 % until the preset ends, then stepping to 80 % and settling."""
     time = grid(length, 10e-9)
+    omega = 2 * np.pi * 2e6
+    # Rounding puts the edge samples exactly at the mid level.
+    vref = 0.15 * np.sign(np.round(np.sin(omega * time), 9))
+    vlp = 0.17 * np.sin(omega * time + np.radians(lag_deg))
+    wrdata(folder / "lock.txt", ("time", "vref", "vlp"), time, vref, vlp)
     elapsed = np.clip(time - PRESET, 0.0, None)
     vc = np.where(time < PRESET, 0.7 * FINAL_V, FINAL_V * (1 - 0.2 * np.exp(-elapsed / tau)))
     reference = np.cos(2 * np.pi * 2e6 * time)
@@ -239,6 +251,8 @@ def test_wake_figures(tmp_path, wrdata, run_post, figures):
     assert result["preset_err_pct"] == pytest.approx(-30.0, abs=1e-3)
     assert result["ripple_pct"] == pytest.approx(0.2, abs=1e-3)
     assert result["idd_ma"] == pytest.approx(0.8, abs=1e-6)
+    assert result["vc_v"] == pytest.approx(FINAL_V, abs=1e-6)
+    assert result["lock_phase_deg"] == pytest.approx(-90.5, abs=0.05)
 
 
 @pytest.mark.parametrize("options", [
@@ -250,6 +264,9 @@ def test_wake_figures(tmp_path, wrdata, run_post, figures):
     {"tau": 30e-6},
     {"length": 15e-6},
     {"current": -0.8e-3},
+    {"lag_deg": -94.0},
+    {"lag_deg": -86.0},
+    {"lag_deg": 90.0},
 ])
 def test_wake_rejects_bad_record(tmp_path, wrdata, run_post, options):
     write_wake(tmp_path, wrdata, **options)
