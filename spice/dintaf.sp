@@ -4,6 +4,13 @@
 
 .subckt dintaf inp inn outp outn clk_ref pd vdd vss
 
+* Pin routes
+* Without their wire load the pd and clk_ref pins are bare gate nodes behind the
+* source resistance, and the kit's MOS models stopped there at clock edges with
+* "timestep too small" (sf, 3.3 V, 27 C).
+xwpd    pd      vss cparasitic C=20f
+xwclk   clk_ref vss cparasitic C=20f
+
 * Bias and reference clock
 xbias   pd pd_b ready vcm vbn vbp vdd vss bias
 xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok vdd vss refdrv
