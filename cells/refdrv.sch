@@ -17,6 +17,7 @@ C {opin.sym} 0 240 0 0 {name=p7 lab=lo_b}
 C {opin.sym} 0 280 0 0 {name=p8 lab=refp}
 C {opin.sym} 0 320 0 0 {name=p9 lab=refn}
 C {opin.sym} 0 360 0 0 {name=p10 lab=clk_ok}
+C {opin.sym} 0 380 0 0 {name=p13 lab=stall}
 C {iopin.sym} 0 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 0 440 0 0 {name=p12 lab=vss}
 T {Gated clock input} 300 -90 0 0 0.3 0.3 {}
@@ -111,10 +112,10 @@ C {lab_pin.sym} 420 490 0 1 {name=l57 lab=lo_b_n}
 C {lab_pin.sym} 380 520 0 0 {name=l58 lab=phase_p}
 C {lab_pin.sym} 420 550 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 420 520 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 520 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 520 0 0 {name=M16 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 550 0 1 {name=l61 lab=lo_b_n}
 C {lab_pin.sym} 640 520 0 0 {name=l62 lab=phase_p}
-C {lab_pin.sym} 680 490 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 680 490 0 1 {name=l63 lab=lo_b_n_mid}
 C {lab_pin.sym} 680 520 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 520 0 0 {name=M17 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 490 0 1 {name=l65 lab=lo_b}
@@ -133,10 +134,10 @@ C {lab_pin.sym} 1460 490 0 1 {name=l73 lab=lo_n}
 C {lab_pin.sym} 1420 520 0 0 {name=l74 lab=phase_q}
 C {lab_pin.sym} 1460 550 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1460 520 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 520 0 0 {name=M20 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 520 0 0 {name=M20 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 550 0 1 {name=l77 lab=lo_n}
 C {lab_pin.sym} 1680 520 0 0 {name=l78 lab=phase_q}
-C {lab_pin.sym} 1720 490 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1720 490 0 1 {name=l79 lab=lo_n_mid}
 C {lab_pin.sym} 1720 520 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 520 0 0 {name=M21 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 490 0 1 {name=l81 lab=lo}
@@ -356,3 +357,380 @@ The buffer pair runs in weak inversion to keep its output resistance low.} 2480 
 T {Each lo half period dumps one pump capacitor into hold. A clock stopped
 at either level leaves hold to the quarter-unit sink, and clk_ok falls
 about 2 us later.} 2480 480 0 0 0.25 0.25 {}
+T {Missing-edge timer} 300 2160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2250 0 0 {name=M50 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2280 0 1 {name=l300 lab=ramp_a}
+C {lab_pin.sym} 280 2250 0 0 {name=l301 lab=vbp}
+C {lab_pin.sym} 320 2220 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 320 2250 0 1 {name=l303 lab=vdd}
+T {quarter unit} 240 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2250 0 0 {name=M51 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2220 0 1 {name=l304 lab=ramp_a}
+C {lab_pin.sym} 540 2250 0 0 {name=l305 lab=clk_n}
+C {lab_pin.sym} 580 2280 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 580 2250 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 820 2250 0 0 {name=C11 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 2220 0 1 {name=l308 lab=ramp_a}
+C {lab_pin.sym} 820 2280 0 1 {name=l309 lab=vss}
+T {1.0 pF} 890 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2250 0 0 {name=M52 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2280 0 1 {name=l310 lab=ramp_b}
+C {lab_pin.sym} 1060 2250 0 0 {name=l311 lab=vbp}
+C {lab_pin.sym} 1100 2220 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 1100 2250 0 1 {name=l313 lab=vdd}
+T {quarter unit} 1020 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 2250 0 0 {name=M53 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2220 0 1 {name=l314 lab=ramp_b}
+C {lab_pin.sym} 1320 2250 0 0 {name=l315 lab=clk}
+C {lab_pin.sym} 1360 2280 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 1360 2250 0 1 {name=l317 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2250 0 0 {name=M54 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2220 0 1 {name=l318 lab=ramp_b}
+C {lab_pin.sym} 1580 2250 0 0 {name=l319 lab=pd}
+C {lab_pin.sym} 1620 2280 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 1620 2250 0 1 {name=l321 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1860 2250 0 0 {name=C12 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 2220 0 1 {name=l322 lab=ramp_b}
+C {lab_pin.sym} 1860 2280 0 1 {name=l323 lab=vss}
+T {1.0 pF} 1930 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2250 0 0 {name=M55 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 2280 0 1 {name=l324 lab=ramp_high}
+C {lab_pin.sym} 2100 2250 0 0 {name=l325 lab=vbp}
+C {lab_pin.sym} 2140 2220 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 2140 2250 0 1 {name=l327 lab=vdd}
+T {three quarter units} 2060 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 2250 0 0 {name=M56 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 2220 0 1 {name=l328 lab=ramp_high}
+C {lab_pin.sym} 2360 2250 0 0 {name=l329 lab=clk_n}
+C {lab_pin.sym} 2400 2280 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 2400 2250 0 1 {name=l331 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2640 2250 0 0 {name=C13 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2640 2220 0 1 {name=l332 lab=ramp_high}
+C {lab_pin.sym} 2640 2280 0 1 {name=l333 lab=vss}
+T {0.5 pF, six times the slope} 2710 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2510 0 0 {name=M57 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2540 0 1 {name=l334 lab=ramp_low}
+C {lab_pin.sym} 280 2510 0 0 {name=l335 lab=vbp}
+C {lab_pin.sym} 320 2480 0 1 {name=l336 lab=vdd}
+C {lab_pin.sym} 320 2510 0 1 {name=l337 lab=vdd}
+T {three quarter units} 240 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2510 0 0 {name=M58 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2480 0 1 {name=l338 lab=ramp_low}
+C {lab_pin.sym} 540 2510 0 0 {name=l339 lab=clk}
+C {lab_pin.sym} 580 2540 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 580 2510 0 1 {name=l341 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 2510 0 0 {name=M59 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2480 0 1 {name=l342 lab=ramp_low}
+C {lab_pin.sym} 800 2510 0 0 {name=l343 lab=pd}
+C {lab_pin.sym} 840 2540 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 840 2510 0 1 {name=l345 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 2510 0 0 {name=C14 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 2480 0 1 {name=l346 lab=ramp_low}
+C {lab_pin.sym} 1080 2540 0 1 {name=l347 lab=vss}
+T {0.5 pF, six times the slope} 1150 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2510 0 0 {name=M60 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 2540 0 1 {name=l348 lab=sense_a}
+C {lab_pin.sym} 1320 2510 0 0 {name=l349 lab=vbp}
+C {lab_pin.sym} 1360 2480 0 1 {name=l350 lab=vdd}
+C {lab_pin.sym} 1360 2510 0 1 {name=l351 lab=vdd}
+T {follower bias, one unit} 1280 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2510 0 0 {name=M61 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2540 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 1580 2510 0 0 {name=l353 lab=ramp_a}
+C {lab_pin.sym} 1620 2480 0 1 {name=l354 lab=sense_a}
+C {lab_pin.sym} 1620 2510 0 1 {name=l355 lab=sense_a}
+T {level shift} 1540 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 2510 0 0 {name=M62 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 2540 0 1 {name=l356 lab=sense_b}
+C {lab_pin.sym} 1840 2510 0 0 {name=l357 lab=vbp}
+C {lab_pin.sym} 1880 2480 0 1 {name=l358 lab=vdd}
+C {lab_pin.sym} 1880 2510 0 1 {name=l359 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2510 0 0 {name=M63 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 2540 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 2100 2510 0 0 {name=l361 lab=ramp_b}
+C {lab_pin.sym} 2140 2480 0 1 {name=l362 lab=sense_b}
+C {lab_pin.sym} 2140 2510 0 1 {name=l363 lab=sense_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2510 0 0 {name=M64 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2540 0 1 {name=l364 lab=sense_high}
+C {lab_pin.sym} 2360 2510 0 0 {name=l365 lab=vbp}
+C {lab_pin.sym} 2400 2480 0 1 {name=l366 lab=vdd}
+C {lab_pin.sym} 2400 2510 0 1 {name=l367 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 2510 0 0 {name=M65 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 2540 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 2620 2510 0 0 {name=l369 lab=ramp_high}
+C {lab_pin.sym} 2660 2480 0 1 {name=l370 lab=sense_high}
+C {lab_pin.sym} 2660 2510 0 1 {name=l371 lab=sense_high}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2770 0 0 {name=M66 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2800 0 1 {name=l372 lab=sense_low}
+C {lab_pin.sym} 280 2770 0 0 {name=l373 lab=vbp}
+C {lab_pin.sym} 320 2740 0 1 {name=l374 lab=vdd}
+C {lab_pin.sym} 320 2770 0 1 {name=l375 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 2770 0 0 {name=M67 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 2800 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 540 2770 0 0 {name=l377 lab=ramp_low}
+C {lab_pin.sym} 580 2740 0 1 {name=l378 lab=sense_low}
+C {lab_pin.sym} 580 2770 0 1 {name=l379 lab=sense_low}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 2770 0 0 {name=M68 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2740 0 1 {name=l380 lab=high_tap}
+C {lab_pin.sym} 800 2770 0 0 {name=l381 lab=running}
+C {lab_pin.sym} 840 2800 0 1 {name=l382 lab=sense_high}
+C {lab_pin.sym} 840 2770 0 1 {name=l383 lab=vss}
+T {opens while stalled} 760 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2770 0 0 {name=M78 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2740 0 1 {name=l384 lab=low_tap}
+C {lab_pin.sym} 1060 2770 0 0 {name=l385 lab=running}
+C {lab_pin.sym} 1100 2800 0 1 {name=l386 lab=sense_low}
+C {lab_pin.sym} 1100 2770 0 1 {name=l387 lab=vss}
+C {sg13g2_pr/rppd.sym} 1340 2770 0 0 {name=R3 w=0.5e-6 l=61.5e-6 model=rppd body=vss spiceprefix=X b=39 m=1}
+C {lab_pin.sym} 1340 2740 0 1 {name=l388 lab=high_tap}
+C {lab_pin.sym} 1340 2800 0 1 {name=l389 lab=mean}
+T {1.28 M} 1410 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2770 0 0 {name=R4 w=0.5e-6 l=61.5e-6 model=rppd body=vss spiceprefix=X b=39 m=1}
+C {lab_pin.sym} 1600 2740 0 1 {name=l390 lab=low_tap}
+C {lab_pin.sym} 1600 2800 0 1 {name=l391 lab=mean}
+T {1.28 M} 1670 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1860 2770 0 0 {name=C15 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 2740 0 1 {name=l392 lab=mean}
+C {lab_pin.sym} 1860 2800 0 1 {name=l393 lab=vss}
+T {3.0 pF, mean of both ramps} 1930 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2770 0 0 {name=M69 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 2800 0 1 {name=l394 lab=mean}
+C {lab_pin.sym} 2100 2770 0 0 {name=l395 lab=pd_b}
+C {lab_pin.sym} 2140 2740 0 1 {name=l396 lab=vdd}
+C {lab_pin.sym} 2140 2770 0 1 {name=l397 lab=vdd}
+T {starts high} 2060 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2770 0 0 {name=M70 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2800 0 1 {name=l398 lab=tail_a}
+C {lab_pin.sym} 2360 2770 0 0 {name=l399 lab=vbp}
+C {lab_pin.sym} 2400 2740 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 2400 2770 0 1 {name=l401 lab=vdd}
+T {two units} 2320 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 2770 0 0 {name=M71 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 2800 0 1 {name=l402 lab=cmp_a}
+C {lab_pin.sym} 2620 2770 0 0 {name=l403 lab=sense_a}
+C {lab_pin.sym} 2660 2740 0 1 {name=l404 lab=tail_a}
+C {lab_pin.sym} 2660 2770 0 1 {name=l405 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3030 0 0 {name=M72 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3060 0 1 {name=l406 lab=mirror_a}
+C {lab_pin.sym} 280 3030 0 0 {name=l407 lab=mean}
+C {lab_pin.sym} 320 3000 0 1 {name=l408 lab=tail_a}
+C {lab_pin.sym} 320 3030 0 1 {name=l409 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 3030 0 0 {name=M73 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3000 0 1 {name=l410 lab=mirror_a}
+C {lab_pin.sym} 540 3030 0 0 {name=l411 lab=mirror_a}
+C {lab_pin.sym} 580 3060 0 1 {name=l412 lab=vss}
+C {lab_pin.sym} 580 3030 0 1 {name=l413 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 3030 0 0 {name=M74 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3000 0 1 {name=l414 lab=cmp_a}
+C {lab_pin.sym} 800 3030 0 0 {name=l415 lab=mirror_a}
+C {lab_pin.sym} 840 3060 0 1 {name=l416 lab=vss}
+C {lab_pin.sym} 840 3030 0 1 {name=l417 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3030 0 0 {name=M75 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3060 0 1 {name=l418 lab=cmp_a}
+C {lab_pin.sym} 1060 3030 0 0 {name=l419 lab=pd_b}
+C {lab_pin.sym} 1100 3000 0 1 {name=l420 lab=vdd}
+C {lab_pin.sym} 1100 3030 0 1 {name=l421 lab=vdd}
+T {running in power-down} 1020 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3030 0 0 {name=M76 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3060 0 1 {name=l422 lab=late_a}
+C {lab_pin.sym} 1320 3030 0 0 {name=l423 lab=cmp_a}
+C {lab_pin.sym} 1360 3000 0 1 {name=l424 lab=vdd}
+C {lab_pin.sym} 1360 3030 0 1 {name=l425 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3030 0 0 {name=M77 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3000 0 1 {name=l426 lab=late_a}
+C {lab_pin.sym} 1580 3030 0 0 {name=l427 lab=cmp_a}
+C {lab_pin.sym} 1620 3060 0 1 {name=l428 lab=vss}
+C {lab_pin.sym} 1620 3030 0 1 {name=l429 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3030 0 0 {name=M80 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 3060 0 1 {name=l430 lab=tail_b}
+C {lab_pin.sym} 1840 3030 0 0 {name=l431 lab=vbp}
+C {lab_pin.sym} 1880 3000 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 1880 3030 0 1 {name=l433 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 3030 0 0 {name=M81 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 3060 0 1 {name=l434 lab=cmp_b}
+C {lab_pin.sym} 2100 3030 0 0 {name=l435 lab=sense_b}
+C {lab_pin.sym} 2140 3000 0 1 {name=l436 lab=tail_b}
+C {lab_pin.sym} 2140 3030 0 1 {name=l437 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 3030 0 0 {name=M82 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 3060 0 1 {name=l438 lab=mirror_b}
+C {lab_pin.sym} 2360 3030 0 0 {name=l439 lab=mean}
+C {lab_pin.sym} 2400 3000 0 1 {name=l440 lab=tail_b}
+C {lab_pin.sym} 2400 3030 0 1 {name=l441 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 3030 0 0 {name=M83 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 3000 0 1 {name=l442 lab=mirror_b}
+C {lab_pin.sym} 2620 3030 0 0 {name=l443 lab=mirror_b}
+C {lab_pin.sym} 2660 3060 0 1 {name=l444 lab=vss}
+C {lab_pin.sym} 2660 3030 0 1 {name=l445 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3290 0 0 {name=M84 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3260 0 1 {name=l446 lab=cmp_b}
+C {lab_pin.sym} 280 3290 0 0 {name=l447 lab=mirror_b}
+C {lab_pin.sym} 320 3320 0 1 {name=l448 lab=vss}
+C {lab_pin.sym} 320 3290 0 1 {name=l449 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 3290 0 0 {name=M85 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 3320 0 1 {name=l450 lab=cmp_b}
+C {lab_pin.sym} 540 3290 0 0 {name=l451 lab=pd_b}
+C {lab_pin.sym} 580 3260 0 1 {name=l452 lab=vdd}
+C {lab_pin.sym} 580 3290 0 1 {name=l453 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 3290 0 0 {name=M86 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 3320 0 1 {name=l454 lab=late_b}
+C {lab_pin.sym} 800 3290 0 0 {name=l455 lab=cmp_b}
+C {lab_pin.sym} 840 3260 0 1 {name=l456 lab=vdd}
+C {lab_pin.sym} 840 3290 0 1 {name=l457 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3290 0 0 {name=M87 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3260 0 1 {name=l458 lab=late_b}
+C {lab_pin.sym} 1060 3290 0 0 {name=l459 lab=cmp_b}
+C {lab_pin.sym} 1100 3320 0 1 {name=l460 lab=vss}
+C {lab_pin.sym} 1100 3290 0 1 {name=l461 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3290 0 0 {name=M88 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3320 0 1 {name=l462 lab=running_mid}
+C {lab_pin.sym} 1320 3290 0 0 {name=l463 lab=late_a}
+C {lab_pin.sym} 1360 3260 0 1 {name=l464 lab=vdd}
+C {lab_pin.sym} 1360 3290 0 1 {name=l465 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3290 0 0 {name=M89 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3320 0 1 {name=l466 lab=running}
+C {lab_pin.sym} 1580 3290 0 0 {name=l467 lab=late_b}
+C {lab_pin.sym} 1620 3260 0 1 {name=l468 lab=running_mid}
+C {lab_pin.sym} 1620 3290 0 1 {name=l469 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 3290 0 0 {name=M90 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 3260 0 1 {name=l470 lab=running}
+C {lab_pin.sym} 1840 3290 0 0 {name=l471 lab=late_a}
+C {lab_pin.sym} 1880 3320 0 1 {name=l472 lab=vss}
+C {lab_pin.sym} 1880 3290 0 1 {name=l473 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 3290 0 0 {name=M91 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 3260 0 1 {name=l474 lab=running}
+C {lab_pin.sym} 2100 3290 0 0 {name=l475 lab=late_b}
+C {lab_pin.sym} 2140 3320 0 1 {name=l476 lab=vss}
+C {lab_pin.sym} 2140 3290 0 1 {name=l477 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 3290 0 0 {name=M100 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 3260 0 1 {name=l478 lab=stall}
+C {lab_pin.sym} 2360 3290 0 0 {name=l479 lab=running}
+C {lab_pin.sym} 2400 3320 0 1 {name=l480 lab=vss}
+C {lab_pin.sym} 2400 3290 0 1 {name=l481 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 3290 0 0 {name=M101 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 3320 0 1 {name=l482 lab=stall}
+C {lab_pin.sym} 2620 3290 0 0 {name=l483 lab=running}
+C {lab_pin.sym} 2660 3260 0 1 {name=l484 lab=vdd}
+C {lab_pin.sym} 2660 3290 0 1 {name=l485 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 300 3550 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 3520 0 1 {name=l486 lab=late_a}
+C {lab_pin.sym} 300 3580 0 1 {name=l487 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 3550 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 560 3520 0 1 {name=l488 lab=late_b}
+C {lab_pin.sym} 560 3580 0 1 {name=l489 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 3550 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 820 3520 0 1 {name=l490 lab=running}
+C {lab_pin.sym} 820 3580 0 1 {name=l491 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3550 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1080 3520 0 1 {name=l492 lab=cmp_a}
+C {lab_pin.sym} 1080 3580 0 1 {name=l493 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 3550 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1340 3520 0 1 {name=l494 lab=cmp_b}
+C {lab_pin.sym} 1340 3580 0 1 {name=l495 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3550 0 0 {name=M100 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3520 0 1 {name=l496 lab=stall}
+C {lab_pin.sym} 1580 3550 0 0 {name=l497 lab=running}
+C {lab_pin.sym} 1620 3580 0 1 {name=l498 lab=vss}
+C {lab_pin.sym} 1620 3550 0 1 {name=l499 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3550 0 0 {name=M101 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 3580 0 1 {name=l500 lab=stall}
+C {lab_pin.sym} 1840 3550 0 0 {name=l501 lab=running}
+C {lab_pin.sym} 1880 3520 0 1 {name=l502 lab=vdd}
+C {lab_pin.sym} 1880 3550 0 1 {name=l503 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 3550 0 0 {name=M92 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 3520 0 1 {name=l504 lab=lo_n}
+C {lab_pin.sym} 2100 3550 0 0 {name=l505 lab=late_a}
+C {lab_pin.sym} 2140 3580 0 1 {name=l506 lab=vss}
+C {lab_pin.sym} 2140 3550 0 1 {name=l507 lab=vss}
+T {NOR3 with M19} 2060 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 3550 0 0 {name=M93 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 3520 0 1 {name=l508 lab=lo_n}
+C {lab_pin.sym} 2360 3550 0 0 {name=l509 lab=late_b}
+C {lab_pin.sym} 2400 3580 0 1 {name=l510 lab=vss}
+C {lab_pin.sym} 2400 3550 0 1 {name=l511 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 3550 0 0 {name=M94 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 3580 0 1 {name=l512 lab=lo_n_top}
+C {lab_pin.sym} 2620 3550 0 0 {name=l513 lab=late_a}
+C {lab_pin.sym} 2660 3520 0 1 {name=l514 lab=vdd}
+C {lab_pin.sym} 2660 3550 0 1 {name=l515 lab=vdd}
+T {NOR3 with M20} 2580 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3810 0 0 {name=M95 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3840 0 1 {name=l516 lab=lo_n_mid}
+C {lab_pin.sym} 280 3810 0 0 {name=l517 lab=late_b}
+C {lab_pin.sym} 320 3780 0 1 {name=l518 lab=lo_n_top}
+C {lab_pin.sym} 320 3810 0 1 {name=l519 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 3810 0 0 {name=M96 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3780 0 1 {name=l520 lab=lo_b_n}
+C {lab_pin.sym} 540 3810 0 0 {name=l521 lab=late_a}
+C {lab_pin.sym} 580 3840 0 1 {name=l522 lab=vss}
+C {lab_pin.sym} 580 3810 0 1 {name=l523 lab=vss}
+T {NOR3 with M15} 500 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 3810 0 0 {name=M97 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3780 0 1 {name=l524 lab=lo_b_n}
+C {lab_pin.sym} 800 3810 0 0 {name=l525 lab=late_b}
+C {lab_pin.sym} 840 3840 0 1 {name=l526 lab=vss}
+C {lab_pin.sym} 840 3810 0 1 {name=l527 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3810 0 0 {name=M98 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3840 0 1 {name=l528 lab=lo_b_n_top}
+C {lab_pin.sym} 1060 3810 0 0 {name=l529 lab=late_a}
+C {lab_pin.sym} 1100 3780 0 1 {name=l530 lab=vdd}
+C {lab_pin.sym} 1100 3810 0 1 {name=l531 lab=vdd}
+T {NOR3 with M16} 1020 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3810 0 0 {name=M99 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3840 0 1 {name=l532 lab=lo_b_n_mid}
+C {lab_pin.sym} 1320 3810 0 0 {name=l533 lab=late_b}
+C {lab_pin.sym} 1360 3780 0 1 {name=l534 lab=lo_b_n_top}
+C {lab_pin.sym} 1360 3810 0 1 {name=l535 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1600 3810 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3780 0 1 {name=l536 lab=stall}
+C {lab_pin.sym} 1600 3840 0 1 {name=l537 lab=vss}
+T {More wire loads} 300 4130 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 300 4220 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 4190 0 1 {name=l538 lab=clk}
+C {lab_pin.sym} 300 4250 0 1 {name=l539 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 4220 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 4190 0 1 {name=l540 lab=phase_p}
+C {lab_pin.sym} 560 4250 0 1 {name=l541 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 4220 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 820 4190 0 1 {name=l542 lab=phase_q}
+C {lab_pin.sym} 820 4250 0 1 {name=l543 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4220 0 0 {name=C25 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 4190 0 1 {name=l544 lab=latch_p}
+C {lab_pin.sym} 1080 4250 0 1 {name=l545 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 4220 0 0 {name=C26 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1340 4190 0 1 {name=l546 lab=latch_q}
+C {lab_pin.sym} 1340 4250 0 1 {name=l547 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 4220 0 0 {name=C27 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 4190 0 1 {name=l548 lab=lo_n}
+C {lab_pin.sym} 1600 4250 0 1 {name=l549 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1860 4220 0 0 {name=C28 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1860 4190 0 1 {name=l550 lab=lo_b_n}
+C {lab_pin.sym} 1860 4250 0 1 {name=l551 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2120 4220 0 0 {name=C29 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2120 4190 0 1 {name=l552 lab=pd}
+C {lab_pin.sym} 2120 4250 0 1 {name=l553 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 4220 0 0 {name=C30 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2380 4190 0 1 {name=l554 lab=steer}
+C {lab_pin.sym} 2380 4250 0 1 {name=l555 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 4220 0 0 {name=C31 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2640 4190 0 1 {name=l556 lab=pump_a}
+C {lab_pin.sym} 2640 4250 0 1 {name=l557 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 4480 0 0 {name=C32 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 4450 0 1 {name=l558 lab=pump_b}
+C {lab_pin.sym} 300 4510 0 1 {name=l559 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 4480 0 0 {name=C33 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 4450 0 1 {name=l560 lab=ok_n}
+C {lab_pin.sym} 560 4510 0 1 {name=l561 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 4480 0 0 {name=C34 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 820 4450 0 1 {name=l562 lab=clk_ok}
+C {lab_pin.sym} 820 4510 0 1 {name=l563 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4480 0 0 {name=C35 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 4450 0 1 {name=l564 lab=gate_mid}
+C {lab_pin.sym} 1080 4510 0 1 {name=l565 lab=vss}
+T {Ramps a and b run in the high and low half periods and are reset in the other.
+Ramps high and low run six times faster, and the mean of both, taken through
+followers so that the ramps see no load, sits at 1.5 times the normal peak of
+a and b whatever the bias current, the capacitance and the clock period. A ramp
+that passes the mean marks a missing edge about a quarter period late, and then
+lo and lo_b are both held high, which balances the quad of phase_detect and
+zeroes the reference. The mean is held while stalled. The first edge that
+returns resets the late ramp and releases lo at once.} 2480 600 0 0 0.25 0.25 {}

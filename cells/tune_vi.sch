@@ -12,6 +12,7 @@ C {iopin.sym} 0 30 0 0 {name=p2 lab=vc}
 C {ipin.sym} 0 60 0 0 {name=p3 lab=pd_b}
 C {ipin.sym} 0 90 0 0 {name=p4 lab=ready}
 C {ipin.sym} 0 120 0 0 {name=p5 lab=clk_ok}
+C {ipin.sym} 0 135 0 0 {name=p11 lab=stall}
 C {opin.sym} 0 150 0 0 {name=p6 lab=vtune}
 C {ipin.sym} 0 180 0 0 {name=p7 lab=vbn}
 C {ipin.sym} 0 210 0 0 {name=p8 lab=vbp}
@@ -319,3 +320,87 @@ C {lab_pin.sym} 2880 2150 0 0 {name=l210 lab=hold}
 C {lab_pin.sym} 2920 2180 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 2920 2150 0 1 {name=l212 lab=vss}
 T {hold = not(pd_b and ready and clk_ok and (reached or run))} 1400 2860 0 0 0.2 0.2 {}
+T {Ripple capacitor hold while the clock is stalled} 300 3010 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3100 0 0 {name=M48 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3070 0 1 {name=l400 lab=hold_tail}
+C {lab_pin.sym} 280 3100 0 0 {name=l401 lab=vbn}
+C {lab_pin.sym} 320 3130 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 320 3100 0 1 {name=l403 lab=vss}
+T {one bias unit} 240 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 3100 0 0 {name=M49 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3070 0 1 {name=l404 lab=hold_source}
+C {lab_pin.sym} 540 3100 0 0 {name=l405 lab=stall}
+C {lab_pin.sym} 580 3130 0 1 {name=l406 lab=hold_tail}
+C {lab_pin.sym} 580 3100 0 1 {name=l407 lab=vss}
+T {on while stalled} 500 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 3100 0 0 {name=M50 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3070 0 1 {name=l408 lab=hold_mirror}
+C {lab_pin.sym} 800 3100 0 0 {name=l409 lab=vc}
+C {lab_pin.sym} 840 3130 0 1 {name=l410 lab=hold_source}
+C {lab_pin.sym} 840 3100 0 1 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3100 0 0 {name=M51 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3070 0 1 {name=l412 lab=iin}
+C {lab_pin.sym} 1060 3100 0 0 {name=l413 lab=iin}
+C {lab_pin.sym} 1100 3130 0 1 {name=l414 lab=hold_source}
+C {lab_pin.sym} 1100 3100 0 1 {name=l415 lab=vss}
+T {unity feedback} 1020 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3100 0 0 {name=M52 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3130 0 1 {name=l416 lab=hold_mirror}
+C {lab_pin.sym} 1320 3100 0 0 {name=l417 lab=hold_mirror}
+C {lab_pin.sym} 1360 3070 0 1 {name=l418 lab=vdd}
+C {lab_pin.sym} 1360 3100 0 1 {name=l419 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=M53 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3130 0 1 {name=l420 lab=iin}
+C {lab_pin.sym} 1580 3100 0 0 {name=l421 lab=hold_mirror}
+C {lab_pin.sym} 1620 3070 0 1 {name=l422 lab=vdd}
+C {lab_pin.sym} 1620 3100 0 1 {name=l423 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3100 0 0 {name=M54 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 3130 0 1 {name=l424 lab=hold_mirror}
+C {lab_pin.sym} 1840 3100 0 0 {name=l425 lab=stall}
+C {lab_pin.sym} 1880 3070 0 1 {name=l426 lab=vdd}
+C {lab_pin.sym} 1880 3100 0 1 {name=l427 lab=vdd}
+T {off while running} 1800 3150 0 0 0.2 0.2 {}
+T {More wire loads} 300 3400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3490 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 3460 0 1 {name=l428 lab=pd}
+C {lab_pin.sym} 300 3520 0 1 {name=l429 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 3490 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 3460 0 1 {name=l430 lab=hold}
+C {lab_pin.sym} 560 3520 0 1 {name=l431 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 3490 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 820 3460 0 1 {name=l432 lab=run}
+C {lab_pin.sym} 820 3520 0 1 {name=l433 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3490 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1080 3460 0 1 {name=l434 lab=reached}
+C {lab_pin.sym} 1080 3520 0 1 {name=l435 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 3490 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1340 3460 0 1 {name=l436 lab=below}
+C {lab_pin.sym} 1340 3520 0 1 {name=l437 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3490 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 3460 0 1 {name=l438 lab=compare}
+C {lab_pin.sym} 1600 3520 0 1 {name=l439 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1860 3490 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1860 3460 0 1 {name=l440 lab=set_pullup}
+C {lab_pin.sym} 1860 3520 0 1 {name=l441 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2120 3490 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2120 3460 0 1 {name=l442 lab=stack_1}
+C {lab_pin.sym} 2120 3520 0 1 {name=l443 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 3490 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2380 3460 0 1 {name=l444 lab=stack_2}
+C {lab_pin.sym} 2380 3520 0 1 {name=l445 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 3490 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 3460 0 1 {name=l446 lab=stack_3}
+C {lab_pin.sym} 2640 3520 0 1 {name=l447 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 3750 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 3720 0 1 {name=l448 lab=mirror}
+C {lab_pin.sym} 300 3780 0 1 {name=l449 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 3750 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 3720 0 1 {name=l450 lab=tail}
+C {lab_pin.sym} 560 3780 0 1 {name=l451 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 3750 0 0 {name=C21 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 820 3720 0 1 {name=l452 lab=degeneration}
+C {lab_pin.sym} 820 3780 0 1 {name=l453 lab=vss}
+T {While refdrv flags a stalled clock, the unity buffer M48 to M54 holds iin at vc.
+It takes up the charge that the detector delivered between the missing edge and the
+flag, and the residue of its slow output mirror, which would otherwise pass
+through R1 into the loop capacitor.} 300 4050 0 0 0.25 0.25 {}

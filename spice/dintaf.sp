@@ -13,11 +13,11 @@ xwclk   clk_ref vss cparasitic C=20f
 
 * Bias and reference clock
 xbias   pd pd_b ready vcm vbn vbp vdd vss bias
-xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok vdd vss refdrv
+xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss refdrv
 
 * Tuning loop
 xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd vss master
-xtune   lo lo_b lpp lpn pd_b ready clk_ok vc vtune vbn vbp vdd vss tune
+xtune   lo lo_b lpp lpn pd_b ready clk_ok stall vc vtune vbn vbp vdd vss tune
 
 * Signal path
 xslave  inp inn outp outn vcm vtune ready vbn vbp vdd vss slave
