@@ -626,16 +626,6 @@ C {lab_pin.sym} 1080 3580 0 1 {name=l493 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1340 3550 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1340 3520 0 1 {name=l494 lab=cmp_b}
 C {lab_pin.sym} 1340 3580 0 1 {name=l495 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3550 0 0 {name=M100 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3520 0 1 {name=l496 lab=stall}
-C {lab_pin.sym} 1580 3550 0 0 {name=l497 lab=running}
-C {lab_pin.sym} 1620 3580 0 1 {name=l498 lab=vss}
-C {lab_pin.sym} 1620 3550 0 1 {name=l499 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3550 0 0 {name=M101 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 3580 0 1 {name=l500 lab=stall}
-C {lab_pin.sym} 1840 3550 0 0 {name=l501 lab=running}
-C {lab_pin.sym} 1880 3520 0 1 {name=l502 lab=vdd}
-C {lab_pin.sym} 1880 3550 0 1 {name=l503 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2120 3550 0 0 {name=M92 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 3520 0 1 {name=l504 lab=lo_n}
 C {lab_pin.sym} 2100 3550 0 0 {name=l505 lab=late_a}
