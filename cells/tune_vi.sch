@@ -329,7 +329,7 @@ C {lab_pin.sym} 320 3100 0 1 {name=l403 lab=vss}
 T {one bias unit} 240 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 3100 0 0 {name=M49 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 3070 0 1 {name=l404 lab=hold_source}
-C {lab_pin.sym} 540 3100 0 0 {name=l405 lab=stall}
+C {lab_pin.sym} 540 3100 0 0 {name=l405 lab=hold_iin}
 C {lab_pin.sym} 580 3130 0 1 {name=l406 lab=hold_tail}
 C {lab_pin.sym} 580 3100 0 1 {name=l407 lab=vss}
 T {on while stalled} 500 3150 0 0 0.2 0.2 {}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1620 3070 0 1 {name=l422 lab=vdd}
 C {lab_pin.sym} 1620 3100 0 1 {name=l423 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3100 0 0 {name=M54 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 3130 0 1 {name=l424 lab=hold_mirror}
-C {lab_pin.sym} 1840 3100 0 0 {name=l425 lab=stall}
+C {lab_pin.sym} 1840 3100 0 0 {name=l425 lab=hold_iin}
 C {lab_pin.sym} 1880 3070 0 1 {name=l426 lab=vdd}
 C {lab_pin.sym} 1880 3100 0 1 {name=l427 lab=vdd}
 T {off while running} 1800 3150 0 0 0.2 0.2 {}
@@ -400,7 +400,45 @@ C {lab_pin.sym} 560 3780 0 1 {name=l451 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 820 3750 0 0 {name=C21 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 820 3720 0 1 {name=l452 lab=degeneration}
 C {lab_pin.sym} 820 3780 0 1 {name=l453 lab=vss}
-T {While refdrv flags a stalled clock, the unity buffer M48 to M54 holds iin at vc.
-It takes up the charge that the detector delivered between the missing edge and the
-flag, and the residue of its slow output mirror, which would otherwise pass
-through R1 into the loop capacitor.} 300 4050 0 0 0.25 0.25 {}
+T {While refdrv flags a stalled clock, and for about 1 us after the clock returns,
+the unity buffer M48 to M54 holds iin at vc. It takes up the charge that the
+detector delivers between the missing edge and the flag, and while the master
+restarts from a zero reference, which would otherwise pass through R1 into the
+loop capacitor. The extension is a bias-current ramp, so it spreads with the
+corners, and only its lower end matters.} 300 4050 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 3100 0 0 {name=M55 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 3130 0 1 {name=l500 lab=extend_n}
+C {lab_pin.sym} 2100 3100 0 0 {name=l501 lab=vbp}
+C {lab_pin.sym} 2140 3070 0 1 {name=l502 lab=vdd}
+C {lab_pin.sym} 2140 3100 0 1 {name=l503 lab=vdd}
+T {quarter unit} 2060 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 3100 0 0 {name=M56 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 3070 0 1 {name=l504 lab=extend_n}
+C {lab_pin.sym} 2360 3100 0 0 {name=l505 lab=stall}
+C {lab_pin.sym} 2400 3130 0 1 {name=l506 lab=vss}
+C {lab_pin.sym} 2400 3100 0 1 {name=l507 lab=vss}
+T {restarts the ramp} 2320 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 3100 0 0 {name=M57 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 3130 0 1 {name=l508 lab=extend_n}
+C {lab_pin.sym} 2620 3100 0 0 {name=l509 lab=pd_b}
+C {lab_pin.sym} 2660 3070 0 1 {name=l510 lab=vdd}
+C {lab_pin.sym} 2660 3100 0 1 {name=l511 lab=vdd}
+T {idle high} 2580 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 3100 0 0 {name=M58 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 3130 0 1 {name=l512 lab=hold_iin}
+C {lab_pin.sym} 2880 3100 0 0 {name=l513 lab=extend_n}
+C {lab_pin.sym} 2920 3070 0 1 {name=l514 lab=vdd}
+C {lab_pin.sym} 2920 3100 0 1 {name=l515 lab=vdd}
+T {long, limits crowbar} 2840 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3160 3100 0 0 {name=M59 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 3070 0 1 {name=l516 lab=hold_iin}
+C {lab_pin.sym} 3140 3100 0 0 {name=l517 lab=extend_n}
+C {lab_pin.sym} 3180 3130 0 1 {name=l518 lab=vss}
+C {lab_pin.sym} 3180 3100 0 1 {name=l519 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3420 3100 0 0 {name=C22 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 3070 0 1 {name=l520 lab=extend_n}
+C {lab_pin.sym} 3420 3130 0 1 {name=l521 lab=vss}
+T {0.43 pF, about 1 us} 3490 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3680 3100 0 0 {name=C23 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3680 3070 0 1 {name=l522 lab=hold_iin}
+C {lab_pin.sym} 3680 3130 0 1 {name=l523 lab=vss}
