@@ -321,35 +321,35 @@ C {lab_pin.sym} 2920 2180 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 2920 2150 0 1 {name=l212 lab=vss}
 T {hold = not(pd_b and ready and clk_ok and (reached or run))} 1400 2860 0 0 0.2 0.2 {}
 T {Ripple capacitor hold while the clock is stalled} 300 3010 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3100 0 0 {name=M48 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3100 0 0 {name=M48 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3070 0 1 {name=l400 lab=hold_tail}
 C {lab_pin.sym} 280 3100 0 0 {name=l401 lab=vbn}
 C {lab_pin.sym} 320 3130 0 1 {name=l402 lab=vss}
 C {lab_pin.sym} 320 3100 0 1 {name=l403 lab=vss}
-T {one bias unit} 240 3150 0 0 0.2 0.2 {}
+T {four bias units, fast to absorb the detector} 240 3150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 3100 0 0 {name=M49 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 3070 0 1 {name=l404 lab=hold_source}
 C {lab_pin.sym} 540 3100 0 0 {name=l405 lab=hold_iin}
 C {lab_pin.sym} 580 3130 0 1 {name=l406 lab=hold_tail}
 C {lab_pin.sym} 580 3100 0 1 {name=l407 lab=vss}
 T {on while stalled} 500 3150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 3100 0 0 {name=M50 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 3100 0 0 {name=M50 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 3070 0 1 {name=l408 lab=hold_mirror}
 C {lab_pin.sym} 800 3100 0 0 {name=l409 lab=vc}
 C {lab_pin.sym} 840 3130 0 1 {name=l410 lab=hold_source}
 C {lab_pin.sym} 840 3100 0 1 {name=l411 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3100 0 0 {name=M51 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3100 0 0 {name=M51 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 3070 0 1 {name=l412 lab=iin}
 C {lab_pin.sym} 1060 3100 0 0 {name=l413 lab=iin}
 C {lab_pin.sym} 1100 3130 0 1 {name=l414 lab=hold_source}
 C {lab_pin.sym} 1100 3100 0 1 {name=l415 lab=vss}
-T {long, low systematic offset} 1020 3150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3100 0 0 {name=M52 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unity feedback} 1020 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3100 0 0 {name=M52 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 3130 0 1 {name=l416 lab=hold_mirror}
 C {lab_pin.sym} 1320 3100 0 0 {name=l417 lab=hold_mirror}
 C {lab_pin.sym} 1360 3070 0 1 {name=l418 lab=vdd}
 C {lab_pin.sym} 1360 3100 0 1 {name=l419 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=M53 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=M53 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3130 0 1 {name=l420 lab=iin}
 C {lab_pin.sym} 1580 3100 0 0 {name=l421 lab=hold_mirror}
 C {lab_pin.sym} 1620 3070 0 1 {name=l422 lab=vdd}
