@@ -25,6 +25,7 @@ Locked slave gain at 2 MHz and stopband attenuation
 .param tprobe = 20u
 .param probe = 10m
 .param vcm = 1.45
+.param clk_high = 248n
 
 * ---------------------------------------------------------------------------
 * Supply, power-down and clock
@@ -32,7 +33,7 @@ Locked slave gain at 2 MHz and stopband attenuation
 vdd   vdd 0 {vdd}
 vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd   pd_src pd 1k
-vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n {clk_high} 500n)
 rclk  clk_src clk_ref 200
 
 * ---------------------------------------------------------------------------
@@ -73,7 +74,7 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn) v(xdut.vc)
 run
 set wr_singlescale
 set wr_vecnames
@@ -81,8 +82,9 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vref = v(xdut.refp) - v(xdut.refn)
 let vlp = v(xdut.lpp) - v(xdut.lpn)
-linearize vin vout vref vlp
+let vc = v(xdut.vc)
+linearize vin vout vref vlp vc
 wrdata macro.txt vin vout
-wrdata lock.txt vref vlp
+wrdata lock.txt vref vlp vc
 .endc
 .end

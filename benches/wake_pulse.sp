@@ -46,11 +46,13 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 10n 50u 0 10n uic
+* The 2.5 ns output grid places the reference edges within 1 degree for
+* the lock check of the post script.
+.tran 2.5n 50u 0 10n uic
 
 .control
 set num_threads=1
-save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd)
+save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
 run
 
 * End of the preset, the last fall of the hold flag
@@ -67,7 +69,10 @@ set wr_singlescale
 set wr_vecnames
 let vc = v(xdut.vc)
 let idd = -i(vdd)
-linearize vc idd
+let vref = v(xdut.refp) - v(xdut.refn)
+let vlp = v(xdut.lpp) - v(xdut.lpn)
+linearize vc idd vref vlp
 wrdata wake.txt vc idd
+wrdata lock.txt vref vlp
 .endc
 .end

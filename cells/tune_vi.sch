@@ -12,6 +12,7 @@ C {iopin.sym} 0 30 0 0 {name=p2 lab=vc}
 C {ipin.sym} 0 60 0 0 {name=p3 lab=pd_b}
 C {ipin.sym} 0 90 0 0 {name=p4 lab=ready}
 C {ipin.sym} 0 120 0 0 {name=p5 lab=clk_ok}
+C {ipin.sym} 0 135 0 0 {name=p11 lab=stall}
 C {opin.sym} 0 150 0 0 {name=p6 lab=vtune}
 C {ipin.sym} 0 180 0 0 {name=p7 lab=vbn}
 C {ipin.sym} 0 210 0 0 {name=p8 lab=vbp}
@@ -28,10 +29,10 @@ C {sg13g2_pr/rppd.sym} 550 50 0 0 {name=R1 w=0.5e-6 l=61.5e-6 model=rppd body=vs
 C {lab_pin.sym} 550 20 0 1 {name=l3 lab=iin}
 C {lab_pin.sym} 550 80 0 1 {name=l4 lab=vc}
 T {640 k, pole near 310 kHz} 620 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 20 0 1 {name=l5 lab=vc}
 C {lab_pin.sym} 800 80 0 1 {name=l6 lab=vss}
-T {loop capacitor, 3.0 pF} 870 30 0 0 0.2 0.2 {}
+T {loop capacitor, 5.0 pF} 870 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 220 0 1 {name=l7 lab=iin}
 C {lab_pin.sym} 300 280 0 1 {name=l8 lab=vss}
@@ -47,67 +48,43 @@ C {lab_pin.sym} 1380 50 0 0 {name=l12 lab=vtune}
 C {lab_pin.sym} 1420 80 0 1 {name=l13 lab=vtune}
 C {lab_pin.sym} 1420 50 0 1 {name=l14 lab=vdd}
 T {two V_B source units} 1470 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 50 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 20 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1680 50 0 0 {name=l16 lab=vbp}
-C {lab_pin.sym} 1720 80 0 1 {name=l17 lab=shift}
-C {lab_pin.sym} 1720 50 0 1 {name=l18 lab=vdd}
-T {follower bias, 1.25 uA} 1770 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 220 0 1 {name=l19 lab=shift}
-C {lab_pin.sym} 1680 250 0 0 {name=l20 lab=vc}
-C {lab_pin.sym} 1720 280 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 1720 250 0 1 {name=l22 lab=shift}
-T {level shift, well at source} 1770 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M4 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M4 l=2u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 1 {name=l23 lab=vtune}
-C {lab_pin.sym} 1380 250 0 0 {name=l24 lab=shift}
+C {lab_pin.sym} 1380 250 0 0 {name=l24 lab=vc}
 C {lab_pin.sym} 1420 280 0 1 {name=l25 lab=degeneration}
 C {lab_pin.sym} 1420 250 0 1 {name=l26 lab=vss}
 T {two units of M9} 1470 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 450 0 0 {name=R2 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1400 450 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 420 0 1 {name=l27 lab=degeneration}
 C {lab_pin.sym} 1400 480 0 1 {name=l28 lab=vss}
-T {110 k, 3.3 uA/V per source} 1470 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {80 k, 12 uA/V} 1470 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 220 0 1 {name=l29 lab=vtune}
 C {lab_pin.sym} 1080 250 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1120 280 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 250 0 1 {name=l32 lab=vss}
-T {floor, 2.2 bias units} 1170 230 0 0 0.2 0.2 {}
+T {floor, 1.4 bias units} 1170 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 50 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 20 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 1100 80 0 1 {name=l34 lab=vss}
-T {The shift lets the current rise from vc = 0,
-so the loop has no dead zone above the floor.} 1100 560 0 0 0.2 0.2 {}
+T {vc drives M4 directly. A PMOS level shift ahead of it ran out of
+headroom near vc = 1.7 V at 3.0 V, below where the slow hot corners lock.} 1100 560 0 0 0.2 0.2 {}
 T {----------------------------------------
 Replica input stage and preset driver
 ----------------------------------------} 1400 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 820 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1380 850 0 0 {name=l36 lab=vbp}
-C {lab_pin.sym} 1420 880 0 1 {name=l37 lab=replica_shift}
-C {lab_pin.sym} 1420 850 0 1 {name=l38 lab=vdd}
-T {as M2} 1470 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1050 0 0 {name=M7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1020 0 1 {name=l39 lab=replica_shift}
-C {lab_pin.sym} 1380 1050 0 0 {name=l40 lab=replica_level}
-C {lab_pin.sym} 1420 1080 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1420 1050 0 1 {name=l42 lab=replica_shift}
-T {as M3} 1470 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=10.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 820 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1680 850 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 1720 880 0 1 {name=l45 lab=replica_drain}
 C {lab_pin.sym} 1720 850 0 1 {name=l46 lab=vdd}
 T {half the nominal M4 current} 1770 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1050 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1050 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1020 0 1 {name=l47 lab=replica_drain}
-C {lab_pin.sym} 1680 1050 0 0 {name=l48 lab=replica_shift}
+C {lab_pin.sym} 1680 1050 0 0 {name=l48 lab=replica_level}
 C {lab_pin.sym} 1720 1080 0 1 {name=l49 lab=replica_degeneration}
 C {lab_pin.sym} 1720 1050 0 1 {name=l50 lab=vss}
 T {one unit} 1770 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 1250 0 0 {name=R3 w=0.5e-6 l=53e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 1700 1250 0 0 {name=R3 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 1700 1220 0 1 {name=l51 lab=replica_degeneration}
 C {lab_pin.sym} 1700 1280 0 1 {name=l52 lab=vss}
 T {twice R2} 1770 1230 0 0 0.2 0.2 {}
@@ -180,11 +157,6 @@ C {lab_pin.sym} 620 1020 0 1 {name=l93 lab=iin}
 C {lab_pin.sym} 580 1050 0 0 {name=l94 lab=pd}
 C {lab_pin.sym} 620 1080 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 620 1050 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1250 0 0 {name=M19 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1220 0 1 {name=l97 lab=shift}
-C {lab_pin.sym} 280 1250 0 0 {name=l98 lab=pd}
-C {lab_pin.sym} 320 1280 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 320 1250 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1250 0 0 {name=M20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1220 0 1 {name=l101 lab=replica_drain}
 C {lab_pin.sym} 580 1250 0 0 {name=l102 lab=pd}
@@ -348,3 +320,125 @@ C {lab_pin.sym} 2880 2150 0 0 {name=l210 lab=hold}
 C {lab_pin.sym} 2920 2180 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 2920 2150 0 1 {name=l212 lab=vss}
 T {hold = not(pd_b and ready and clk_ok and (reached or run))} 1400 2860 0 0 0.2 0.2 {}
+T {Ripple capacitor hold while the clock is stalled} 300 3010 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3100 0 0 {name=M48 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3070 0 1 {name=l400 lab=hold_tail}
+C {lab_pin.sym} 280 3100 0 0 {name=l401 lab=vbn}
+C {lab_pin.sym} 320 3130 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 320 3100 0 1 {name=l403 lab=vss}
+T {four bias units, fast to absorb the detector} 240 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 3100 0 0 {name=M49 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3070 0 1 {name=l404 lab=hold_source}
+C {lab_pin.sym} 540 3100 0 0 {name=l405 lab=hold_iin}
+C {lab_pin.sym} 580 3130 0 1 {name=l406 lab=hold_tail}
+C {lab_pin.sym} 580 3100 0 1 {name=l407 lab=vss}
+T {on while stalled} 500 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 3100 0 0 {name=M50 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 3070 0 1 {name=l408 lab=hold_mirror}
+C {lab_pin.sym} 800 3100 0 0 {name=l409 lab=vc}
+C {lab_pin.sym} 840 3130 0 1 {name=l410 lab=hold_source}
+C {lab_pin.sym} 840 3100 0 1 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3100 0 0 {name=M51 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3070 0 1 {name=l412 lab=iin}
+C {lab_pin.sym} 1060 3100 0 0 {name=l413 lab=iin}
+C {lab_pin.sym} 1100 3130 0 1 {name=l414 lab=hold_source}
+C {lab_pin.sym} 1100 3100 0 1 {name=l415 lab=vss}
+T {unity feedback} 1020 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3100 0 0 {name=M52 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3130 0 1 {name=l416 lab=hold_mirror}
+C {lab_pin.sym} 1320 3100 0 0 {name=l417 lab=hold_mirror}
+C {lab_pin.sym} 1360 3070 0 1 {name=l418 lab=vdd}
+C {lab_pin.sym} 1360 3100 0 1 {name=l419 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=M53 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3130 0 1 {name=l420 lab=iin}
+C {lab_pin.sym} 1580 3100 0 0 {name=l421 lab=hold_mirror}
+C {lab_pin.sym} 1620 3070 0 1 {name=l422 lab=vdd}
+C {lab_pin.sym} 1620 3100 0 1 {name=l423 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3100 0 0 {name=M54 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 3130 0 1 {name=l424 lab=hold_mirror}
+C {lab_pin.sym} 1840 3100 0 0 {name=l425 lab=hold_iin}
+C {lab_pin.sym} 1880 3070 0 1 {name=l426 lab=vdd}
+C {lab_pin.sym} 1880 3100 0 1 {name=l427 lab=vdd}
+T {off while running} 1800 3150 0 0 0.2 0.2 {}
+T {More wire loads} 300 3400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3490 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 3460 0 1 {name=l428 lab=pd}
+C {lab_pin.sym} 300 3520 0 1 {name=l429 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 3490 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 3460 0 1 {name=l430 lab=hold}
+C {lab_pin.sym} 560 3520 0 1 {name=l431 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 3490 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 820 3460 0 1 {name=l432 lab=run}
+C {lab_pin.sym} 820 3520 0 1 {name=l433 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3490 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1080 3460 0 1 {name=l434 lab=reached}
+C {lab_pin.sym} 1080 3520 0 1 {name=l435 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1340 3490 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1340 3460 0 1 {name=l436 lab=below}
+C {lab_pin.sym} 1340 3520 0 1 {name=l437 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3490 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 3460 0 1 {name=l438 lab=compare}
+C {lab_pin.sym} 1600 3520 0 1 {name=l439 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1860 3490 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1860 3460 0 1 {name=l440 lab=set_pullup}
+C {lab_pin.sym} 1860 3520 0 1 {name=l441 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2120 3490 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2120 3460 0 1 {name=l442 lab=stack_1}
+C {lab_pin.sym} 2120 3520 0 1 {name=l443 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2380 3490 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2380 3460 0 1 {name=l444 lab=stack_2}
+C {lab_pin.sym} 2380 3520 0 1 {name=l445 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 3490 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2640 3460 0 1 {name=l446 lab=stack_3}
+C {lab_pin.sym} 2640 3520 0 1 {name=l447 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 3750 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 3720 0 1 {name=l448 lab=mirror}
+C {lab_pin.sym} 300 3780 0 1 {name=l449 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 3750 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 3720 0 1 {name=l450 lab=tail}
+C {lab_pin.sym} 560 3780 0 1 {name=l451 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 820 3750 0 0 {name=C21 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 820 3720 0 1 {name=l452 lab=degeneration}
+C {lab_pin.sym} 820 3780 0 1 {name=l453 lab=vss}
+T {While refdrv flags a stalled clock, and for about 1 us after the clock returns,
+the unity buffer M48 to M54 holds iin at vc. It takes up the charge that the
+detector delivers between the missing edge and the flag, and while the master
+restarts from a zero reference, which would otherwise pass through R1 into the
+loop capacitor. The extension is a bias-current ramp, so it spreads with the
+corners, and only its lower end matters.} 300 4050 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 3100 0 0 {name=M55 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 3130 0 1 {name=l500 lab=extend_n}
+C {lab_pin.sym} 2100 3100 0 0 {name=l501 lab=vbp}
+C {lab_pin.sym} 2140 3070 0 1 {name=l502 lab=vdd}
+C {lab_pin.sym} 2140 3100 0 1 {name=l503 lab=vdd}
+T {quarter unit} 2060 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 3100 0 0 {name=M56 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 3070 0 1 {name=l504 lab=extend_n}
+C {lab_pin.sym} 2360 3100 0 0 {name=l505 lab=stall}
+C {lab_pin.sym} 2400 3130 0 1 {name=l506 lab=vss}
+C {lab_pin.sym} 2400 3100 0 1 {name=l507 lab=vss}
+T {restarts the ramp} 2320 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 3100 0 0 {name=M57 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 3130 0 1 {name=l508 lab=extend_n}
+C {lab_pin.sym} 2620 3100 0 0 {name=l509 lab=pd_b}
+C {lab_pin.sym} 2660 3070 0 1 {name=l510 lab=vdd}
+C {lab_pin.sym} 2660 3100 0 1 {name=l511 lab=vdd}
+T {idle high} 2580 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 3100 0 0 {name=M58 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 3130 0 1 {name=l512 lab=hold_iin}
+C {lab_pin.sym} 2880 3100 0 0 {name=l513 lab=extend_n}
+C {lab_pin.sym} 2920 3070 0 1 {name=l514 lab=vdd}
+C {lab_pin.sym} 2920 3100 0 1 {name=l515 lab=vdd}
+T {long, limits crowbar} 2840 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3160 3100 0 0 {name=M59 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 3070 0 1 {name=l516 lab=hold_iin}
+C {lab_pin.sym} 3140 3100 0 0 {name=l517 lab=extend_n}
+C {lab_pin.sym} 3180 3130 0 1 {name=l518 lab=vss}
+C {lab_pin.sym} 3180 3100 0 1 {name=l519 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3420 3100 0 0 {name=C22 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 3070 0 1 {name=l520 lab=extend_n}
+C {lab_pin.sym} 3420 3130 0 1 {name=l521 lab=vss}
+T {0.43 pF, about 1 us} 3490 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3680 3100 0 0 {name=C23 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3680 3070 0 1 {name=l522 lab=hold_iin}
+C {lab_pin.sym} 3680 3130 0 1 {name=l523 lab=vss}
