@@ -55,8 +55,8 @@ set num_threads=1
 * Tuning search for -3.0 dB
 * Gain at 2 MHz rises with the tuning current. Bisection on a log scale,
 * kept in shell variables because every ac run opens a new plot.
-set lo = 1e-6
-set hi = 30e-6
+set lo = 2e-6
+set hi = 20e-6
 repeat 12
   let it = sqrt($lo * $hi)
   alter itune dc = it
@@ -70,6 +70,7 @@ repeat 12
   end
 end
 let it = sqrt($lo * $hi)
+set it_slave = "$&it"
 alter itune dc = it
 ac lin 10 200k 2meg
 let resp = db(v(outp) - v(outn))
@@ -94,10 +95,14 @@ end
 echo "atten_db = $&atten"
 
 * Master quadrature search
-* The LP output lags more as the tuning current falls.
-set lo = 1e-6
-set hi = 30e-6
-repeat 12
+* The LP output lags more as the tuning current falls. The search stays
+* within 30 % of the slave's tuning current, because far from lock the
+* operating point of the cold master takes minutes to converge.
+let lo_master = $it_slave / 1.3
+let hi_master = $it_slave * 1.3
+set lo = "$&lo_master"
+set hi = "$&hi_master"
+repeat 10
   let it = sqrt($lo * $hi)
   alter itune dc = it
   ac lin 1 2meg 2meg
