@@ -55,9 +55,9 @@ set num_threads=1
 * Tuning search for -3.0 dB
 * Gain at 2 MHz rises with the tuning current. Bisection on a log scale,
 * kept in shell variables because every ac run opens a new plot.
-set lo = 2e-6
-set hi = 20e-6
-repeat 12
+set lo = 3e-6
+set hi = 24e-6
+repeat 10
   let it = sqrt($lo * $hi)
   alter itune dc = it
   ac lin 10 200k 2meg
@@ -102,7 +102,7 @@ let lo_master = $it_slave / 1.3
 let hi_master = $it_slave * 1.3
 set lo = "$&lo_master"
 set hi = "$&hi_master"
-repeat 10
+repeat 7
   let it = sqrt($lo * $hi)
   alter itune dc = it
   ac lin 1 2meg 2meg
