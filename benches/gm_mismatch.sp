@@ -26,7 +26,7 @@ xdn   vbn   vbn   0     0     sg13_hv_nmos w=2u l=4u
 ibp   vbp   0     2.5u
 xdp   vbp   vbp   vdd   vdd   sg13_hv_pmos w=8u l=2u
 it    vtune 0     {itune}
-xdt   vtune vtune vdd   vdd   sg13_hv_pmos w=8u l=1u m=2
+xdt   vtune vtune vdd   vdd   sg13_hv_pmos w=16u l=2u m=2
 vcmc  cmc   0     dc 0.8
 
 * ---------------------------------------------------------------------------

@@ -24,7 +24,7 @@ xbias pd pd_b ready vcm vbn vbp vdd 0 bias
 
 * Tuning current into a copy of the tuning mirror master
 it    vtune  0      12u
-xdt   vtune  vtune  vdd    vdd    sg13_hv_pmos w=8u l=1u m=2
+xdt   vtune  vtune  vdd    vdd    sg13_hv_pmos w=16u l=2u m=2
 vcmc  cmc    0      dc 0.8
 
 * ---------------------------------------------------------------------------

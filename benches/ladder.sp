@@ -28,7 +28,7 @@ xdn   vbn vbn 0 0 sg13_hv_nmos w=2u l=4u
 ibp   vbp 0 2.5u
 xdp   vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
 itune vtune 0 6u
-xdt   vtune vtune vdd vdd sg13_hv_pmos w=8u l=1u
+xdt   vtune vtune vdd vdd sg13_hv_pmos w=16u l=2u
 vcm   vcm 0 {vcm}
 
 * ---------------------------------------------------------------------------

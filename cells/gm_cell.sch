@@ -27,12 +27,12 @@ C {ipin.sym} 0 210 0 0 {name=p8 lab=vbp}
 C {iopin.sym} 0 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 0 270 0 0 {name=p10 lab=vss}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MBp l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 100 0 0 {name=MBp l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vtune}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=xp}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {two tuning mirror units} 150 90 0 0 0.2 0.2 {}
+T {two tuning mirror units, area for matching} 150 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 250 0 0 {name=MRp l=1.5u w=1.675u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} 80 250 0 0 {name=l6 lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 120 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 400 0 1 {name=l12 lab=yp}
 T {level shift, body tied, wide for headroom} 150 390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MBn l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MBn l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vtune}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=xn}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 550 280 0 1 {name=l10 lab=vss}
 T {----------------------------------------
 V-to-I and tuning mirror master
 ----------------------------------------} 1400 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 50 0 0 {name=M1 l=1u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 50 0 0 {name=M1 l=2u w=16u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 20 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1380 50 0 0 {name=l12 lab=vtune}
 C {lab_pin.sym} 1420 80 0 1 {name=l13 lab=vtune}

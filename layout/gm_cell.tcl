@@ -223,14 +223,14 @@ set y [band b4 [rowtop $yc2 2.3]]
 set y [band b5 $y]
 
 # V_B sources beside the quad
-set yd [rowy $y 5]
-device MBp sg13_hv_pmos 4 1 4 1      -5.6  $yd
-device MRp sg13_hv_pmos 1.675 1.5 1 1 -14.8 $yd
-device MFp sg13_hv_pmos 5 0.5 8 1   -24.9  $yd
-device MBn sg13_hv_pmos 4 1 4 1       5.6  $yd
-device MRn sg13_hv_pmos 1.675 1.5 1 1 14.8 $yd
-device MFn sg13_hv_pmos 5 0.5 8 1    24.9  $yd
-set y [band b6 [rowtop $yd 5]]
+set yd [rowy $y 8]
+device MBp sg13_hv_pmos 8 2 4 1      -7.6  $yd
+device MRp sg13_hv_pmos 1.675 1.5 1 1 -18.8 $yd
+device MFp sg13_hv_pmos 5 0.5 8 1   -28.9  $yd
+device MBn sg13_hv_pmos 8 2 4 1       7.6  $yd
+device MRn sg13_hv_pmos 1.675 1.5 1 1 18.8 $yd
+device MFn sg13_hv_pmos 5 0.5 8 1    28.9  $yd
+set y [band b6 [rowtop $yd 8]]
 set y [band b7 $y]
 
 # folded-cascode PMOS and its bias
@@ -336,7 +336,7 @@ ring MD4 vdd   b7 1.4
 # folding nodes run on short trunks just outside the quad, which keeps
 # their capacitance down; the others run at the cell's edge, p-side nets on
 # the left and n-side nets on the right.
-array set trunk {xp -17.6 f1 -18.5 yp -19.4 xn 17.6 f2 18.5 yn 19.4}
+array set trunk {xp -21.6 f1 -22.5 yp -23.4 xn 21.6 f2 22.5 yn 23.4}
 set left  {vss t vbn vcn vcp outn}
 set right {outp vdd}
 set xl -38.0
