@@ -333,9 +333,9 @@ ring MD4 vdd   b7 1.4
 # Buses and trunks
 # ---------------------------------------------------------------------------
 # Nets on more than one band meet on a metal4 trunk. The V_B nodes and the
-# folding nodes run on short trunks just outside the quad, which keeps
-# their capacitance down; the others run at the cell's edge, p-side nets on
-# the left and n-side nets on the right.
+# folding nodes run on short trunks between the triode and the follower of
+# the V_B row, which keeps their capacitance down; the others run at the
+# cell's edge, p-side nets on the left and n-side nets on the right.
 array set trunk {xp -21.6 f1 -22.5 yp -23.4 xn 21.6 f2 22.5 yn 23.4}
 set left  {vss t vbn vcn vcp outn}
 set right {outp vdd}
