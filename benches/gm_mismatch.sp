@@ -4,12 +4,12 @@ Transconductance spread of gm_cell at 2 MHz under random mismatch
 * ---------------------------------------------------------------------------
 * Every cell draws its own mismatch, while the bias and tuning diodes are
 * common, so the spread across the cells is the master-to-slave tracking
-* error of G. The figures mean something only with the mismatch sections
-* of the models (signoff samples, or the _mismatch libraries below).
+* error of G. The spread means something only in a mismatch sample, where
+* signoff gives the models their mismatch sections.
 
-.lib cornerMOShv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
-.lib cornerCAP.lib cap_typ_mismatch
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include build/netlists/gm_cell.spice
 
 .param vcm   = 1.475
