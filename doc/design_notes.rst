@@ -79,7 +79,8 @@ listed below, each with the run that measured it.
    idd row caps I_B.
 3. The cell's tuning mirror PMOS grown fourfold in area at the same
    W/L, since each cell's own mirror, unlike the common mirror master,
-   enters the tracking error (section 1.7).
+   enters the tracking error (section 1.12). sigma(G)/G fell to
+   1.19 %.
 
 1.6 V_B source out of saturation at ss_hot
 ------------------------------------------
@@ -139,6 +140,19 @@ bodies sit on xp and yp. In the Q = 1 master this excess phase makes
 the loop lock at a higher G than the ladder needs, and the locked gain
 at tt moved from -2.99 dB (schematic) to -2.34 dB (extracted, macro
 bench). The master capacitors are centred again on the extracted cell.
+
+1.12 Tuning mirror area
+-----------------------
+The cell mismatch bench put about 30 % of the variance of G in the
+tuning mirror PMOS MBp and MBn (16 um by 1 um). Both were enlarged four
+times in area to 32 um by 2 um at the same W/L, and the mirror master
+diode in tune_vi followed to 16 um by 2 um per unit. At tt, 384 cells
+gave sigma(G)/G of 1.19 % against 1.32 % before (scratch runs of the
+gm_mismatch deck with the mismatch sections, seeds 1 to 6). G at the
+lock current moved by -0.7 % and the MB saturation margin by less than
+3 mV at ss_cold and ss at 85 C. The larger drain capacitance on the V_B
+nodes adds about 0.15 degrees of lag per cell at 2 MHz, which raised the
+locked slave gain at tt by 0.075 dB (macro bench, schematic).
 
 2 Bias
 ======
