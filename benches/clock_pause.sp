@@ -3,7 +3,7 @@ Loop-capacitor hold through two pauses of the reference clock
 * clock_pause.sp   Loop capacitor through short clock pauses
 * ---------------------------------------------------------------------------
 * The macro wakes at 1 us and locks. At 24 us the clock stays high for
-* 1.25 us (four edges missing), and at 31.25 us it stays low for 1.25 us.
+* 1.25 us (four edges missing), and at 37.25 us it stays low for 1.25 us.
 * The post script compares vc after each pause with its value before it.
 
 .lib cornerMOShv.lib mos_tt
@@ -32,7 +32,7 @@ vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd   pd_src pd 1k
 vrun  clk_run 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 bclk  clk_src 0 v = (time > 24.1u && time < 25.1u) ? {vdd} :
-+                   (time > 31.35u && time < 32.35u) ? 0 : v(clk_run)
++                   (time > 37.35u && time < 38.35u) ? 0 : v(clk_run)
 rclk  clk_src clk_ref 200
 
 * Inputs idle at the common mode
@@ -50,7 +50,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 10n 38u 0 10n uic
+.tran 10n 45u 0 10n uic
 
 .control
 set num_threads=1
@@ -60,8 +60,8 @@ run
 * Last edge before each pause and first edge after it
 echo "first_stop 24.0e-6" > pause_meta.txt
 echo "first_return 25.25e-6" >> pause_meta.txt
-echo "second_stop 31.25e-6" >> pause_meta.txt
-echo "second_return 32.5e-6" >> pause_meta.txt
+echo "second_stop 37.25e-6" >> pause_meta.txt
+echo "second_return 38.5e-6" >> pause_meta.txt
 
 set wr_singlescale
 set wr_vecnames
