@@ -21,10 +21,10 @@ C {iopin.sym} 0 270 0 0 {name=p10 lab=vss}
 T {----------------------------------------
 Ripple filter and loop capacitor
 ----------------------------------------} 300 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=C1 model=cap_cmim w=24.4e-6 l=24.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 20 0 1 {name=l1 lab=iin}
 C {lab_pin.sym} 300 80 0 1 {name=l2 lab=vss}
-T {ripple capacitor, 1.0 pF} 370 30 0 0 0.2 0.2 {}
+T {ripple capacitor, 0.88 pF, keeps the pole with the 5 pF loop capacitor} 370 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 550 50 0 0 {name=R1 w=0.5e-6 l=61.5e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 550 20 0 1 {name=l3 lab=iin}
 C {lab_pin.sym} 550 80 0 1 {name=l4 lab=vc}
