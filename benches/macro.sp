@@ -25,7 +25,6 @@ Locked slave gain at 2 MHz and stopband attenuation
 .param tprobe = 20u
 .param probe = 10m
 .param vcm = 1.45
-.param clk_high = 248n
 
 * ---------------------------------------------------------------------------
 * Supply, power-down and clock
@@ -33,7 +32,7 @@ Locked slave gain at 2 MHz and stopband attenuation
 vdd   vdd 0 {vdd}
 vpd   pd_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd   pd_src pd 1k
-vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n {clk_high} 500n)
+vclk  clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rclk  clk_src clk_ref 200
 
 * ---------------------------------------------------------------------------
