@@ -46,9 +46,9 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-* The 2.5 ns output grid places the reference edges within 1 degree for
+* The 2 ns output grid places the reference edges within 1 degree for
 * the lock check of the post script.
-.tran 2.5n 50u 0 10n uic
+.tran 2n 50u 0 10n uic
 
 .control
 set num_threads=1
