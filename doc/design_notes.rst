@@ -303,7 +303,74 @@ against -89.43 degrees at tt and ss_cold, and the slave gain at 2 MHz
 was -2.22 dB. The loop capacitor ended at 0.38 V, below the detector
 output's compliance of about 0.5 V, because the fast cells need less
 tuning current than the V-to-I stage gives with vc above that level.
-This case is open.
+The range was re-centred, as note 3.13 gives.
+
+3.13 Tuning range against the crossed corners
+---------------------------------------------
+The first V-to-I stage lifted vc by a PMOS follower into a degenerated NMOS
+pair, with a floor of 2.2 bias units beside it. The follower ran out of
+headroom near vc = 1.7 V at 3.0 V, and the floor and the preset current came
+from the bias current, which is largest at ff_hot, where the cells need the
+least. A master-only ac run (tuning current swept, phase at 2 MHz) put the
+current for quadrature between 8.9 uA (ff, -20 C, bcs) and 13.0 uA (ff, 85 C,
+wcs). vc now drives the NMOS pair M4 directly through an 80 kohm rppd, the
+floor is 1.4 bias units, the preset replica is a half-scale copy of M4 and R2,
+and the loop capacitor is 5.0 pF, which keeps the loop time constant where it
+was. The ripple capacitor is 0.88 pF, so that the ripple pole stays at 251 to
+376 kHz (ac scratch run over tt, ss_cold, ff_hot, ss_hot and ff_cold). The
+detector output is linear from 0.6 to 2.5 V at 3.0 V and to 3.1 V at 3.6 V,
+and the V-to-I from about 0.8 V.
+
+3.14 Master short of quadrature at ss, 85 C, 3.0 V, wcs
+--------------------------------------------------------
+At this crossing the master's phase at 2 MHz reaches only -93 degrees near
+16 uA of tuning current and falls back above it, so the loop passes the peak
+and parks vc at 2.73 V (-130 degrees, gain_2m -12.9 dB). The cell's V_B
+sources run out of headroom before G reaches the value that wcs capacitors
+need. This case is open in the transconductor cell.
+
+3.15 Wake figure from a parked loop
+-----------------------------------
+The wake benches took the settling time against the final vc alone, and a loop
+parked at a range limit also holds vc still. The benches now also write the
+reference and the master LP output, and the post script gives a settling time
+only with the master within 3 degrees of quadrature over the final 2 us. The
+output grid of the wake benches is 2 ns, because on a 10 ns grid the
+reference edges alone moved the measured phase by up to 2.5 degrees.
+
+3.16 Timestep too small at a clock edge
+---------------------------------------
+The macro bench stopped with "timestep too small" on node pd at sf (5.25 us)
+and at ff, -20 C, 3.6 V, bcs (6.25 us). The same decks ran through with a
+different print step, and the wake bench at tt stopped at 2.71875 us, within
+1 ns of the end of the preset, with a 2.5 ns print step and ran through with
+2 ns or 5 ns. The stop therefore follows the step sequence at a fast
+regenerative event (the preset latch of tune_vi, the clock gate), not one
+device. The pd and clk_ref pin routes now carry 20 fF and every logic node
+of refdrv and tune_vi 3 to 5 fF. This case is open: no single cause was
+found, and the configured options are unchanged.
+
+3.17 Clock pause
+----------------
+With the clock held for 1.25 us, clk_ok stayed high, the detector kept
+multiplying a static LO by the master's step response, and vc fell by 22 %
+at tt, back within 1 % only 5.45 us after the first returning edge. refdrv now
+carries a missing-edge timer. Two ramps run in the high and low half periods,
+two more run six times faster, and the mean of those, taken through PMOS
+followers, sits at 1.5 times the normal peak of the slow ramps whatever the
+bias current, the capacitance and the clock period. A slow ramp that passes
+the mean flags a stall about a quarter period after the missing edge (164 ns
+at tt and ss_cold). lo and lo_b are then both held high, which balances the
+quad of phase_detect and zeroes the reference. The first returning edge
+resets the late ramp and releases lo within 20 ns. The timer alone still left
+7.8 % at tt, because the detector had charged the ripple capacitor before the
+flag. tune_vi therefore holds iin at vc with a unity buffer from the flag
+until about 1 us after the clock returns. A first buffer with one bias unit
+and 4 um channels was too slow and let vc fall 1 % during the hold, and the
+buffer now runs at four units with 2 um channels (systematic offset 0.4 to
+7 mV). A single switch between the averaging resistors and the mean
+capacitor let the mean drift after a pause, because the long resistors kept
+their own charge, so the switches now sit at the follower ends.
 
 4 Simulation
 ============
