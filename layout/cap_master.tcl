@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/cap_units.tcl
 
-set counts {ap 39 an 39 bp 39 bn 39}
+set counts {ap 37 an 37 bp 37 bn 37}
 set height 7
 set top    [expr {$height * $unit_pitch}]
 
