@@ -79,8 +79,13 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Tests, the whole sign-off of every configuration, then the open items
+# The slave's configuration runs beside the macro's, with its output held in
+# a log until the macro's run ends, so that the two do not interleave.
 check: test layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/slave.toml > build/slave_signoff.log 2>&1 & slave=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$slave || status=1; cat build/slave_signoff.log; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
 
 # Cell headroom at the slow corner and the crossings, outside the rows

@@ -161,7 +161,162 @@ schematic, and the result is given in the following table.
        is 4.85, 10.67 and 6.32 us at tt, ss_cold and ff_hot
      - wake_late bench and row
 
-3 Figures
+3 Findings of the first-cut review
+=================================
+
+The first transistor-level macro was reviewed on its netlists, benches
+and one whole sign-off run. Each finding is listed in the following
+table with its failing case, its severity, the fix taken and the run
+that covers it. Runs named here are on the schematic unless they say
+extracted, which means the drawn gm_cell and capacitor arrays put back
+from their extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tuning range does not cover the crossings. vc ends at 0.38 V
+       at ff_hot (master at -83.8 degrees, gain -2.22 dB) and at 2.75 V
+       at ss, 85 C, 3.0 V, wcs (gain -8.58 dB)
+     - Serious
+     - vc drives the V-to-I pair directly through an 80 kohm rppd, the floor
+       is 1.4 bias units, the preset is a half-scale replica, the loop
+       capacitor is 5.0 pF, and the cell's V_B was lowered so that it
+       reaches the G of ss, 85 C, 3.0 V (design notes 1.6, 3.13)
+     - gain_2m row at every corner (macro bench, vc_v and
+       lock_phase_deg), crossings record (make crossings)
+   * - R2
+     - The wake bench printed a settling time on a loop parked at its
+       range limit
+     - Serious
+     - settle_us is given only with the master within 3 degrees of
+       quadrature over the last 2 us of the run, otherwise no figure
+       (design notes 3.15)
+     - wake, wake_pulse and wake_late rows; tests of wake_post.py with
+       a parked and a locked case
+   * - R3
+     - Runs stop with "timestep too small" at sf (node pd in tune_vi)
+       and at tt, -20 C (detector tail)
+     - Serious
+     - Pin routes and logic nodes carry wire loads. sf and ff, -20 C,
+       3.6 V now finish, but a wake run at tt stopped at the end of the
+       preset on one output grid and ran on others. Open and listed
+       (design notes 3.16)
+     - crossings record, every run finishing
+   * - R4
+     - After a 1.0 V peak 500 kHz burst, node 1 of the slave holds near
+       -2 V for 0.6 to 5.45 us, and stays latched at ss, 85 C, 3.0 V
+     - Serious
+     - A differential clamp leaf (clamp) on every slave node, onset
+       about 0.35 V and referenced through a replica so that it tracks
+       the threshold, with the same leaf on each master node as a
+       matching load (design notes 1.7 to 1.9)
+     - overload_recover and overload_gain rows (overload bench)
+   * - R5
+     - Random master-to-slave mismatch is not in the budget, sigma
+       0.245 dB at tt
+     - Serious
+     - Quad, triode and the cell's tuning mirror resized by device
+       group from a cell-level mismatch run (design notes 1.5, 1.12).
+       Three attempts are recorded; the row is still listed
+     - gain_2m_mismatch row (eight samples at tt), gm_tracking stretch
+       row (gm_mismatch bench), make mismatch (30 samples at tt and
+       ss_cold)
+   * - R6
+     - Two missing clock edges drive vc down by 29 to 38 %
+     - Minor
+     - A missing-edge timer of ramps compared against their own mean holds
+       lo and lo_b high about a quarter period after a missing edge,
+       and tune_vi holds iin at vc until about 1 us after the clock
+       returns (design notes 3.17)
+     - clock_pause row and bench
+   * - R7
+     - Folded-cascode sources 79 to 98 mV over vdsat at ss_cold; vcm
+       1.600 V and 1.352 V at two crossings
+     - Minor
+     - MD4 lengthened and the cell's V_B lowered, at least 0.167 V of
+       margin on every signal-path device at ss_cold and the
+       crossings. vcm from a weak-inversion PTAT pair and a threshold
+       multiplier, 1.406 to 1.535 V (design notes 1.6, 2.5)
+     - make headroom (ss_cold and the crossings), startup bench
+       (vcm_v) at the corners and crossings
+   * - R8
+     - Output noise 473 uVrms from 10 kHz to 2 MHz at tt, no row bounds
+       it
+     - Minor
+     - Not changed here. The noise estimate belongs to the datasheet
+     - none yet, listed with the model and the datasheet
+   * - R9
+     - The cmfb bench kept its own copy of the node capacitors
+     - Minor
+     - The node capacitors are the array leaves cap_slave and
+       cap_master, which slave.sp, master.sp and the cmfb bench all
+       instantiate
+     - cmfb_pm row (cmfb bench)
+   * - R10
+     - At 40/60 duty the master locks at -91.0 degrees, -0.30 dB at tt
+     - Minor
+     - Not fixed. At 40 % and 60 % duty gain_2m is -3.32 and -3.29 dB
+       against -3.02 dB at 50 % (scratch runs at tt, schematic). Open and
+       listed
+     - none in CI; listed in signoff/pending
+
+4 Findings of the revised-plan review
+====================================
+
+The revised plan was read once more against its own figures. The
+findings and their handling are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Corner errors were added as a root sum of squares, so the worst
+       corner came to 6.0 % of cutoff
+     - Serious
+     - Corner rows add linearly (1.7 %), only detector offset and
+       mismatch as a root sum of squares (2.7 %)
+     - gain_2m at every corner, gain_2m_mismatch
+   * - F2
+     - Five times the quad area slows the V_B sources five times
+     - Serious
+     - Only the dominant groups grew, the quad 3.8 times, and the cell's
+       2 MHz phase was held near its first value (design notes 1.5)
+     - gm_mismatch bench (phase_deg), macro bench
+   * - F3
+     - The cell folds back over a 1.0 V burst at 3.0 V whatever the
+       quad's range
+     - Serious
+     - Node clamps (R4)
+     - overload_recover row
+   * - F4
+     - A 40 us overload bench leaves no room after a slow wake
+     - Minor
+     - Burst at 16 us after the slowest wake settling, 50 us run, no
+       figure when a node has not returned before the probes
+     - overload bench, tests of overload_post.py
+   * - F5
+     - The ladder row resets the cutoff before it reads attenuation
+     - Minor
+     - Cutoff accuracy of the drawn slave is judged by gain_2m in the
+       models configuration on the extracted cells. The ladder bench
+       also prints the slave gain where the extracted master is in
+       quadrature (gain_2m_tracked_db)
+     - slave configuration (ladder bench), gain_2m
+
+5 Figures
 =========
 
 The figures of this section come from the whole sign-off run,

@@ -18,9 +18,12 @@ follower with a triode MOS below it that carries the mirrored tuning current,
 offset the gates, so that in square law I_out = 2 K V_B V_id. A folded cascode
 without gain boosting drives each integrating node.
 
-This release is the first cut on transistors. Every block is a schematic, no
-block is drawn yet, and every figure below comes from the schematic netlists
-with junction areas and estimated wire loads.
+The slave's core is drawn: gm_cell with its V_B sources and a common-centroid
+input quad, and the integrating capacitors of the slave and the master as
+arrays of one unit cap_cmim. Both sign-off configurations simulate these cells
+from their extracted netlists, in the master as in the slave. The other blocks
+(cmfb, clamp, bias, refdrv, phase_detect, tune_vi) are schematics with
+junction areas and estimated wire loads.
 
 ## 1 Block diagram
 
@@ -68,8 +71,14 @@ The top cell dintaf has the following pins.
 The wake-up time is counted from the later of the pd release and the first
 clk_ref edge. tune_vi holds the loop capacitor at its preset voltage while
 clk_ref is static (clk_ok low, about 2 us after the last edge) and starts the
-loop only when the clock toggles, so a late or paused clock never drives the
-loop to a rail.
+loop only when the clock toggles, so a late or stopped clock never drives the
+loop to a rail. A short pause is caught sooner. About a quarter period after
+a missing edge refdrv raises stall, holds lo and lo_b high and so balances the
+detector, and tune_vi holds the detector output at vc until about 1 us after
+the clock returns.
+
+The rows hold for a clk_ref duty cycle of 50 %. At 40 % and 60 % the locked
+gain at 2 MHz moves by about -0.3 dB at tt, and this is listed as open.
 
 The leaf cells and their ports are listed in the following table, with the
 ports that differ from the Dintaf architecture (section 3, Blocks and ports).
@@ -79,9 +88,12 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 | gm_cell      | inp inn outp outn cmc vtune vbn vbp vdd vss                      |                                                       |
 | cmfb         | outp outn vcm cmc ready vbn vbp vdd vss                          | ready and vbp added (node equaliser, PMOS followers)  |
 | bias         | pd pd_b ready vcm vbn vbp vdd vss                                | one vbn and one vbp line in place of ibias[]          |
-| refdrv       | clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok vdd vss        | vcm, vbp and clk_ok added                             |
+| refdrv       | clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss  | vcm, vbp, clk_ok and stall added                      |
 | phase_detect | lo lo_b rfp rfn iout vbn vbp vdd vss                             |                                                       |
-| tune_vi      | iin vc pd_b ready clk_ok vtune vbn vbp vdd vss                   | clk_ok and vbp added                                  |
+| tune_vi      | iin vc pd_b ready clk_ok stall vtune vbn vbp vdd vss             | clk_ok, stall and vbp added                           |
+| clamp        | np nn vbn vbp vdd vss                                            | new, differential clamp on every integrating node     |
+| cap_slave    | n1p n1n n2p n2n n3p n3n vss                                      | new, slave node and bridge capacitors (drawn)         |
+| cap_master   | ap an bp bn vss                                                  | new, master node capacitors (drawn)                   |
 
 ## 3 Results
 
@@ -126,18 +138,34 @@ Two commands do all the set-up.
 
 | Command      | What it does                                                                 |
 |--------------|-------------------------------------------------------------------------------|
-| `make main`  | builds the netlists and runs the locked macro bench at the typical corner, printing its figures |
-| `make check` | builds the netlists, runs pytest, runs `signoff run signoff/dintaf.toml` whole and prints signoff/pending (this is what .ci/run calls) |
+| `make main`  | builds the netlists and the drawn cells, and runs the locked macro bench at the typical corner, printing its figures |
+| `make check` | builds the netlists and the drawn cells, runs pytest, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending (this is what .ci/run calls) |
 
-Other targets are `make sim BENCH=wake CORNER=ss_cold` (one bench at one
-corner), `make test` (pytest only) and `make headroom` (cell headroom at
-ss_cold).
+The two configurations are given in the following table.
 
-The project needs these tools on the path: ngspice, xschem, the IHP SG13G2
-kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy and pytest, and
-`signoff`, the sign-off command of this machine. signoff judges every row of
-signoff/dintaf.limits.toml, and its last line gives the verdict. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure stands in
+| Configuration        | Kind   | What it judges                                                            |
+|----------------------|--------|---------------------------------------------------------------------------|
+| signoff/dintaf.toml  | models | every row of the macro, with gm_cell and the capacitor arrays extracted   |
+| signoff/slave.toml   | analog | DRC and LVS of the drawn cells, and the ladder bench on the drawn slave   |
+
+Other targets are given in the following table.
+
+| Target                          | What it does                                                       |
+|---------------------------------|--------------------------------------------------------------------|
+| `make sim BENCH=wake CORNER=ss_cold` | one bench at one corner                                       |
+| `make test`                     | pytest only                                                        |
+| `make layout`                   | GDS of the drawn cells under build/gds/ from their Magic scripts   |
+| `make doc-layout`               | the PNG pictures of the drawn cells in doc/                        |
+| `make headroom`                 | cell headroom at ss_cold and at the crossed corners                |
+| `make crossings`                | the block benches, macro, wake and overload at the crossed corners of crossings/crossings.toml, recorded in doc/records/crossings.txt |
+| `make mismatch`                 | 30 fixed-seed samples of the macro bench at tt and ss_cold, recorded in doc/records/mismatch.txt |
+
+The project needs these tools on the path: ngspice, xschem, Magic, Netgen,
+KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with
+numpy and pytest, and `signoff`, the sign-off command of this machine.
+signoff judges every row of signoff/dintaf.limits.toml and
+signoff/slave.limits.toml, and its last line gives the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending. The measurement scripts need only numpy, so scipy is not
 installed.
 
@@ -152,7 +180,9 @@ analog blocks, and the logic checks of the specification do not apply.
 |-----------|------------------------------------------------------------------|
 | cells/    | xschem schematics of the leaf cells                              |
 | spice/    | slave, master, tune and the top cell dintaf                      |
+| layout/   | Magic scripts of the drawn cells and their picture scripts       |
 | benches/  | ngspice decks and their Python post scripts                      |
-| signoff/  | sign-off configuration, locked limits, pending list              |
-| doc/      | design review table and design notes                             |
+| signoff/  | sign-off configurations, locked limits, pending list             |
+| crossings/| configuration of the crossed corners, run outside CI             |
+| doc/      | design review, design notes, layout pictures, run records        |
 | tests/    | pytest tests of the measurements, cases in tests/cases/          |
