@@ -80,7 +80,14 @@ listed below, each with the run that measured it.
 3. The cell's tuning mirror PMOS grown fourfold in area at the same
    W/L, since each cell's own mirror, unlike the common mirror master,
    enters the tracking error (section 1.12). sigma(G)/G fell to
-   1.19 %.
+   1.19 %. With the cells and capacitor arrays extracted and the master
+   capacitors centred again, eight macro samples at tt (whole run of
+   .ci/run) gave -3.68 to -2.45 dB, sigma 0.38 dB, three sigma about the
+   mean -4.11 to -1.82 dB. Two samples of 64 extracted cells gave
+   sigma(G)/G of 1.11 and 1.26 % (gm_mismatch bench). The spread on the
+   extracted design is larger than the schematic estimate, and its
+   cause (the unit capacitors' own mismatch, the clamps, or the
+   extraction) has not been split. This row stays listed.
 
 1.6 V_B source out of saturation at ss_hot
 ------------------------------------------
@@ -153,6 +160,14 @@ lock current moved by -0.7 % and the MB saturation margin by less than
 3 mV at ss_cold and ss at 85 C. The larger drain capacitance on the V_B
 nodes adds about 0.15 degrees of lag per cell at 2 MHz, which raised the
 locked slave gain at tt by 0.075 dB (macro bench, schematic).
+
+1.13 Supply current over its row
+--------------------------------
+The whole run of .ci/run gives 1.022 mA at tt against the 1.0 mA row,
+which the first cut met at 0.777 mA. The V_B sources carry 2 x 12 uA a
+cell for matching and headroom, and the node clamps (25 uA), the
+missing-edge timer and the hold buffer of the tuning loop add their own
+bias. This case is open and listed.
 
 2 Bias
 ======
@@ -371,6 +386,17 @@ buffer now runs at four units with 2 um channels (systematic offset 0.4 to
 7 mV). A single switch between the averaging resistors and the mean
 capacitor let the mean drift after a pause, because the long resistors kept
 their own charge, so the switches now sit at the follower ends.
+
+3.18 Power-down current of the missing-edge timer
+-------------------------------------------------
+The pd bench gives 4.99 uA at ff_hot against the 2 uA row, all of it in
+refdrv (a scratch run with a separate supply for each block). In
+power-down M69 pulls the timer's mean node to vdd, and the current runs
+through the averaging rppd R3 and R4 and the sample switches M68 and
+M78, which the running signal holds on, into the sense followers. A
+first fix pulled the comparator outputs low in power-down, so that
+running would fall and open the switches, but it drew 235 uA through
+the LO hold path and was not kept. This case is open and listed.
 
 4 Simulation
 ============

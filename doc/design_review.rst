@@ -319,113 +319,64 @@ findings and their handling are given in the following table.
 5 Figures
 =========
 
-The figures of this section come from the whole sign-off run,
-`signoff run signoff/dintaf.toml` as .ci/run calls it on a clean clone,
-on the schematic netlists with method gear, reltol 1e-3 and trtol 3.
+The figures of this section come from one whole run of .ci/run on a clean
+clone of the release, with gm_cell and the capacitor arrays extracted and
+the other blocks schematic, method gear, reltol 1e-3 and trtol 3.
 
-3.1 Split of the cutoff error
+5.1 Split of the cutoff error
 -----------------------------
 The macro bench prints the master's lock phase (the LP output against
-the reference at 2.00 MHz, -90 degrees at exact lock) beside the slave's
-gain, so that a gain error can be assigned to the master lock or to the
-master-to-slave tracking. The split is given in the following table. A
-lock phase error of 1 degree moves the master by about 0.9 % of its
-cutoff in a Q = 1 biquad.
+the reference at 2.00 MHz, -90 degrees at exact lock) and the final
+loop-capacitor voltage beside the slave's gain, so that a gain error can
+be assigned to the master lock or to the master-to-slave tracking. The
+split is given in the following table. A lock phase error of 1 degree
+moves the master by about 0.9 % of its cutoff in a Q = 1 biquad.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - lock_phase_deg
+     - vc_v
      - gain_2m_db
-     - gain_200k_db
-     - ref_mvpk
+     - atten_db
    * - tt
-     - -89.43
-     - -3.053
-     - 0.127
-     - 156.6
+     - -89.07
+     - 1.587
+     - -2.996
+     - 38.21
    * - ss_cold
-     - -89.43
-     - -3.137
-     - 0.243
-     - 136.6
+     - -89.04
+     - 1.966
+     - -3.195
+     - 38.42
    * - ff_hot
-     - -83.77
-     - -2.220
-     - 0.085
-     - 189.0
+     - -89.18
+     - 1.203
+     - -2.697
+     - 37.74
 
-At tt and ss_cold the master locks within 0.6 degrees, and the 0.08 dB
-between them is tracking error. At ff_hot the loop capacitor ends at
-0.38 V (wake bench), below the detector's output compliance of about
-0.5 V, and the loop stops 6.2 degrees short of quadrature. The master
-then runs about 5 % above the reference and the slave gain is 0.8 dB
-high, since the fast cells need less tuning current than the loop can
-reach with vc above 0.5 V. This
-is listed in signoff/pending. The eight tt mismatch samples lock within
--89.18 to -89.81 degrees while their gain spreads over 0.77 dB, so the
-mismatch error of case 1 is tracking error between master and slave
-cells, not a lock error.
+The master locks within 1 degree of quadrature at every corner, and vc
+stays inside the 0.9 to 2.2 V range in which the detector output and the
+V-to-I are linear at 3.0 V. The 0.50 dB between ss_cold and ff_hot is
+the corner spread of master-to-slave tracking on the extracted cells,
+about 3.6 % of cutoff against the 1.7 % that the accuracy budget of the
+Dintaf architecture (section 5) allots to corner errors. The master
+capacitors are centred at tt on the extracted cells (design notes
+1.11).
 
-3.2 Wake-up and loop
---------------------
-The wake benches print the settling time, the preset error at the end of
-the preset and the loop-capacitor ripple, as given in the following
-table.
+5.2 Regressions of this release
+-------------------------------
+Two locked rows that the first cut met are missed in this run: idd at tt
+(1.022 mA against 1.0 mA) and ipd at ff_hot (4.99 uA against 2 uA). Their
+causes are in the design notes (sections 1.13 and 3.18), and both stand in
+signoff/pending.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - settle_us
-     - preset_err_pct
-     - ripple_pct
-   * - wake
-     - tt / ss_cold / ff_hot
-     - 4.22 / 12.15 / 8.04
-     - 15.3 / -42.4 / 202.7
-     - 0.073 / 0.026 / 0.138
-   * - wake_pulse
-     - tt / ss_cold / ff_hot
-     - 4.23 / 12.17 / 7.84
-     - 15.0 / -42.6 / 201.5
-     - 0.073 / 0.027 / 0.138
-   * - wake_late
-     - tt / ss_cold / ff_hot
-     - 4.85 / 10.67 / 6.32
-     - 13.2 / -43.6 / 195.9
-     - 0.073 / 0.027 / 0.138
-
-The preset error is large at both outer corners, because the replica sets
-the nominal tuning current while the locked current moves with the
-process. The settling time stays within 12.2 us, so the preset still
-serves its purpose of starting the loop away from the rail.
-
-3.3 Common-mode loops and headroom
-----------------------------------
-The cmfb bench breaks the common-mode loop of each of the five nodes.
-Node 1 of the slave has the smallest margin at every corner (58.95, 61.96
-and 55.48 degrees at tt, ss_cold and ff_hot), against 83 to 85 degrees at
-node 2. The conductance that a cmfb adds to its node at 2 MHz is below
-0.001 uS at every corner. The headroom bench is run by `make headroom`
-(`signoff sim signoff/dintaf.toml headroom --corner ss_cold`) and is not
-part of the sign-off. Its run on the gm_cell schematic gives a smallest
-saturation margin of 10 mV in the cell, a linear range of 0.094 V and
-G = 26.5 uS at ss_cold. The 10 mV margin is thin, and the cell is to be
-resized with the mismatch work of case 1.
-
-3.4 CI time
+5.3 CI time
 -----------
-.ci/run on a clean clone took 27 min 38 s on 8 cores, with pip,
-pytest and 1645 s in the sign-off's spec check, of which the 24 psrr
-samples and the 8 macro mismatch samples take the larger part. Runs of
-one thread, five at a time on the same machine, took 267 s (psrr,
-35 us), 307 s (wake, 45 us) and 334 s (macro, 40 us) at ff_hot, and a
-70 us wake_pulse run took 508 s. The wake_pulse bench now pulses pd at
-16 us and ends at 50 us, and wake_late ends at 45 us, which leaves 33
-and 34 us of record after the event. A 50 us wake_pulse run took 361 s at
-ff_hot and a 45 us wake_late run 247 s at ss_cold. The 5 minute aim for
-one run is still missed by the macro, wake and wake_pulse benches, and
-this is listed.
+.ci/run on a clean clone took 72 minutes on 8 cores, with the slave
+configuration beside the macro's. One extracted macro run takes 12 to 14
+minutes of one thread with eight runs sharing the machine, against about 5
+minutes on the schematic. The 5 minute aim for one run is missed and
+listed.
+

@@ -97,40 +97,47 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 
 ## 3 Results
 
-The results of the last whole sign-off run, `signoff run
-signoff/dintaf.toml` as .ci/run calls it on a clean clone, are given in the
-following table. Every figure is from
-the schematic view (ngspice, method gear, reltol 1e-3, trtol 3) and names its
-bench and corner. The mismatch rows take eight fixed-seed samples at each of
-their corners.
+The results of the last whole run of .ci/run on a clean clone are given in
+the following table. gm_cell and the capacitor arrays are simulated from
+their extracted netlists and every other block from its schematic (ngspice,
+method gear, reltol 1e-3, trtol 3). The mismatch rows take fixed-seed
+samples at the corners named.
 
 | Row              | Limit             | tt      | ss_cold | ff_hot  | Unit | Bench      | Status            |
 |------------------|-------------------|---------|---------|---------|------|------------|-------------------|
-| function_tt      | -3.6 to -2.4      | -3.053  |         |         | dB   | macro      | met               |
-| gain_2m          | -3.6 to -2.4      | -3.053  | -3.137  | -2.220  | dB   | macro      | missed at ff_hot  |
-| atten            | at least 34       | 39.13   | 39.30   | 38.86   | dB   | macro      | met               |
-| thd              | at most -38       | -55.9   | -49.3   | -67.5   | dBc  | thd        | met               |
-| thd_level        | at least 200      | 214.1   | 217.1   | 213.0   | mVpp | thd        | met               |
-| psrr (worst of 8)| at least 40       | 55.18   | 53.37   | 53.60   | dB   | psrr       | met               |
-| wake             | at most 40        | 4.22    | 12.15   | 8.04    | us   | wake       | met               |
-| idd              | at most 1.0       | 0.777   |         |         | mA   | wake       | met               |
-| ipd              | at most 2         |         |         | 0.014   | uA   | pd         | met               |
-| cmfb_pm          | at least 45       | 58.95   | 61.96   | 55.48   | deg  | cmfb       | met               |
-| startup          | at most 5         | 0.438   | 0.458   | 0.408   | us   | startup    | met               |
+| function_tt      | -3.6 to -2.4      | -2.996  |         |         | dB   | macro      | met               |
+| gain_2m          | -3.6 to -2.4      | -2.996  | -3.195  | -2.697  | dB   | macro      | met               |
+| atten            | at least 34       | 38.21   | 38.42   | 37.74   | dB   | macro      | met               |
+| thd              | at most -38       | -51.5   | -46.9   | -59.4   | dBc  | thd        | met               |
+| thd_level        | at least 200      | 214.6   | 215.3   | 213.3   | mVpp | thd        | met               |
+| psrr (worst of 8)| at least 40       | 51.31   | 53.31   | 50.04   | dB   | psrr       | met               |
+| wake             | at most 40        | 5.51    | 12.29   | 5.88    | us   | wake       | met               |
+| idd              | at most 1.0       | 1.022   |         |         | mA   | wake       | missed            |
+| ipd              | at most 2         |         |         | 4.99    | uA   | pd         | missed            |
+| cmfb_pm          | at least 45       | 60.30   | 63.14   | 57.06   | deg  | cmfb       | met               |
+| startup          | at most 5         | 0.448   | 0.472   | 0.425   | us   | startup    | met               |
 | model_gain       | -0.5 to 0.5       |         |         |         | dB   | model      | no model yet      |
-| wake_pulse       | at most 40        | 4.23    | 12.17   | 7.84    | us   | wake_pulse | met               |
-| wake_late_clock  | at most 40        | 4.85    | 10.67   | 6.32    | us   | wake_late  | met               |
-| gain_2m_mismatch | -3.6 to -2.4      | -3.72 to -2.25 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
-| thd_stretch      | at most -46       | -55.9   | -49.3   | -67.5   | dBc  | thd        | met (stretch)     |
-| psrr_stretch     | at least 50       | 55.18   | 53.37   | 53.60   | dB   | psrr       | met (stretch)     |
+| wake_pulse       | at most 40        | 5.48    | 12.29   | 5.80    | us   | wake_pulse | met               |
+| wake_late_clock  | at most 40        | 4.23    | 10.91   | 4.84    | us   | wake_late  | met               |
+| clock_pause      | at most 5         | 2.41    | 0       | 2.76    | us   | clock_pause| met               |
+| overload_recover | at most 2         | 1.05    | 1.04    | 1.15    | us   | overload   | met               |
+| overload_gain    | -3.6 to -2.4      | -2.997  | -3.195  | -2.696  | dB   | overload   | met               |
+| gain_2m_mismatch | -3.6 to -2.4      | -4.11 to -1.82 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
+| thd_stretch      | at most -46       | -51.5   | -46.9   | -59.4   | dBc  | thd        | met (stretch)     |
+| psrr_stretch     | at least 50       | 51.31   | 53.31   | 50.04   | dB   | psrr       | met (stretch)     |
+| gm_tracking      | at most 0.79      | 1.26    |         |         | %    | gm_mismatch| missed (stretch)  |
+| slave atten      | at least 34       | 38.09   | 38.19   | 37.84   | dB   | ladder     | open, cmfb and clamp not drawn |
 
-Rows that are not met stand in signoff/pending with their best figure and
-reason. The slave gain is 0.8 dB high at ff_hot, where the tuning loop stops
-short of quadrature, and the spread from random master-to-slave mismatch
-(sigma 0.245 dB at tt) is too wide for the gain window at three sigma. The
-review table and the split of the cutoff error are in the Dintaf design
-review (sections 1 to 3), and the failures met on the way in the Dintaf
-design notes.
+The tt mismatch samples lock within -88.88 to -89.17 degrees while their
+gain spreads from -3.68 to -2.45 dB, so the spread is master-to-slave
+tracking error. wake_pulse and wake_late_clock are rows at ss_cold only; the
+tt and ff_hot figures above come from the same run, before that change. The
+slave configuration passes DRC, LVS and extraction of gm_cell (7894 um2),
+cap_slave (19130 um2) and cap_master (9060 um2), and its planted layout fault
+is caught. .ci/run took 72 minutes on 8 cores. Rows that are not met stand in
+signoff/pending with their figures and reasons, beside the parts not built.
+The review table is in the Dintaf design review and the failures met on the
+way in the Dintaf design notes.
 
 ## 4 Use
 
