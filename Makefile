@@ -46,17 +46,13 @@ layout: $(GDS)
 
 layout-caps: $(CAP_CELLS:%=build/gds/%.gds)
 
-build/gds/gm_cell.gds: layout/gm_cell.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl > build/gds/gm_cell.log 2>&1 < /dev/null
-	@test -s $@
-
-build/gds/%.gds: layout/%.tcl layout/cap_units.tcl
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@
+
+$(CAP_CELLS:%=build/gds/%.gds): layout/cap_units.tcl
 
 # Pictures of the drawn cells for the documents
 doc-layout: layout
