@@ -75,13 +75,18 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Tests, the whole sign-off of every configuration, then the open items
-# The slave's configuration runs beside the macro's, with its output held in
-# a log until the macro's run ends, so that the two do not interleave.
+# The other configurations run beside the macro's, each with its output held
+# in a log until the macro's run ends, so that the runs do not interleave.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 check: test layout
-	@mkdir -p build; status=0; \
-	signoff run signoff/slave.toml > build/slave_signoff.log 2>&1 & slave=$$!; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$slave || status=1; cat build/slave_signoff.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending || status=1; exit $$status
 
 # Cell headroom at the slow corner and the crossings, outside the rows
