@@ -136,37 +136,20 @@ alter vcmc dc = $vc
 
 * Saturation margin
 * Every input and output level of +/-0.2 V differential, in each
-* combination.
-set nmos = ( xm1 xm2 xm3 xm4 xmt xmn1 xmn2 xms1 xms2 xms1f xms2f xmb4 )
-set pmos = ( xmbp xmbn xmfp xmfn xmp1 xmp2 xmc1 xmc2 xmb3 )
-set margin = 10
-set worst = none
+* combination. The operating point of every device goes to show_op.txt,
+* and the post script takes the smallest margin, because the names of an
+* extracted cell's devices are not those of its schematic.
+shell rm -f show_op.txt
 foreach level 0 0.2 -0.2
   alter vid dc = $level
   foreach outlevel 0 0.2 -0.2
     alter vod dc = $outlevel
     op
-    foreach dev $nmos
-      set path = "n.xdut.$dev"
-      let slack = abs(@{$path}.nsg13_hv_nmos[vds]) - @{$path}.nsg13_hv_nmos[vdss]
-      if slack < $margin
-        set margin = "$&slack"
-        set worst = "$dev"
-      end
-    end
-    foreach dev $pmos
-      set path = "n.xdut.$dev"
-      let slack = abs(@{$path}.nsg13_hv_pmos[vds]) - abs(@{$path}.nsg13_hv_pmos[vdss])
-      if slack < $margin
-        set margin = "$&slack"
-        set worst = "$dev"
-      end
-    end
+    echo "point vid $level vod $outlevel" >> show_op.txt
+    show all : vds vdss ids l w >> show_op.txt
   end
 end
 alter vod dc = 0
-echo "headroom: smallest margin in $worst"
-echo "sat_margin_v = $margin"
 let itune_ua = 1e6 * $itune_ua
 echo "itune_ua = $&itune_ua"
 echo "vcm_v = $vcm_gen"
