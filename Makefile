@@ -9,7 +9,8 @@ PYTHON_EXE ?= python3
 CELLS      := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
 CAP_CELLS  := cap_slave cap_master
-DRAWN      := gm_cell $(CAP_CELLS)
+RES_CELLS  := cmfb clamp
+DRAWN      := gm_cell $(RES_CELLS) $(CAP_CELLS)
 GDS        := $(DRAWN:%=build/gds/%.gds)
 
 CONFIG     := signoff/dintaf.toml
@@ -53,6 +54,14 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@
 
 $(CAP_CELLS:%=build/gds/%.gds): layout/cap_units.tcl
+
+# Magic leaves EXTBlock off its rppd, so it is added to the written GDS.
+$(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/analog_rows.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # Pictures of the drawn cells for the documents
 doc-layout: layout

@@ -76,17 +76,3 @@ C {lab_pin.sym} 720 670 0 1 {name=l41 lab=nn}
 C {lab_pin.sym} 680 700 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 720 730 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 720 700 0 1 {name=l44 lab=vss}
-
-T {Estimated wire loads} 1100 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 1 {name=l29 lab=hp}
-C {lab_pin.sym} 1100 130 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 100 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 1 {name=l31 lab=gp}
-C {lab_pin.sym} 1200 130 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 1 {name=l33 lab=hn}
-C {lab_pin.sym} 1300 130 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 1 {name=l35 lab=gn}
-C {lab_pin.sym} 1400 130 0 1 {name=l36 lab=vss}
