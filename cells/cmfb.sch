@@ -111,9 +111,3 @@ T {shorts the node until ready, 10 ns} 1350 590 0 0 0.2 0.2 {}
 T {A cross-coupled quad's current falls back beyond its input range, so a
 node that starts far off balance can latch. The node is held balanced
 until the bias has settled.} 1280 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 1 {name=l57 lab=sc}
-C {lab_pin.sym} 1300 330 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 270 0 1 {name=l59 lab=cmc}
-C {lab_pin.sym} 1400 330 0 1 {name=l60 lab=vss}
