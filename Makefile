@@ -67,6 +67,7 @@ $(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/analog_rows
 doc-layout: layout
 	$(PYTHON_EXE) layout/render_caps.py
 	$(PYTHON_EXE) layout/gm_cell_png.py
+	$(PYTHON_EXE) layout/cell_png.py
 
 # ---------------------------------------------------------------------------
 # Benches and sign-off

@@ -449,3 +449,45 @@ gate strips then failed M2.d (area 0.144 um2) at L = 0.5 um and are
 lengthened. That lengthening once shorted vcp to vdd through a guard-ring
 via stack, so the rings of the 0.5 um devices are contacted at their top
 side.
+
+5.2 rppd snake extracted as a short
+-----------------------------------
+The generator's snake rppd (w 0.5, 5 fingers of 38 um) extracted in Magic
+with both terminals on one net and a negative width, so the long rppd of
+cmfb and clamp are chains of straight segments of the generator's array,
+joined across their heads. Each joint adds two heads, about 140 ohm, which
+puts the chains 0.6 % (cmfb, 97.18 kohm against 96.62 kohm) and 0.7 %
+(clamp, 174.06 kohm against 172.80 kohm) above one straight device of the
+schematic's length (operating point at res_typ, scratch deck). The
+drawn length of each chain equals the schematic's.
+
+5.3 rppd missing from LVS
+-------------------------
+Magic writes rppd without EXTBlock (111/0), and LVS of the first clamp
+found no resistor. layout/extblock.py now adds EXTBlock to the GDS. Its
+first version covered only the poly heads (5/0), because the resistor
+bodies are on PolyRes (128/0), and LVS still found none. The layer now
+covers both, 0.2 um wider on every side and closed across the 0.48 um
+gaps between segments.
+
+5.4 Head metal2 under its minimum area
+--------------------------------------
+The generator's metal2 on an rppd head is 0.36 um by 0.37 um (0.133 um2),
+and the first clamp failed M2.d on all 36 joined heads. Metal2 now runs
+across each joint beside the metal1.
+
+5.5 Ring contact beside a gate via in two-finger devices
+--------------------------------------------------------
+The top ring contacts of the clamp's two-finger MCp and MCn sat 0.9 um
+from the device centre, 0.41 um from the via2 of the second gate, and
+failed M2.b (space 0.01 um). They are now 1.2 um out, mirrored between
+the halves.
+
+5.6 Stubs crossing in a shared band
+-----------------------------------
+The layout script's stub check stopped the first cmfb. Gate stubs from
+the error pair rose through the band above it while the followers' stubs
+came down into the same band, and stubs of sr and vss came within the
+metal4 space. Within each band the nets reached from below now lie under
+those reached from above. The tail's ring contact, 0.6 um from its own
+source stub, was moved onto that stub.

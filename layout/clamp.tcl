@@ -15,6 +15,7 @@ source [file join [file dirname [info script]] analog_rows.tcl]
 # ---------------------------------------------------------------------------
 # Bands and floorplan
 # ---------------------------------------------------------------------------
+# nets from the row below first, from the row above last
 set bands {
     b0 {vss gp np nn gn}
     b1 {vss vbn hp gp gn hn vdd}

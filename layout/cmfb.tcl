@@ -15,6 +15,7 @@ source [file join [file dirname [info script]] analog_rows.tcl]
 # ---------------------------------------------------------------------------
 # Bands and floorplan
 # ---------------------------------------------------------------------------
+# nets from the row below first, from the row above last
 set bands {
     b0 {vss te da db cmc sc}
     b1 {cmc vbn sc sr vss fa fb vdd outp outn}
