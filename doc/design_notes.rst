@@ -491,3 +491,13 @@ came down into the same band, and stubs of sr and vss came within the
 metal4 space. Within each band the nets reached from below now lie under
 those reached from above. The tail's ring contact, 0.6 um from its own
 source stub, was moved onto that stub.
+
+5.7 Singular matrix at the rppd joints
+--------------------------------------
+With the drawn clamp, the ladder bench's operating points warn of a
+singular matrix at the joints between rppd segments (for example
+xslave.xclp1.net_n23_31_32_26) and go on by gmin stepping. The runs at tt
+and ff_hot finish, but the ss_cold run had not finished within its
+30 minute time-out, on a machine shared with about nine other runs. It
+is not yet known whether the joints slow the cold operating point. This
+case is open.
