@@ -163,11 +163,64 @@ locked slave gain at tt by 0.075 dB (macro bench, schematic).
 
 1.13 Supply current over its row
 --------------------------------
-The whole run of .ci/run gives 1.022 mA at tt against the 1.0 mA row,
-which the first cut met at 0.777 mA. The V_B sources carry 2 x 12 uA a
-cell for matching and headroom, and the node clamps (25 uA), the
-missing-edge timer and the hold buffer of the tuning loop add their own
-bias. This case is open and listed.
+The whole run of .ci/run gave 1.022 mA at tt against the 1.0 mA row,
+which the first cut met at 0.777 mA. A scratch copy of the wake deck at
+tt, with gm_cell and the capacitor arrays extracted and a separate supply
+source for each group of blocks, shares that current as given in the
+following table (mean over 22 to 24 us, after lock).
+
+==============  =========  ============
+Block           Instances  Current (uA)
+==============  =========  ============
+gm_cell, slave  8          519.8
+gm_cell, master 4          259.9
+cmfb            5          77.6
+clamp           5          25.4
+refdrv          1          74.3
+bias            1          34.9
+tune_vi         1          20.4
+phase_detect    1          10.0
+Total                      1022.2
+==============  =========  ============
+
+Each cell draws 65.0 uA, of which 24.8 uA are its two V_B sources at the
+locked tuning current of 12.4 uA and the rest 16 bias units of 2.51 uA.
+The tuning current follows from the loop, so only the bias unit can be
+lowered without a change in the cells. The core resistor R1 of bias is
+now 124 um long instead of 113 um, which lowers the unit to 2.17 uA
+(-13.7 %) and every mirrored current with it. The tuning floor M5 and the
+preset source M8 of tune_vi are wider by the same ratio, so that the
+floor stays at 3.66 uA and the preset level at 1.342 V at tt (scratch
+block deck). The runs of the change are given in the following table
+(signoff sim, one run each, gm_cell and capacitor arrays extracted).
+
+=======  ==========  ============  =========  ==============
+Corner   idd (mA)    settle (us)   vc (V)     lock (degrees)
+=======  ==========  ============  =========  ==============
+tt       0.940       6.60          1.607      -88.98
+ss_cold  0.808       15.86         2.002      -89.10
+ff_hot   1.181       6.56          1.210      -88.93
+=======  ==========  ============  =========  ==============
+
+Before the change the wake bench gave 5.51 us at tt and 12.29 us at
+ss_cold. The ready timer and the detector gain both scale with the bias
+unit, and the share of each in the longer settling has not been split.
+The idd row holds at tt only, and ff_hot is given for the record. The startup bench gives 0.490, 0.512 and
+0.463 us at tt, ss_cold and ff_hot, and the cmfb bench 60.3, 63.1 and
+57.1 degrees. Over the corners and crossings vcm stays between 1.4045 V
+(ff, -20 C, 3.6 V, bcs) and 1.533 V (startup bench), so the margin at
+the low end is now 4.5 mV.
+The macro bench at tt gives a gain at 2 MHz of -3.130 dB against
+-2.996 dB before, 38.31 dB of attenuation and a lock at -89.07 degrees,
+so the master capacitors may be centred again. The macro, thd, psrr and
+overload benches were not run at the other corners after the change.
+
+The largest currents left are outside bias and tune_vi. refdrv draws
+74 uA against the 30 uA of the budget, about 20 bias units of it in the
+missing-edge timer (four sense followers, two comparator tails and the
+ramps). The five clamps take 2 units each, and the V_B sources of the
+12 cells 298 uA, which only a longer triode device in gm_cell could
+lower, at the cost of the V_B follower pole.
 
 2 Bias
 ======
@@ -397,6 +450,25 @@ M78, which the running signal holds on, into the sense followers. A
 first fix pulled the comparator outputs low in power-down, so that
 running would fall and open the switches, but it drew 235 uA through
 the LO hold path and was not kept. This case is open and listed.
+
+3.19 Preset range against the corners
+-------------------------------------
+After the bias change of note 1.13 the wake bench gives a preset error of
+-16.8 % at tt, -34.8 % at ss_cold and +17.2 % at ff_hot, against the
+start within 30 % of the wake budget. The preset levels are 1.337, 1.305
+and 1.418 V, while the locked vc is 1.607, 2.002 and 1.210 V. The replica
+threshold rises at the slow cold corner as its current falls, so the
+preset is already close to a fixed level, and the error comes from the
+spread of the locked vc. The locked tuning current follows the capacitor
+corner and the quad's K against the triode resistance, and the bias unit
+follows its rppd and the NMOS mobility, which move the other way at
+ss_cold with wcs passives. Even the best fixed level (1.51 V) would start
+24.6 % off at both ends. A preset about 0.1 V higher (M8 near 13.2 um)
+would give about -30 % and +26 % from these figures, but that was not run
+at the corners and the preset is unchanged. A preset that tracks the
+corner must sense the capacitors, for example a switched-capacitor
+current from the reference clock, and that is a new block. The case
+stays listed.
 
 4 Simulation
 ============
