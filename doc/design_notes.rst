@@ -169,19 +169,19 @@ tt, with gm_cell and the capacitor arrays extracted and a separate supply
 source for each group of blocks, shares that current as given in the
 following table (mean over 22 to 24 us, after lock).
 
-==============  =========  ============
-Block           Instances  Current (uA)
-==============  =========  ============
-gm_cell, slave  8          519.8
-gm_cell, master 4          259.9
-cmfb            5          77.6
-clamp           5          25.4
-refdrv          1          74.3
-bias            1          34.9
-tune_vi         1          20.4
-phase_detect    1          10.0
-Total                      1022.2
-==============  =========  ============
+===============  =========  ============
+Block            Instances  Current (uA)
+===============  =========  ============
+gm_cell, slave   8          519.8
+gm_cell, master  4          259.9
+cmfb             5          77.6
+clamp            5          25.4
+refdrv           1          74.3
+bias             1          34.9
+tune_vi          1          20.4
+phase_detect     1          10.0
+Total                       1022.2
+===============  =========  ============
 
 Each cell draws 65.0 uA, of which 24.8 uA are its two V_B sources at the
 locked tuning current of 12.4 uA and the rest 16 bias units of 2.51 uA.
