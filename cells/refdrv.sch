@@ -471,13 +471,13 @@ C {lab_pin.sym} 540 2770 0 0 {name=l377 lab=ramp_low}
 C {lab_pin.sym} 580 2740 0 1 {name=l378 lab=sense_low}
 C {lab_pin.sym} 580 2770 0 1 {name=l379 lab=sense_low}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 2770 0 0 {name=M68 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 2740 0 1 {name=l380 lab=high_tap}
+C {lab_pin.sym} 840 2740 0 1 {name=l380 lab=high_sample}
 C {lab_pin.sym} 800 2770 0 0 {name=l381 lab=running}
 C {lab_pin.sym} 840 2800 0 1 {name=l382 lab=sense_high}
 C {lab_pin.sym} 840 2770 0 1 {name=l383 lab=vss}
 T {opens while stalled} 760 2820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2770 0 0 {name=M78 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2740 0 1 {name=l384 lab=low_tap}
+C {lab_pin.sym} 1100 2740 0 1 {name=l384 lab=low_sample}
 C {lab_pin.sym} 1060 2770 0 0 {name=l385 lab=running}
 C {lab_pin.sym} 1100 2800 0 1 {name=l386 lab=sense_low}
 C {lab_pin.sym} 1100 2770 0 1 {name=l387 lab=vss}
@@ -673,6 +673,17 @@ C {lab_pin.sym} 1360 3810 0 1 {name=l535 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 1600 3810 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 3780 0 1 {name=l536 lab=stall}
 C {lab_pin.sym} 1600 3840 0 1 {name=l537 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 3810 0 0 {name=M79 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 3780 0 1 {name=l566 lab=high_tap}
+C {lab_pin.sym} 1840 3810 0 0 {name=l567 lab=pd_b}
+C {lab_pin.sym} 1880 3840 0 1 {name=l568 lab=high_sample}
+C {lab_pin.sym} 1880 3810 0 1 {name=l569 lab=vss}
+T {open in power-down} 1800 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 3810 0 0 {name=M102 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 3780 0 1 {name=l570 lab=low_tap}
+C {lab_pin.sym} 2100 3810 0 0 {name=l571 lab=pd_b}
+C {lab_pin.sym} 2140 3840 0 1 {name=l572 lab=low_sample}
+C {lab_pin.sym} 2140 3810 0 1 {name=l573 lab=vss}
 T {More wire loads} 300 4130 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 300 4220 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 4190 0 1 {name=l538 lab=clk}
