@@ -507,12 +507,12 @@ C {lab_pin.sym} 2400 2770 0 1 {name=l401 lab=vdd}
 T {two units} 2320 2820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 2770 0 0 {name=M71 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 2800 0 1 {name=l402 lab=cmp_a}
-C {lab_pin.sym} 2620 2770 0 0 {name=l403 lab=sense_a}
+C {lab_pin.sym} 2620 2770 0 0 {name=l403 lab=mean}
 C {lab_pin.sym} 2660 2740 0 1 {name=l404 lab=tail_a}
 C {lab_pin.sym} 2660 2770 0 1 {name=l405 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3030 0 0 {name=M72 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3060 0 1 {name=l406 lab=mirror_a}
-C {lab_pin.sym} 280 3030 0 0 {name=l407 lab=mean}
+C {lab_pin.sym} 280 3030 0 0 {name=l407 lab=sense_a}
 C {lab_pin.sym} 320 3000 0 1 {name=l408 lab=tail_a}
 C {lab_pin.sym} 320 3030 0 1 {name=l409 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 3030 0 0 {name=M73 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -525,19 +525,19 @@ C {lab_pin.sym} 840 3000 0 1 {name=l414 lab=cmp_a}
 C {lab_pin.sym} 800 3030 0 0 {name=l415 lab=mirror_a}
 C {lab_pin.sym} 840 3060 0 1 {name=l416 lab=vss}
 C {lab_pin.sym} 840 3030 0 1 {name=l417 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3030 0 0 {name=M75 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 3060 0 1 {name=l418 lab=cmp_a}
-C {lab_pin.sym} 1060 3030 0 0 {name=l419 lab=pd_b}
-C {lab_pin.sym} 1100 3000 0 1 {name=l420 lab=vdd}
-C {lab_pin.sym} 1100 3030 0 1 {name=l421 lab=vdd}
-T {running in power-down} 1020 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3030 0 0 {name=M76 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 3060 0 1 {name=l422 lab=late_a}
-C {lab_pin.sym} 1320 3030 0 0 {name=l423 lab=cmp_a}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3030 0 0 {name=M75 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3000 0 1 {name=l418 lab=cmp_a}
+C {lab_pin.sym} 1060 3030 0 0 {name=l419 lab=pd}
+C {lab_pin.sym} 1100 3060 0 1 {name=l420 lab=vss}
+C {lab_pin.sym} 1100 3030 0 1 {name=l421 lab=vss}
+T {low while running} 1020 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 3030 0 0 {name=M76 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3060 0 1 {name=l422 lab=timely_a}
+C {lab_pin.sym} 1320 3030 0 0 {name=l423 lab=vbp}
 C {lab_pin.sym} 1360 3000 0 1 {name=l424 lab=vdd}
 C {lab_pin.sym} 1360 3030 0 1 {name=l425 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3030 0 0 {name=M77 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3000 0 1 {name=l426 lab=late_a}
+C {lab_pin.sym} 1620 3000 0 1 {name=l426 lab=timely_a}
 C {lab_pin.sym} 1580 3030 0 0 {name=l427 lab=cmp_a}
 C {lab_pin.sym} 1620 3060 0 1 {name=l428 lab=vss}
 C {lab_pin.sym} 1620 3030 0 1 {name=l429 lab=vss}
@@ -548,12 +548,12 @@ C {lab_pin.sym} 1880 3000 0 1 {name=l432 lab=vdd}
 C {lab_pin.sym} 1880 3030 0 1 {name=l433 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 3030 0 0 {name=M81 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 3060 0 1 {name=l434 lab=cmp_b}
-C {lab_pin.sym} 2100 3030 0 0 {name=l435 lab=sense_b}
+C {lab_pin.sym} 2100 3030 0 0 {name=l435 lab=mean}
 C {lab_pin.sym} 2140 3000 0 1 {name=l436 lab=tail_b}
 C {lab_pin.sym} 2140 3030 0 1 {name=l437 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 3030 0 0 {name=M82 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 3060 0 1 {name=l438 lab=mirror_b}
-C {lab_pin.sym} 2360 3030 0 0 {name=l439 lab=mean}
+C {lab_pin.sym} 2360 3030 0 0 {name=l439 lab=sense_b}
 C {lab_pin.sym} 2400 3000 0 1 {name=l440 lab=tail_b}
 C {lab_pin.sym} 2400 3030 0 1 {name=l441 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2640 3030 0 0 {name=M83 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -566,18 +566,18 @@ C {lab_pin.sym} 320 3260 0 1 {name=l446 lab=cmp_b}
 C {lab_pin.sym} 280 3290 0 0 {name=l447 lab=mirror_b}
 C {lab_pin.sym} 320 3320 0 1 {name=l448 lab=vss}
 C {lab_pin.sym} 320 3290 0 1 {name=l449 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 3290 0 0 {name=M85 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 3320 0 1 {name=l450 lab=cmp_b}
-C {lab_pin.sym} 540 3290 0 0 {name=l451 lab=pd_b}
-C {lab_pin.sym} 580 3260 0 1 {name=l452 lab=vdd}
-C {lab_pin.sym} 580 3290 0 1 {name=l453 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 3290 0 0 {name=M86 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 3320 0 1 {name=l454 lab=late_b}
-C {lab_pin.sym} 800 3290 0 0 {name=l455 lab=cmp_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 3290 0 0 {name=M85 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3260 0 1 {name=l450 lab=cmp_b}
+C {lab_pin.sym} 540 3290 0 0 {name=l451 lab=pd}
+C {lab_pin.sym} 580 3320 0 1 {name=l452 lab=vss}
+C {lab_pin.sym} 580 3290 0 1 {name=l453 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 3290 0 0 {name=M86 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 3320 0 1 {name=l454 lab=timely_b}
+C {lab_pin.sym} 800 3290 0 0 {name=l455 lab=vbp}
 C {lab_pin.sym} 840 3260 0 1 {name=l456 lab=vdd}
 C {lab_pin.sym} 840 3290 0 1 {name=l457 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 3290 0 0 {name=M87 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 3260 0 1 {name=l458 lab=late_b}
+C {lab_pin.sym} 1100 3260 0 1 {name=l458 lab=timely_b}
 C {lab_pin.sym} 1060 3290 0 0 {name=l459 lab=cmp_b}
 C {lab_pin.sym} 1100 3320 0 1 {name=l460 lab=vss}
 C {lab_pin.sym} 1100 3290 0 1 {name=l461 lab=vss}
@@ -727,6 +727,44 @@ C {lab_pin.sym} 820 4510 0 1 {name=l563 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1080 4480 0 0 {name=C35 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1080 4450 0 1 {name=l564 lab=gate_mid}
 C {lab_pin.sym} 1080 4510 0 1 {name=l565 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 4480 0 0 {name=M103 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 4510 0 1 {name=l574 lab=timely_a}
+C {lab_pin.sym} 1320 4480 0 0 {name=l575 lab=pd_b}
+C {lab_pin.sym} 1360 4450 0 1 {name=l576 lab=vdd}
+C {lab_pin.sym} 1360 4480 0 1 {name=l577 lab=vdd}
+T {high in power-down} 1280 4530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4480 0 0 {name=M104 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 4510 0 1 {name=l578 lab=late_a}
+C {lab_pin.sym} 1580 4480 0 0 {name=l579 lab=timely_a}
+C {lab_pin.sym} 1620 4450 0 1 {name=l580 lab=vdd}
+C {lab_pin.sym} 1620 4480 0 1 {name=l581 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 4480 0 0 {name=M105 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 4450 0 1 {name=l582 lab=late_a}
+C {lab_pin.sym} 1840 4480 0 0 {name=l583 lab=timely_a}
+C {lab_pin.sym} 1880 4510 0 1 {name=l584 lab=vss}
+C {lab_pin.sym} 1880 4480 0 1 {name=l585 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 4480 0 0 {name=M106 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 4510 0 1 {name=l586 lab=timely_b}
+C {lab_pin.sym} 2100 4480 0 0 {name=l587 lab=pd_b}
+C {lab_pin.sym} 2140 4450 0 1 {name=l588 lab=vdd}
+C {lab_pin.sym} 2140 4480 0 1 {name=l589 lab=vdd}
+T {high in power-down} 2060 4530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 4480 0 0 {name=M107 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 4510 0 1 {name=l590 lab=late_b}
+C {lab_pin.sym} 2360 4480 0 0 {name=l591 lab=timely_b}
+C {lab_pin.sym} 2400 4450 0 1 {name=l592 lab=vdd}
+C {lab_pin.sym} 2400 4480 0 1 {name=l593 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 4480 0 0 {name=M108 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 4450 0 1 {name=l594 lab=late_b}
+C {lab_pin.sym} 2620 4480 0 0 {name=l595 lab=timely_b}
+C {lab_pin.sym} 2660 4510 0 1 {name=l596 lab=vss}
+C {lab_pin.sym} 2660 4480 0 1 {name=l597 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 4740 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 4710 0 1 {name=l598 lab=timely_a}
+C {lab_pin.sym} 300 4770 0 1 {name=l599 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 4740 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 560 4710 0 1 {name=l600 lab=timely_b}
+C {lab_pin.sym} 560 4770 0 1 {name=l601 lab=vss}
 T {Ramps a and b run in the high and low half periods and are reset in the other.
 Ramps high and low run six times faster, and the mean of both, taken through
 followers so that the ramps see no load, sits at 1.5 times the normal peak of
