@@ -389,14 +389,57 @@ their own charge, so the switches now sit at the follower ends.
 
 3.18 Power-down current of the missing-edge timer
 -------------------------------------------------
-The pd bench gives 4.99 uA at ff_hot against the 2 uA row, all of it in
+The pd bench gave 4.99 uA at ff_hot against the 2 uA row, all of it in
 refdrv (a scratch run with a separate supply for each block). In
-power-down M69 pulls the timer's mean node to vdd, and the current runs
+power-down M69 pulls the timer's mean node to vdd, and the current ran
 through the averaging rppd R3 and R4 and the sample switches M68 and
 M78, which the running signal holds on, into the sense followers. A
 first fix pulled the comparator outputs low in power-down, so that
 running would fall and open the switches, but it drew 235 uA through
-the LO hold path and was not kept. This case is open and listed.
+the LO hold path and was not kept. The mean must still start high,
+because a mean near vss would flag a stall at release and the open
+switches would then keep it from charging. A second switch driven by
+pd_b (M79, M102) now sits in series with each sample switch, so the
+path is open in power-down while mean stays at vdd and each sample node
+is held low by its follower. The pd bench gives 0.027 uA at ff_hot and
+0.014 uA at tt (signoff sim runs of single benches, as below, with
+gm_cell and the capacitor arrays extracted). With this change alone the clock_pause bench at tt gives
+2.40 us and the wake bench at tt 5.51 us and 1.022 mA, as before.
+
+3.19 Crowbar current behind the timer comparators
+-------------------------------------------------
+A scratch copy of the wake bench at tt with a separate supply for each
+block and for each section of refdrv gave 66 uA for refdrv after lock,
+23 uA of it in the two inverters behind the timer comparators. The
+comparator output rises only to its tail voltage, about 2 V, so the
+inverter's PMOS stayed on for as long as the clock ran. The comparator
+inputs are now swapped, so that the output sits near vss while the
+clock runs, and an NMOS gain stage with a one-unit PMOS load (M77 with
+M76, M87 with M86) turns it into a rail-to-rail level ahead of the
+inverter. The gain stage draws its load current only during a stall. A
+pull-up on pd_b holds its output high in power-down, so that late_a and
+late_b stay low there as before. The share of refdrv after lock, from
+the same scratch deck (average over 8 to 10 us), is given in the
+following table.
+
+==========================================  ==========  ==========
+Section                                      Before      Now
+==========================================  ==========  ==========
+Reference sources (M23, M24)                 10.2 uA     10.2 uA
+Common-mode buffer (M30, M31)                4.7 uA      4.7 uA
+Timer ramps (M50, M52, M55, M57)             5.2 uA      5.2 uA
+Timer followers (M60, M62, M64, M66)         10.2 uA     10.2 uA
+Timer comparator tails (M70, M80)            10.1 uA     10.1 uA
+Logic, LO drivers, clock flag and the rest   25.8 uA     2.5 uA
+refdrv                                       66.2 uA     43.0 uA
+Whole macro                                  1.017 mA    0.993 mA
+==========================================  ==========  ==========
+
+The sections left are biased at one to two units each and set the
+reference amplitude, the buffer's output resistance and the timer's
+ramps and speed, so they are not cut. With the new stage the
+clock_pause bench at tt gives 2.47 us, the wake bench at tt
+5.53 us and 0.993 mA (idd met), and the pd bench 0.027 uA at ff_hot.
 
 4 Simulation
 ============
