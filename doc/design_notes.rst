@@ -439,7 +439,49 @@ The sections left are biased at one to two units each and set the
 reference amplitude, the buffer's output resistance and the timer's
 ramps and speed, so they are not cut. With the new stage the
 clock_pause bench at tt gives 2.47 us, the wake bench at tt
-5.53 us and 0.993 mA (idd met), and the pd bench 0.027 uA at ff_hot.
+5.53 us and 0.993 mA (idd met), and the pd bench 0.027 uA at ff_hot and 0.014 uA at tt.
+
+3.20 Lock against the reference clock duty cycle
+------------------------------------------------
+With clk_ref high for 40 % or 60 % of its period the locked gain at
+2 MHz moves by about -0.3 dB at tt. lo follows clk, and the reference is
+steered by lo, so the fundamentals of the LO and of the reference are
+centred on the same instant of the high time and their phase relation
+does not depend on duty. The duty instead gives both waveforms a DC
+part of (2D - 1) times their swing. The master's lowpass output passes
+the reference's DC part, and the detector multiplies it by the LO's DC
+part, which adds a term in (2D - 1) squared to iout. The loop cancels
+that term by moving the master off quadrature. The second harmonics of
+both waveforms add a smaller term through the master's response at
+4 MHz. Both terms are even in the duty error, so 40 % and 60 % shift
+the lock the same way and the first-order dependence on duty is already
+zero. At 40 % the macro_duty40 bench at tt gives a reference DC part of
+-29.3 mV and a master output DC part of -30.1 mV over the final 10 us,
+with 182 mV peak of reference fundamental.
+
+Deriving the LO and the reference from one clock edge would also remove
+the second-order term, but clk_ref is the only timing source at 2 MHz,
+so it needs a half-period delay line or a duty-cycle correction loop.
+Neither was built. The macro bench runs with the duty at both ends of
+the range given in the following table, with clk_ref's edges at 2 ns
+(macro_duty40 and macro_duty60 benches at tt, gm_cell and the capacitor
+arrays extracted).
+
+========  ==========  ========  ==========  =======
+Duty      gain_2m     atten     Lock        vc
+========  ==========  ========  ==========  =======
+40 %      -3.291 dB   38.14 dB  -90.45 deg  1.570 V
+60 %      -3.249 dB   38.12 dB  -90.49 deg  1.569 V
+========  ==========  ========  ==========  =======
+
+Against -2.996 dB at 50 % (macro bench at tt in the last whole run,
+before the changes of notes 3.18 and 3.19), gain_2m moves by -0.29 dB at
+40 % and -0.25 dB at 60 %. gain_2m and atten therefore hold at tt for a
+duty cycle from 40 % to 60 %. The other rows and corners were run at
+50 % only. At ss_cold, where gain_2m is -3.195 dB at 50 %, the same
+shift would leave about 0.1 dB to the -3.6 dB limit. `make duty
+DUTY_CORNERS=tt,ss_cold,ff_hot` runs both ends at the three corners and
+writes the record. It has not been run.
 
 4 Simulation
 ============
