@@ -70,10 +70,10 @@ C {lab_pin.sym} 380 520 0 0 {name=l38 lab=core_n}
 C {lab_pin.sym} 420 550 0 1 {name=l39 lab=core_s}
 C {lab_pin.sym} 420 520 0 1 {name=l40 lab=vss}
 T {four units, K = 4} 460 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 640 0 0 {name=R1 w=1e-6 l=124e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 420 640 0 0 {name=R1 w=1e-6 l=113e-6 model=rppd body=vss spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 420 610 0 1 {name=l41 lab=core_s}
 C {lab_pin.sym} 420 670 0 1 {name=l42 lab=vss}
-T {sets 2.2 uA} 460 630 0 0 0.15 0.15 {}
+T {sets 2.5 uA} 460 630 0 0 0.15 0.15 {}
 T {------------------------------\nStart-up\n------------------------------} 700 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 400 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l43 lab=vdd}

@@ -58,12 +58,12 @@ C {sg13g2_pr/rppd.sym} 1400 450 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rppd body=
 C {lab_pin.sym} 1400 420 0 1 {name=l27 lab=degeneration}
 C {lab_pin.sym} 1400 480 0 1 {name=l28 lab=vss}
 T {80 k, 12 uA/V} 1470 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=3.23u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 250 0 0 {name=M5 l=4u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 220 0 1 {name=l29 lab=vtune}
 C {lab_pin.sym} 1080 250 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1120 280 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 250 0 1 {name=l32 lab=vss}
-T {floor, 1.6 bias units} 1170 230 0 0 0.2 0.2 {}
+T {floor, 1.4 bias units} 1170 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 50 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 20 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 1100 80 0 1 {name=l34 lab=vss}
@@ -72,7 +72,7 @@ headroom near vc = 1.7 V at 3.0 V, below where the slow hot corners lock.} 1100 
 T {----------------------------------------
 Replica input stage and preset driver
 ----------------------------------------} 1400 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=11.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 850 0 0 {name=M8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 820 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1680 850 0 0 {name=l44 lab=vbp}
 C {lab_pin.sym} 1720 880 0 1 {name=l45 lab=replica_drain}

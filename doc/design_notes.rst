@@ -185,14 +185,14 @@ Total                       1022.2
 
 Each cell draws 65.0 uA, of which 24.8 uA are its two V_B sources at the
 locked tuning current of 12.4 uA and the rest 16 bias units of 2.51 uA.
-The tuning current follows from the loop, so only the bias unit can be
-lowered without a change in the cells. The core resistor R1 of bias is
-now 124 um long instead of 113 um, which lowers the unit to 2.17 uA
-(-13.7 %) and every mirrored current with it. The tuning floor M5 and the
-preset source M8 of tune_vi are wider by the same ratio, so that the
-floor stays at 3.66 uA and the preset level at 1.342 V at tt (scratch
-block deck). The runs of the change are given in the following table
-(signoff sim, one run each, gm_cell and capacitor arrays extracted).
+The tuning current follows from the loop, so outside the cells only the
+bias unit and the control blocks are left to cut.
+
+The bias unit was lowered first. A core resistor R1 of 124 um in place
+of 113 um lowers the unit to 2.17 uA (-13.7 %), with the tuning floor
+and the preset source of tune_vi widened by the same ratio. The wake
+bench then gives the figures in the following table (signoff sim, one
+run each, gm_cell and capacitor arrays extracted).
 
 =======  ==========  ============  =========  ==============
 Corner   idd (mA)    settle (us)   vc (V)     lock (degrees)
@@ -202,25 +202,20 @@ ss_cold  0.808       15.86         2.002      -89.10
 ff_hot   1.181       6.56          1.210      -88.93
 =======  ==========  ============  =========  ==============
 
-Before the change the wake bench gave 5.51 us at tt and 12.29 us at
-ss_cold. The ready timer and the detector gain both scale with the bias
-unit, and the share of each in the longer settling has not been split.
-The idd row holds at tt only, and ff_hot is given for the record. The startup bench gives 0.490, 0.512 and
-0.463 us at tt, ss_cold and ff_hot, and the cmfb bench 60.3, 63.1 and
-57.1 degrees. Over the corners and crossings vcm stays between 1.4045 V
-(ff, -20 C, 3.6 V, bcs) and 1.533 V (startup bench), so the margin at
-the low end is now 4.5 mV.
-The macro bench at tt gives a gain at 2 MHz of -3.130 dB against
--2.996 dB before, 38.31 dB of attenuation and a lock at -89.07 degrees,
-so the master capacitors may be centred again. The macro, thd, psrr and
-overload benches were not run at the other corners after the change.
+The cut moved more than the current. The settling time rose from 5.51
+to 6.60 us at tt and from 12.29 to 15.86 us at ss_cold, the macro bench
+at tt gave a gain at 2 MHz of -3.130 dB against -2.996 dB, and the low
+end of vcm over the crossings came within 4.5 mV of 1.40 V (startup
+bench, ff, -20 C, 3.6 V, bcs). The bias unit is therefore unchanged.
 
-The largest currents left are outside bias and tune_vi. refdrv draws
-74 uA against the 30 uA of the budget, about 20 bias units of it in the
-missing-edge timer (four sense followers, two comparator tails and the
-ramps). The five clamps take 2 units each, and the V_B sources of the
-12 cells 298 uA, which only a longer triode device in gm_cell could
-lower, at the cost of the V_B follower pole.
+The current was found in refdrv instead, which drew 74 uA against the
+30 uA of the budget. 23 uA of it was a crowbar current behind the timer
+comparators (note 3.19), and with that removed the wake bench gives
+0.993 mA at tt, within the row by 7 uA, with the settling time and the
+lock as before. More margin needs a change in the cells. The five clamps
+take 2 bias units each, and the V_B sources of the 12 cells 298 uA,
+which only a longer triode device in gm_cell could lower, at the cost of
+the V_B follower pole.
 
 2 Bias
 ======
@@ -536,11 +531,12 @@ shift would leave about 0.1 dB to the -3.6 dB limit. `make duty
 DUTY_CORNERS=tt,ss_cold,ff_hot` runs both ends at the three corners and
 writes the record. It has not been run.
 
-3.19 Preset range against the corners
+3.21 Preset range against the corners
 -------------------------------------
-After the bias change of note 1.13 the wake bench gives a preset error of
--16.8 % at tt, -34.8 % at ss_cold and +17.2 % at ff_hot, against the
-start within 30 % of the wake budget. The preset levels are 1.337, 1.305
+The wake bench gives a preset error of -33 % at ss_cold and +23 % at
+ff_hot, against the start within 30 % of the wake budget, and -16.8 %,
+-34.8 % and +17.2 % at tt, ss_cold and ff_hot with the lower bias unit
+tried in note 1.13. In those runs the preset levels are 1.337, 1.305
 and 1.418 V, while the locked vc is 1.607, 2.002 and 1.210 V. The replica
 threshold rises at the slow cold corner as its current falls, so the
 preset is already close to a fixed level, and the error comes from the
@@ -548,9 +544,9 @@ spread of the locked vc. The locked tuning current follows the capacitor
 corner and the quad's K against the triode resistance, and the bias unit
 follows its rppd and the NMOS mobility, which move the other way at
 ss_cold with wcs passives. Even the best fixed level (1.51 V) would start
-24.6 % off at both ends. A preset about 0.1 V higher (M8 near 13.2 um)
-would give about -30 % and +26 % from these figures, but that was not run
-at the corners and the preset is unchanged. A preset that tracks the
+24.6 % off at both ends. A preset about 0.1 V higher would give about -30 % and +26 % from these
+figures, but that was not run at the corners and the preset is
+unchanged. A preset that tracks the
 corner must sense the capacitors, for example a switched-capacitor
 current from the reference clock, and that is a new block. The case
 stays listed.
