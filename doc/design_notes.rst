@@ -647,10 +647,23 @@ source stub, was moved onto that stub.
 
 5.7 Singular matrix at the rppd joints
 --------------------------------------
-With the drawn clamp, the ladder bench's operating points warn of a
-singular matrix at the joints between rppd segments (for example
-xslave.xclp1.net_n23_31_32_26) and go on by gmin stepping. The runs at tt
-and ff_hot finish, but the ss_cold run had not finished within its
-30 minute time-out, on a machine shared with about nine other runs. It
-is not yet known whether the joints slow the cold operating point. This
-case is open.
+With the drawn clamp, every operating point of the ladder bench warned
+of a singular matrix at the joints between rppd segments (for example
+xslave.xclp1.net_n23_31_32_26) and went on by gmin stepping. At ss_cold
+each took about 4 min, so the run reached its 30 minute time-out after 6
+of its 20 ac analyses. The joints sit in a chain from the drain of MBp
+through the rppd to the drain of MDp, and both devices are off at the
+first guess, so the chain has no path to the rails there. The schematic
+had one resistor in that place and converged. The slave configuration
+now sets rshunt = 1e12 (1 pS on every node), and a scratch copy of the
+ss_cold run finished in about 7 min with atten_db 38.56 dB. At tt the ladder bench gives 38.494 dB with the shunt and 38.49 dB without it.
+
+5.8 Planted fault in a drawn cell
+---------------------------------
+Once cmfb was drawn, the cmfb_tail fault (tail of the error amplifier at
+L = 1 um) patched only the schematic, so its extraction failed LVS
+against the unchanged layout and the cmfb_pm row failed without a
+figure. The patch now changes the layout script too, and the fault's
+build draws the layout. With it the cmfb bench at tt gives a phase
+margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
+sim on a patched copy, cmfb extracted).
