@@ -168,8 +168,8 @@ The first transistor-level macro was reviewed on its netlists, benches
 and one whole sign-off run. Each finding is listed in the following
 table with its failing case, its severity, the fix taken and the run
 that covers it. Runs named here are on the schematic unless they say
-extracted, which means the drawn gm_cell and capacitor arrays put back
-from their extracted netlists.
+extracted, which means the drawn cells (gm_cell, cmfb, clamp and the
+capacitor arrays) put back from their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,8 @@ from their extracted netlists.
        capacitor is 5.0 pF, and the cell's V_B was lowered so that it
        reaches the G of ss, 85 C, 3.0 V (design notes 1.6, 3.13)
      - gain_2m row at every corner (macro bench, vc_v and
-       lock_phase_deg), crossings record (make crossings)
+       lock_phase_deg), crossings record (make crossings, vc 1.21 to
+       2.03 V and lock within 1.2 degrees at every crossing)
    * - R2
      - The wake bench printed a settling time on a loop parked at its
        range limit
@@ -244,8 +245,9 @@ from their extracted netlists.
        margin on every signal-path device at ss_cold and the
        crossings. vcm from a weak-inversion PTAT pair and a threshold
        multiplier, 1.406 to 1.535 V (design notes 1.6, 2.5)
-     - make headroom (ss_cold and the crossings), startup bench
-       (vcm_v) at the corners and crossings
+     - make headroom (ss_cold and the crossings, at least 0.167 V on
+       the extracted gm_cell), startup bench (vcm_v) at the corners and
+       crossings
    * - R8
      - Output noise 473 uVrms from 10 kHz to 2 MHz at tt, no row bounds
        it
@@ -262,10 +264,12 @@ from their extracted netlists.
    * - R10
      - At 40/60 duty the master locks at -91.0 degrees, -0.30 dB at tt
      - Minor
-     - Not fixed. At 40 % and 60 % duty gain_2m is -3.32 and -3.29 dB
-       against -3.02 dB at 50 % (scratch runs at tt, schematic). Open and
-       listed
-     - none in CI; listed in signoff/pending
+     - The duty adds a DC part to the reference and to the LO, and the
+       detector multiplies the two, so the lock moves with the square of
+       the duty error (design notes 3.20). The rows are stated for 40 to
+       60 % duty. The sensitivity is not removed and is listed
+     - make duty (macro_duty40 and macro_duty60 benches at tt, ss_cold
+       and ff_hot)
 
 4 Findings of the revised-plan review
 ====================================
@@ -316,14 +320,70 @@ findings and their handling are given in the following table.
        quadrature (gain_2m_tracked_db)
      - slave configuration (ladder bench), gain_2m
 
-5 Figures
+5 Cases found while drawing the core
+====================================
+
+The cases met while the remaining cells were drawn and the supply
+currents were brought back within their rows are given in the following
+table. Each is described in the Dintaf design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In power-down the missing-edge timer passed 4.99 uA at ff_hot
+       through its averaging path into the sense followers
+     - Serious
+     - A pd_b switch in series with each sample switch opens the path
+       (design notes 3.18)
+     - ipd row (pd bench)
+   * - C2
+     - The timer comparators drove inverters from a 2 V output, a
+       crowbar current of 23 uA while the clock ran, and idd stood at
+       1.022 mA
+     - Serious
+     - An NMOS gain stage restores a full logic level ahead of the
+       inverters (design notes 3.19). A lower bias unit was tried first
+       and not kept, because it moved the gain and the wake time
+       (design notes 1.13)
+     - idd row (wake bench), clock_pause row
+   * - C3
+     - The headroom bench named the schematic's devices and failed on
+       the extracted gm_cell
+     - Minor
+     - The bench writes the operating point of every device and its
+       post script takes the smallest margin of the conducting devices
+       other than the V_B triode devices
+     - make headroom, tests of headroom_post.py
+   * - C4
+     - Every operating point of the ladder bench fell back to gmin
+       stepping on the drawn clamp's rppd chain, and the ss_cold run
+       reached its time-out
+     - Serious
+     - 1 pS on every node in the slave configuration (design notes 5.7)
+     - slave configuration (ladder bench at every corner)
+   * - C5
+     - The cmfb_tail fault patched the schematic of a drawn cell, so it
+       failed on LVS of the extraction and not on its row
+     - Minor
+     - The patch changes the layout script too, and the fault's build
+       draws the layout (design notes 5.8)
+     - cmfb_tail fault, caught by cmfb_pm
+
+6 Figures
 =========
 
 The figures of this section come from one whole run of .ci/run on a clean
 clone of the release, with gm_cell and the capacitor arrays extracted and
 the other blocks schematic, method gear, reltol 1e-3 and trtol 3.
 
-5.1 Split of the cutoff error
+6.1 Split of the cutoff error
 -----------------------------
 The macro bench prints the master's lock phase (the LP output against
 the reference at 2.00 MHz, -90 degrees at exact lock) and the final
@@ -365,14 +425,14 @@ Dintaf architecture (section 5) allots to corner errors. The master
 capacitors are centred at tt on the extracted cells (design notes
 1.11).
 
-5.2 Regressions of this release
+6.2 Regressions of this release
 -------------------------------
 Two locked rows that the first cut met are missed in this run: idd at tt
 (1.022 mA against 1.0 mA) and ipd at ff_hot (4.99 uA against 2 uA). Their
 causes are in the design notes (sections 1.13 and 3.18), and both stand in
 signoff/pending.
 
-5.3 CI time
+6.3 CI time
 -----------
 .ci/run on a clean clone took 72 minutes on 8 cores, with the slave
 configuration beside the macro's. One extracted macro run takes 12 to 14

@@ -19,11 +19,11 @@ offset the gates, so that in square law I_out = 2 K V_B V_id. A folded cascode
 without gain boosting drives each integrating node.
 
 The slave's core is drawn: gm_cell with its V_B sources and a common-centroid
-input quad, and the integrating capacitors of the slave and the master as
-arrays of one unit cap_cmim. Both sign-off configurations simulate these cells
-from their extracted netlists, in the master as in the slave. The other blocks
-(cmfb, clamp, bias, refdrv, phase_detect, tune_vi) are schematics with
-junction areas and estimated wire loads.
+input quad, cmfb, the node clamp, and the integrating capacitors of the slave
+and the master as arrays of one unit cap_cmim. Both sign-off configurations
+simulate these cells from their extracted netlists, in the master as in the
+slave. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
+with junction areas and estimated wire loads.
 
 ## 1 Block diagram
 
@@ -77,8 +77,10 @@ a missing edge refdrv raises stall, holds lo and lo_b high and so balances the
 detector, and tune_vi holds the detector output at vc until about 1 us after
 the clock returns.
 
-The rows hold for a clk_ref duty cycle of 50 %. At 40 % and 60 % the locked
-gain at 2 MHz moves by about -0.3 dB at tt, and this is listed as open.
+The rows are stated for a clk_ref duty cycle of 40 to 60 %. The duty adds a
+DC part to the reference and to the LO, and the lock moves with the square of
+the duty error, by about -0.25 to -0.3 dB of gain at 2 MHz at the ends of that
+range. The figures at the ends are in doc/records/duty.txt (make duty).
 
 The leaf cells and their ports are listed in the following table, with the
 ports that differ from the Dintaf architecture (section 3, Blocks and ports).
@@ -152,7 +154,7 @@ The two configurations are given in the following table.
 
 | Configuration        | Kind   | What it judges                                                            |
 |----------------------|--------|---------------------------------------------------------------------------|
-| signoff/dintaf.toml  | models | every row of the macro, with gm_cell and the capacitor arrays extracted   |
+| signoff/dintaf.toml  | models | every row of the macro, with every drawn cell extracted                   |
 | signoff/slave.toml   | analog | DRC and LVS of the drawn cells, and the ladder bench on the drawn slave   |
 
 Other targets are given in the following table.
@@ -166,6 +168,7 @@ Other targets are given in the following table.
 | `make headroom`                 | cell headroom at ss_cold and at the crossed corners                |
 | `make crossings`                | the block benches, macro, wake and overload at the crossed corners of crossings/crossings.toml, recorded in doc/records/crossings.txt |
 | `make mismatch`                 | 30 fixed-seed samples of the macro bench at tt and ss_cold, recorded in doc/records/mismatch.txt |
+| `make duty`                     | the macro bench with clk_ref at 40 % and 60 % duty, recorded in doc/records/duty.txt (DUTY_CORNERS, default tt) |
 
 The project needs these tools on the path: ngspice, xschem, Magic, Netgen,
 KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with
