@@ -531,6 +531,14 @@ shift would leave about 0.1 dB to the -3.6 dB limit. `make duty
 DUTY_CORNERS=tt,ss_cold,ff_hot` runs both ends at the three corners and
 writes the record. It has not been run.
 
+make duty on commit 71428a0 (after the refdrv fixes, with cmfb and the
+clamp drawn and extracted, three corners, three runs at a time beside
+other work) gave at 40 % a gain_2m of -3.086 dB at tt, -3.315 dB at
+ss_cold and -2.745 dB at ff_hot, the master within 0.5 degree of
+quadrature at each. All three 60 % runs reached the 30 minute time-out
+and gave no figure, so the 60 % end is shown only by the earlier tt run
+above; it stays an open item.
+
 3.21 Preset range against the corners
 -------------------------------------
 The wake bench gives a preset error of -33 % at ss_cold and +23 % at
