@@ -25,10 +25,10 @@ DUTY_CORNERS ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-caps doc-layout sim main test signoff check \
+.PHONY: all netlists layout layout-caps model doc-layout sim main test signoff check \
         headroom crossings mismatch duty clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -71,6 +71,17 @@ doc-layout: layout
 	$(PYTHON_EXE) layout/cell_png.py
 
 # ---------------------------------------------------------------------------
+# Verilog-A model
+# ---------------------------------------------------------------------------
+# signoff loads the compiled model before any run starts, so it is built here
+# and never from the model bench, whose corners run in parallel.
+model: build/gm_cell.osdi
+
+build/gm_cell.osdi: model/gm_cell.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# ---------------------------------------------------------------------------
 # Benches and sign-off
 # ---------------------------------------------------------------------------
 sim: all
@@ -90,7 +101,7 @@ signoff: all
 # in a log until the macro's run ends, so that the runs do not interleave.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-check: test layout
+check: test layout model
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
