@@ -14,13 +14,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit
 from fit import FitError
 
-# Sweep points
-ITUNES_A = [2.5e-6, 3.5e-6, 5e-6, 7e-6, 10e-6, 14e-6]
-TUNE_SWEEP = "2u 16u 0.25u"
-NGSPICE_TIMEOUT_S = 1200
-VCM = 1.45
-RSHUNT = 1e12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Bench conditions
+ITUNES            = [2.5e-6, 3.5e-6, 5e-6, 7e-6, 10e-6, 14e-6]
+TUNE_SWEEP        = "2u 16u 0.25u"
+LOCK_GUESS        = 6e-6
+VCM               = 1.45
+RSHUNT            = "1e12"
+NGSPICE_TIMEOUT_S = 1200
 
 
 class BenchError(Exception):
@@ -70,21 +72,25 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+{analyses}.endc
+.end
+"""
+
+COMMON_ANALYSIS = """\
 * Common-mode sink against cmc
 dc vcmc 0.3 1.5 0.01
 wrdata cell_cm v(cmc) i(vop) i(von)
+"""
 
+TUNE_ANALYSIS = """\
 * Tuning diode
 dc itune {tune_sweep}
 wrdata cell_tune v(vdd) v(vtune)
 
 * Transfer and admittances at each tuning current
-{sweeps}.endc
-.end
 """
 
-
-SWEEP_BLOCK = """\
+SWEEP_ANALYSIS = """\
 alter itune dc = {itune:g}
 dc vid -1.5 1.5 0.05
 wrdata cell_dc_{k} v(id) i(vop) i(von)
@@ -101,13 +107,15 @@ wrdata cell_acout_{k} i(vop) i(von) i(vmp) i(vmn)
 """
 
 
-def cell_deck(header, netlist, vcmc):
-    return CELL_DECK.format(
-        header=header, netlist=netlist, vcm=VCM, vcmc=vcmc,
-        bias=BIAS.format(itune="6u"), tune_sweep=TUNE_SWEEP,
-        sweeps="".join(SWEEP_BLOCK.format(itune=value, k=k) for k, value in enumerate(ITUNES_A)))
-
-
+def cell_deck(header, netlist, vcmc=None):
+    """The cmc sweep alone, or with vcmc given every other sweep at that cmc."""
+    if vcmc is None:
+        analyses = COMMON_ANALYSIS
+    else:
+        analyses = TUNE_ANALYSIS.format(tune_sweep=TUNE_SWEEP) + "".join(
+            SWEEP_ANALYSIS.format(itune=value, k=k) for k, value in enumerate(ITUNES))
+    return CELL_DECK.format(header=header, netlist=netlist, vcm=VCM, vcmc=0.8 if vcmc is None else f"{vcmc:.6f}",
+                            bias=BIAS.format(itune=f"{LOCK_GUESS:g}"), analyses=analyses)
 
 
 LADDER_DECK = """\
@@ -117,8 +125,8 @@ Slave and master at one tuning current, {view}
 .include {root}/spice/slave.sp
 .include {root}/spice/master.sp
 
-* The drawn clamp's rppd chain has no dc path at the first guess, and the
-* operating point falls back to gmin stepping without a shunt on every node.
+* 1 pS on every node gives the drawn clamp's rppd chain a dc path at the
+* first guess, where ngspice otherwise finds a singular matrix.
 .option rshunt={rshunt}
 
 .param vcm = {vcm}
@@ -262,8 +270,13 @@ def main():
     start = time.time()
 
     # Cell sweeps and fit
-    run_ngspice(folder, "cell", cell_deck(header, netlist, 0.8))
-    p, quality = fit.fit(fit.read_sweeps(folder, ITUNES_A))
+    # The outputs are held, so cmc moves only their common-mode current, but
+    # the other sweeps still run at the cmc that the cmfb would set.
+    run_ngspice(folder, "cell_cm", cell_deck(header, netlist))
+    common = fit.read_table(os.path.join(folder, "cell_cm"), ["v-sweep", "v(cmc)", "i(vop)", "i(von)"])
+    vcmc = fit.fit_common_mode({"cm_vcmc": common[:, 1], "cm_current": common[:, 2] + common[:, 3]})["v_cmc0"]
+    run_ngspice(folder, "cell", cell_deck(header, netlist, vcmc))
+    p, quality = fit.fit(fit.read_sweeps(folder, ITUNES))
 
     # Model netlist: the fitted cell in place of the transistor cell
     with open(netlist) as handle:
@@ -273,7 +286,7 @@ def main():
         handle.write(others + "\n" + MODEL_CELL.format(card=fit.model_card(p)))
 
     # Both views locked by the master
-    itune_model, gain_model, runs_model = tuning_search(folder, "model", header, model_netlist, 6e-6)
+    itune_model, gain_model, runs_model = tuning_search(folder, "model", header, model_netlist, LOCK_GUESS)
     itune_cell, gain_cell, runs_cell = tuning_search(folder, "transistors", header, netlist, itune_model)
 
     figures = {
@@ -287,19 +300,22 @@ def main():
         "k_quad_ua_v2":         1e6 * p["k_quad"],
         "r_vb_kohm":            1e-3 * p["r_vb"],
         "n_vb":                 p["n_vb"],
+        "m_vb":                 p["m_vb"],
         "c_vb_ff":              1e15 * p["c_vb"],
         "tau_out_ns":           1e9 * p["tau_out"],
         "g_out_ns":             1e9 * p["g_out"],
         "c_out_ff":             1e15 * p["c_out"],
         "c_in_ff":              1e15 * p["c_in"],
         "v_range_v":            p["v_range"],
-        "search_runs":          runs_model + runs_cell,
-        "bench_s":              time.time() - start,
     }
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.5g}")
+
+    # Run time and search length, kept beside the runs
+    with open(os.path.join(folder, "bench_time.txt"), "w") as handle:
+        handle.write(f"{time.time() - start:.1f} s, {runs_model} model and {runs_cell} transistor ladder runs\n")
 
 
 if __name__ == "__main__":

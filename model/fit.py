@@ -31,6 +31,7 @@ RANGES = {
     "vt_mirror":   (0.2,    1.5),
     "r_vb":        (1e3,    1e6),
     "n_vb":        (0.3,    1.5),
+    "m_vb":        (-0.3,   0.3),
     "c_vb":        (0.0,    2e-12),
     "k_quad":      (1e-6,   1e-3),
     "v_range":     (0.05,   2.0),
@@ -142,10 +143,15 @@ def mirror_current(p, vsg):
 
 
 def vb_source(p, current):
-    """V_B and its small-signal resistance at a V_B source current."""
+    """V_B and its small-signal resistance at a V_B source current.
+
+    ln V_B is a quadratic in ln I, which follows the triode and the
+    follower over the tuning range better than one power.
+    """
     current = np.maximum(np.asarray(current, dtype=float), 1e-12)
-    v_b = p["r_vb"] * p["i_ref"] * (current / p["i_ref"]) ** p["n_vb"]
-    return v_b, p["n_vb"] * v_b / current
+    x = np.log(current / p["i_ref"])
+    v_b = p["r_vb"] * p["i_ref"] * np.exp(p["n_vb"] * x + p["m_vb"] * x * x)
+    return v_b, (p["n_vb"] + 2 * p["m_vb"] * x) * v_b / current
 
 
 def quad_gm(p, v_b):
@@ -235,11 +241,11 @@ def check_data(sweeps):
 
 
 def fit_core(sweeps, mirror):
-    """V_B source law from G at low frequency, as a power of its current."""
+    """V_B source law from G at low frequency."""
     currents = mirror_current(mirror, np.interp(sweeps["itune"], sweeps["tune_current"], sweeps["tune_vsg"]))
     g_low = sweeps["g"][:, low_frequency_index(sweeps)].real
-    n_vb, log_g = np.polyfit(np.log(currents / I_REF), np.log(g_low), 1)
-    return {"n_vb": float(n_vb), "g_ref": float(math.exp(log_g))}, currents
+    m_vb, n_vb, log_g = np.polyfit(np.log(currents / I_REF), np.log(g_low), 2)
+    return {"n_vb": float(n_vb), "m_vb": float(m_vb), "g_ref": float(math.exp(log_g))}, currents
 
 
 def with_quad(p, k_quad):
@@ -355,7 +361,7 @@ def fit(sweeps):
 # ---------------------------------------------------------------------------
 # Model card
 # ---------------------------------------------------------------------------
-MODEL_PARAMETERS = ["beta_mirror", "vt_mirror", "r_vb", "n_vb", "i_ref", "c_vb", "k_quad",
+MODEL_PARAMETERS = ["beta_mirror", "vt_mirror", "r_vb", "n_vb", "m_vb", "i_ref", "c_vb", "k_quad",
                     "i_tail", "v_range", "v_smooth", "tau_out", "g_out", "c_out", "vout_cm", "g_cmc",
                     "v_cmc0", "c_in"]
 

@@ -21,6 +21,7 @@ module gm_cell(inp, inn, outp, outn, cmc, vtune, vbn, vbp, vdd, vss);
     // V_B source
     parameter real r_vb        = 30e3   from (0:inf);    // ohm, V_B over current at i_ref
     parameter real n_vb        = 0.84   from (0:inf);    // power of the current in V_B
+    parameter real m_vb        = 0;                      // change of that power per ln of current
     parameter real i_ref       = 10e-6  from (0:inf);    // A
     parameter real c_vb        = 90e-15 from [0:inf);    // F, load of the offset gates
 
@@ -41,7 +42,7 @@ module gm_cell(inp, inn, outp, outn, cmc, vtune, vbn, vbp, vdd, vss);
     // Internal nodes are scaled by a fixed conductance
     parameter real g_norm      = 1e-4   from (0:inf);    // S
 
-    real overdrive, i_mirror, v_b, r_small, tau_vb;
+    real overdrive, i_mirror, x_log, v_b, r_small, tau_vb;
     real spread, gm_follower, gm_offset, vid, i_od, i_cm;
 
     analog begin
@@ -52,8 +53,11 @@ module gm_cell(inp, inn, outp, outn, cmc, vtune, vbn, vbp, vdd, vss);
         else
             i_mirror = 0.5 * beta_mirror * pow(v_smooth * ln(1 + exp(overdrive / v_smooth)), 2);
         i_mirror = max(i_mirror, 1e-12);
-        v_b      = r_vb * i_ref * pow(i_mirror / i_ref, n_vb);
-        r_small  = n_vb * v_b / i_mirror;
+        // ln V_B is a quadratic in ln I, which follows the triode and the
+        // follower over the tuning range better than one power.
+        x_log    = ln(i_mirror / i_ref);
+        v_b      = r_vb * i_ref * exp(n_vb * x_log + m_vb * x_log * x_log);
+        r_small  = (n_vb + 2 * m_vb * x_log) * v_b / i_mirror;
         tau_vb   = c_vb * r_small;
 
         // Quad split at balance: 2 (a + V_B)^2 + 2 a^2 = i_tail / k_quad

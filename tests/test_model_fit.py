@@ -18,7 +18,7 @@ VDD    = 3.3
 
 # A cell near the extracted one at the typical corner
 KNOWN = {
-    "beta_mirror": 380e-6, "vt_mirror": 0.62, "r_vb": 30e3, "n_vb": 0.84, "c_vb": 90e-15,
+    "beta_mirror": 380e-6, "vt_mirror": 0.62, "r_vb": 30e3, "n_vb": 0.84, "m_vb": -0.03, "c_vb": 90e-15,
     "k_quad": 27e-6, "v_range": 0.5, "tau_out": 1.0e-9, "g_out": 4e-9, "c_out": 18e-15,
     "c_in": 4e-15, "g_cmc": 29e-6, "v_cmc0": 0.92,
     "i_ref": fit.I_REF, "i_tail": fit.I_TAIL, "v_smooth": fit.V_SMOOTH, "vout_cm": fit.VOUT_CM,
@@ -84,6 +84,7 @@ def test_known_cell_recovered(cell):
     p, quality = fit.fit(fit.read_sweeps(cell, ITUNES))
     for name in RECOVERED:
         assert p[name] == pytest.approx(KNOWN[name], rel=0.03), name
+    assert p["m_vb"] == pytest.approx(KNOWN["m_vb"], abs=0.003)
     assert quality["fit_rms_pct"] < 0.5
     assert quality["fit_phase_err_deg"] < 0.05
 
