@@ -675,3 +675,60 @@ figure. The patch now changes the layout script too, and the fault's
 build draws the layout. With it the cmfb bench at tt gives a phase
 margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
 sim on a patched copy, cmfb extracted).
+
+6 Model
+=======
+
+6.1 Triode law of the V_B source
+--------------------------------
+The first fit gave V_B the square law of a triode PMOS and the quad four
+square-law devices sharing the 20 uA tail. It drove the triode overdrive
+to about 4.6e5 V, and a later fit of the quad alone put K at 0.17 A/V2,
+neither of them physical. G of the extracted cell at tt rises from 8.68
+to 36.86 uS for 2.5 to 14 uA of tuning current, slower than the mirror
+current, and the dc transfer compresses from about 0.3 V and peaks near
+0.8 V at a current that scales with the tuning current, so the tail does
+not set the limit. The model now takes ln V_B as a quadratic in the log
+of the V_B source current, keeps the square-law split of the tail
+between the offset and the follower devices for the excess phase, and
+compresses the input with a tanh of a fitted input range. The rms error
+of G at 20 kHz and 2 MHz over the six tuning currents fell from 2.13 %
+to 1.19 % at tt, against the fit's limit of 3 %, and at ff_hot from
+2.78 % to 1.56 % (signoff sim of the model bench, gm_cell extracted,
+one power in the first cut of commit 3343604, the quadratic on commit
+a147e36).
+
+6.2 Common-mode slope doubled
+-----------------------------
+The first fit took g_cmc from the sum of both held output currents,
+which is twice one side's sink. The test on a synthetic cell found it.
+g_cmc is now half the slope of that sum. It sets only the common-mode
+loop gain of the cmfb with the model.
+
+6.3 Singular matrix at the drawn clamp in the model bench
+---------------------------------------------------------
+Without a shunt, the ladder runs of the model bench warn of a singular
+matrix at the rppd joints of the drawn clamp (for example
+xslave.xclp1.net_n24_29_n2_17), as in the ladder bench (note 5.7). The
+bench's own decks now set rshunt = 1e12. At tt with the tuning current
+held at 6 uA the transistor slave gives -3.1247 dB at 2 MHz relative to
+200 kHz and a master lag of -89.074 degrees with the shunt, against
+-3.1223 dB and -89.058 degrees without it, and one run takes 16 s
+against 25 s (scratch ngspice runs of the bench's transistor deck).
+
+6.4 Planted fault in the V_B source
+-----------------------------------
+The triode_side fault draws MRn, the n-side triode, at L = 1 um in
+place of 1.5 um in the schematic and the layout. The two V_B sources of
+every cell then differ, and the cell carries an output offset current
+at zero input. The model is symmetric and has no offset term, so the
+fit stops when the offset exceeds 2 % of the largest transfer current.
+With the fault the model bench exits at the cell sweeps at every corner
+(1.02 uA at tt, 0.92 uA at ss_cold and 1.14 uA at ff_hot, at 2.5 uA of
+tuning current) and model_gain has no figure. Without it the bench gives
+gain_err_db of -0.028 dB at tt, -0.022 dB at ss_cold and -0.038 dB at
+ff_hot (signoff sim of the model bench, gm_cell and the capacitor arrays
+extracted, commit a147e36). In a scratch copy with the offset check
+lifted the faulty design gave +0.423 dB at tt (transistors -3.964 dB,
+model -3.540 dB), inside the row's 0.5 dB, so the offset check is what
+makes the fault visible.

@@ -18,6 +18,7 @@ FIT_HZ_MAX   = 10e6
 I_REF        = 10e-6
 I_TAIL       = 20e-6
 CUTOFF_HZ    = 2e6
+LOW_INDEX    = 0          # index of the lowest ac frequency, 20 kHz
 
 # Acceptance of a fit
 MAX_RMS_PCT        = 3.0
@@ -146,7 +147,7 @@ def vb_source(p, current):
     """V_B and its small-signal resistance at a V_B source current.
 
     ln V_B is a quadratic in ln I, which follows the triode and the
-    follower over the tuning range better than one power.
+    follower over the tuning range better than one power does.
     """
     current = np.maximum(np.asarray(current, dtype=float), 1e-12)
     x = np.log(current / p["i_ref"])
@@ -208,10 +209,6 @@ def fit_common_mode(sweeps):
     return {"g_cmc": -0.5 * slope, "v_cmc0": v_zero}
 
 
-def low_frequency_index(sweeps):
-    return 0
-
-
 def cutoff_index(sweeps):
     k = int(np.argmin(np.abs(sweeps["frequency"] - CUTOFF_HZ)))
     if abs(sweeps["frequency"][k] / CUTOFF_HZ - 1) > 1e-3:
@@ -220,7 +217,7 @@ def cutoff_index(sweeps):
 
 
 def check_data(sweeps):
-    g_low = sweeps["g"][:, low_frequency_index(sweeps)].real
+    g_low = sweeps["g"][:, LOW_INDEX].real
     if np.any(g_low <= 0):
         raise FitError("G at low frequency is not positive")
     if np.any(np.diff(g_low) <= 0):
@@ -243,14 +240,14 @@ def check_data(sweeps):
 def fit_core(sweeps, mirror):
     """V_B source law from G at low frequency."""
     currents = mirror_current(mirror, np.interp(sweeps["itune"], sweeps["tune_current"], sweeps["tune_vsg"]))
-    g_low = sweeps["g"][:, low_frequency_index(sweeps)].real
+    g_low = sweeps["g"][:, LOW_INDEX].real
     m_vb, n_vb, log_g = np.polyfit(np.log(currents / I_REF), np.log(g_low), 2)
     return {"n_vb": float(n_vb), "m_vb": float(m_vb), "g_ref": float(math.exp(log_g))}, currents
 
 
 def with_quad(p, k_quad):
     """K and the V_B source resistance that keep G at the reference current."""
-    return dict(p, k_quad=k_quad, r_vb=p["g_ref"] / (2 * k_quad * I_REF))
+    return dict(p, k_quad=k_quad, r_vb=p["g_ref"] / (2 * k_quad * p["i_ref"]))
 
 
 def fit_dynamics(sweeps, p, currents):
@@ -300,13 +297,13 @@ def fit_range(sweeps, p, currents):
     return {"v_range": math.exp(result.x[0])}
 
 
-def fit_ports(sweeps, currents):
+def fit_ports(sweeps):
     """Output conductance and capacitance, and input capacitance, each side."""
     frequency = sweeps["frequency"]
     k = cutoff_index(sweeps)
     omega = 2 * np.pi * frequency[k]
-    # The sources drive each side with half a volt, so each side's admittance
-    # is the differential current over one volt.
+    # Each side is driven with 0.5 V, so one side's admittance is half the
+    # difference current over 0.5 V.
     y_out = sweeps["y_out"] / 2 / 0.5
     y_in = sweeps["y_in"] / 2 / 0.5
     return {
@@ -319,11 +316,10 @@ def fit_ports(sweeps, currents):
 def fit_quality(sweeps, p, currents):
     frequency = sweeps["frequency"]
     k = cutoff_index(sweeps)
-    lf = low_frequency_index(sweeps)
     errors, phase_errors = [], []
     for n, current in enumerate(currents):
-        modelled = cell_g(p, current, frequency[[lf, k]])
-        measured = sweeps["g"][n, [lf, k]]
+        modelled = cell_g(p, current, frequency[[LOW_INDEX, k]])
+        measured = sweeps["g"][n, [LOW_INDEX, k]]
         errors += list(np.abs(modelled) / np.abs(measured) - 1)
         phase_errors.append(math.degrees(np.angle(modelled[1] / measured[1])))
     rms_pct = 100 * math.sqrt(float(np.mean(np.square(errors))))
@@ -347,7 +343,7 @@ def fit(sweeps):
     p.update(core)
     p.update(fit_dynamics(sweeps, p, currents))
     p.update(fit_range(sweeps, p, currents))
-    p.update(fit_ports(sweeps, currents))
+    p.update(fit_ports(sweeps))
     check_ranges(p)
     rms_pct, phase_err = fit_quality(sweeps, p, currents)
     if rms_pct > MAX_RMS_PCT:

@@ -53,12 +53,13 @@ module gm_cell(inp, inn, outp, outn, cmc, vtune, vbn, vbp, vdd, vss);
         else
             i_mirror = 0.5 * beta_mirror * pow(v_smooth * ln(1 + exp(overdrive / v_smooth)), 2);
         i_mirror = max(i_mirror, 1e-12);
+
         // ln V_B is a quadratic in ln I, which follows the triode and the
-        // follower over the tuning range better than one power.
-        x_log    = ln(i_mirror / i_ref);
-        v_b      = r_vb * i_ref * exp(n_vb * x_log + m_vb * x_log * x_log);
-        r_small  = (n_vb + 2 * m_vb * x_log) * v_b / i_mirror;
-        tau_vb   = c_vb * r_small;
+        // follower over the tuning range better than one power does.
+        x_log     = ln(i_mirror / i_ref);
+        v_b       = r_vb * i_ref * exp(n_vb * x_log + m_vb * x_log * x_log);
+        r_small   = (n_vb + 2 * m_vb * x_log) * v_b / i_mirror;
+        tau_vb    = c_vb * r_small;
 
         // Quad split at balance: 2 (a + V_B)^2 + 2 a^2 = i_tail / k_quad
         spread      = max(i_tail / k_quad - v_b * v_b, v_b * v_b);
