@@ -297,6 +297,7 @@ def main():
         "itune_transistor_ua":  1e6 * itune_cell,
         "fit_rms_pct":          quality["fit_rms_pct"],
         "fit_phase_err_deg":    quality["fit_phase_err_deg"],
+        "offset_pct":           quality["offset_pct"],
         "k_quad_ua_v2":         1e6 * p["k_quad"],
         "r_vb_kohm":            1e-3 * p["r_vb"],
         "n_vb":                 p["n_vb"],

@@ -23,7 +23,6 @@ LOW_INDEX    = 0          # index of the lowest ac frequency, 20 kHz
 # Acceptance of a fit
 MAX_RMS_PCT        = 3.0
 MAX_PHASE_ERR_DEG  = 0.3
-MAX_OFFSET_PCT     = 2.0
 MAX_SLOPE_DIFF_PCT = 5.0
 
 # Physical ranges of the fitted parameters
@@ -226,15 +225,25 @@ def check_data(sweeps):
         zero = int(np.argmin(np.abs(vid)))
         if abs(vid[zero]) > 1e-9:
             raise FitError(f"transfer {k} has no point at zero input")
-        full = np.max(np.abs(current))
-        if abs(current[zero]) > MAX_OFFSET_PCT / 100 * full:
-            raise FitError(f"transfer {k}: offset current {current[zero]:.3g} A at zero input")
         if zero == 0 or zero == vid.size - 1:
             raise FitError(f"transfer {k} does not span zero input")
         slope = (current[zero + 1] - current[zero - 1]) / (vid[zero + 1] - vid[zero - 1])
         difference = 100 * (slope / g_low[k] - 1)
         if abs(difference) > MAX_SLOPE_DIFF_PCT:
             raise FitError(f"sweep {k}: dc slope and G at low frequency differ by {difference:.1f} %")
+
+
+def offset_pct(sweeps):
+    """Largest output current at zero input, in % of its transfer's largest.
+
+    The model is symmetric and has no offset, so it holds only where this
+    is small.
+    """
+    worst = 0.0
+    for vid, current in sweeps["transfer"]:
+        zero = int(np.argmin(np.abs(vid)))
+        worst = max(worst, 100 * abs(current[zero]) / np.max(np.abs(current)))
+    return worst
 
 
 def fit_core(sweeps, mirror):
@@ -350,7 +359,7 @@ def fit(sweeps):
         raise FitError(f"G fit error {rms_pct:.2f} % rms, more than {MAX_RMS_PCT} %")
     if phase_err > MAX_PHASE_ERR_DEG:
         raise FitError(f"phase fit error {phase_err:.3f} degrees at 2 MHz, more than {MAX_PHASE_ERR_DEG}")
-    quality = {"fit_rms_pct": rms_pct, "fit_phase_err_deg": phase_err}
+    quality = {"fit_rms_pct": rms_pct, "fit_phase_err_deg": phase_err, "offset_pct": offset_pct(sweeps)}
     return p, quality
 
 

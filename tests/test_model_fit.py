@@ -42,7 +42,7 @@ def write_ac(path, wrdata, frequency, columns):
     wrdata(path, fit.ac_columns(AC_NAMES), frequency, *parts, digits=12)
 
 
-def write_cell(folder, wrdata, p=KNOWN, g_scale=1.0, transfer_scale=1.0):
+def write_cell(folder, wrdata, p=KNOWN, g_scale=1.0, transfer_scale=1.0, offset=0.0):
     """Every sweep file of the cell bench, from the model's own equations."""
     vcmc = np.arange(0.3, 1.5001, 0.01)
     sink = p["g_cmc"] * (vcmc - p["v_cmc0"])
@@ -59,7 +59,7 @@ def write_cell(folder, wrdata, p=KNOWN, g_scale=1.0, transfer_scale=1.0):
     zero = np.zeros(frequency.size)
     for k, value in enumerate(ITUNES):
         current = fit.mirror_current(p, tune_vsg(p, value))
-        i_od = transfer_scale * fit.cell_transfer(p, current, vid)
+        i_od = transfer_scale * fit.cell_transfer(p, current, vid) + offset
         wrdata(folder / f"cell_dc_{k}", ["v-sweep", "v(id)", "i(vop)", "i(von)"],
                vid, vid, 0.5 * i_od, -0.5 * i_od, digits=12)
         g = g_scale * fit.cell_g(p, current, frequency)
@@ -87,6 +87,7 @@ def test_known_cell_recovered(cell):
     assert p["m_vb"] == pytest.approx(KNOWN["m_vb"], abs=0.003)
     assert quality["fit_rms_pct"] < 0.5
     assert quality["fit_phase_err_deg"] < 0.05
+    assert quality["offset_pct"] < 1e-6
 
 
 def test_model_card_lists_every_parameter(cell):
@@ -116,6 +117,14 @@ def test_swapped_outputs_are_flagged(tmp_path, wrdata):
     folder = write_cell(tmp_path, wrdata, g_scale=-1.0, transfer_scale=-1.0)
     with pytest.raises(FitError, match="not positive"):
         fit.fit(fit.read_sweeps(folder, ITUNES))
+
+
+def test_offset_is_reported(tmp_path, wrdata):
+    folder = write_cell(tmp_path, wrdata, offset=0.5e-6)
+    sweeps = fit.read_sweeps(folder, ITUNES)
+    largest = max(np.max(np.abs(current)) for _, current in sweeps["transfer"][:1])
+    _, quality = fit.fit(sweeps)
+    assert quality["offset_pct"] == pytest.approx(100 * 0.5e-6 / largest, rel=1e-3)
 
 
 def test_out_of_range_parameter_is_flagged(tmp_path, wrdata):
