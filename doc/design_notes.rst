@@ -720,15 +720,29 @@ against 25 s (scratch ngspice runs of the bench's transistor deck).
 -----------------------------------
 The triode_side fault draws MRn, the n-side triode, at L = 1 um in
 place of 1.5 um in the schematic and the layout. The two V_B sources of
-every cell then differ, and the cell carries an output offset current
-at zero input. The model is symmetric and has no offset term, so the
-fit stops when the offset exceeds 2 % of the largest transfer current.
-With the fault the model bench exits at the cell sweeps at every corner
-(1.02 uA at tt, 0.92 uA at ss_cold and 1.14 uA at ff_hot, at 2.5 uA of
-tuning current) and model_gain has no figure. Without it the bench gives
-gain_err_db of -0.028 dB at tt, -0.022 dB at ss_cold and -0.038 dB at
-ff_hot (signoff sim of the model bench, gm_cell and the capacitor arrays
-extracted, commit a147e36). In a scratch copy with the offset check
-lifted the faulty design gave +0.423 dB at tt (transistors -3.964 dB,
-model -3.540 dB), inside the row's 0.5 dB, so the offset check is what
-makes the fault visible.
+every cell then differ, and the cell carries an output current at zero
+input, which the symmetric model cannot follow. The model bench reports
+that offset in % of the largest transfer current of the swept cell, and
+the row model_offset holds it to at most 2 %. The figures below come
+from signoff sim of the model bench with gm_cell and the capacitor
+arrays extracted, on commit 4798bac and on a copy of it with the patch
+applied.
+
+The following table gives both figures with and without the fault.
+
+=======  ===============  ===============  ==============  ==============
+Corner   offset_pct       offset_pct       gain_err_db     gain_err_db
+         without (%)      with (%)         without (dB)    with (dB)
+=======  ===============  ===============  ==============  ==============
+tt       6.2e-6           44.5             -0.028          +0.423
+ss_cold  4.9e-5           41.4             -0.022          +0.344
+ff_hot   5.8e-6           48.4             -0.038          +0.180
+=======  ===============  ===============  ==============  ==============
+
+The fault moves the transistor slave gain at tt from -3.253 to -3.964 dB
+and the model's from -3.281 to -3.540 dB, so gain_err_db stays inside
+the 0.5 dB of model_gain and the offset row is the one that fails. The
+first form of the bench stopped at the cell sweeps on such an offset and
+printed no figure. An L of 0.5 um, tried in a scratch copy with the
+offset check lifted, gave a cell whose G at 2.5 uA of tuning current
+was no longer positive, and the bench stopped at its data check there.
