@@ -25,7 +25,7 @@ DUTY_CORNERS ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-caps doc-layout sim main test signoff check \
+.PHONY: all netlists layout layout-caps doc-layout doc-plots sim main test signoff check \
         headroom crossings mismatch duty clean
 
 all: netlists layout
@@ -69,6 +69,16 @@ doc-layout: layout
 	$(PYTHON_EXE) layout/render_caps.py
 	$(PYTHON_EXE) layout/gm_cell_png.py
 	$(PYTHON_EXE) layout/cell_png.py
+
+# Wake-up picture of the datasheet from one wake run at tt
+# The run's own rows are judged by the sign-off, so its exit status is not
+# taken here. plot_wake.py fails when the run left no records.
+PLOT_COMMAND := signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out build/plots
+
+doc-plots: all
+	-$(PLOT_COMMAND)
+	$(PYTHON_EXE) doc/plot_wake.py build/plots/spec/wake/tt \
+	  --command "$(PLOT_COMMAND)" --commit "$$(git describe --always --dirty)"
 
 # ---------------------------------------------------------------------------
 # Benches and sign-off

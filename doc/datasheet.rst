@@ -1,0 +1,527 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Dintaf tuned gm-C lowpass macro, datasheet
+.. ---------------------------------------------------------------------------
+
+=================
+Dintaf datasheet
+=================
+
+1 Description
+=============
+
+Dintaf is a tuned gm-C lowpass hard macro on IHP SG13G2 for the receive
+baseband of a Bluetooth Low Energy radio. The signal path is a fully
+differential third-order inverse-Chebyshev leapfrog ladder with a 2.00 MHz
+cutoff and at least 34 dB of attenuation from 7 to 40 MHz. A master biquad
+of the same transconductor cells is locked to a 2.00 MHz reference clock,
+and its tuning current sets every cell of the slave, so the cutoff needs no
+trim. The macro runs from one 3.0 to 3.6 V rail over -20 to 85 C and has a
+power-down pin.
+
+Every transconductor is a cross-coupled differential pair with bias offset.
+Four equal sg13_hv NMOS form the input quad, and two floating V_B sources,
+each a PMOS follower above a triode MOS that carries the mirrored tuning
+current, offset its gates, so that in square law I_out = 2 K V_B V_id. A
+folded cascode without gain boosting drives each cap_cmim integrating node.
+Resistors are rppd.
+
+The macro has no synthesised logic. Its control (the clock gate, the ready
+timer, the missing-edge timer and the preset control) is built from sg13_hv
+transistors on the 3.0 to 3.6 V rail inside the analog blocks, so the logic
+checks, the OpenROAD flow and the logic fault of the specification do not
+apply.
+
+The slave's core is drawn. gm_cell, cmfb, the node clamp and the two
+capacitor arrays (cap_slave and cap_master) are simulated from their
+extracted netlists, in the master as in the slave. bias, refdrv,
+phase_detect and tune_vi are schematics with junction areas and estimated
+wire loads. Every figure below names its view and the run that made it.
+
+2 Block diagram
+===============
+
+The blocks of the macro and their main signals are shown below.
+
+::
+
+    clk_ref --->+----------+  lo, lo_b  +---------------+
+                |  refdrv  |----------->| phase_detect  |
+                |          |  clk_ok    |      |        |
+                |          |-------+    |      | iout   |
+                +----------+       |    |      v        |
+                    | refp, refn   +--->|   tune_vi     |  tune
+                    v                   |  loop cap,    |
+                +----------+  lpp, lpn  |  preset, V-I  |
+                |  master  |----------->|               |
+                |  biquad  |            +---------------+
+                +----------+                   | vtune
+                    ^ vtune                    |
+                    +--------------------------+
+                                               v
+    inp, inn -->+---------------------------------------+--> outp, outn
+                |  slave ladder (8 gm_cell, 3 cmfb)     |
+                +---------------------------------------+
+
+    pd -------->+----------+  pd_b, ready, vcm, vbn, vbp to every block
+                |   bias   |
+                +----------+
+
+refdrv turns clk_ref into the LO pair and a square-wave reference of about
+150 mV differential peak around vcm. The master's lowpass output is in
+quadrature with the reference when the slave cutoff is 2.00 MHz. The Gilbert
+detector's output current is filtered onto the 5.0 pF loop capacitor (vc),
+and the V-to-I stage of tune_vi turns vc into the tuning current (vtune) of
+all 12 cells. Each integrating node has its own cmfb and a differential
+clamp.
+
+3 Pins
+======
+
+The top cell dintaf has the pins given in the following table.
+
+=======  =========  ==========================================================
+Pin      Direction  Description
+=======  =========  ==========================================================
+inp      input      positive signal input, common mode at vcm
+inn      input      negative signal input
+outp     output     positive filter output, rated for 200 fF load
+outn     output     negative filter output, rated for 200 fF load
+clk_ref  input      2.00 MHz reference clock, rail to rail
+pd       input      power-down, active high
+vdd      supply     3.0 to 3.6 V
+vss      supply     ground
+=======  =========  ==========================================================
+
+4 Operating conditions
+======================
+
+The rows of section 5 are stated for the conditions in the following table.
+The benches run at the typical values and at the corners below.
+
+=====================  ======  ======  ======  ====  ============================================
+Parameter              Min     Typ     Max     Unit  Condition
+=====================  ======  ======  ======  ====  ============================================
+Supply (vdd)           3.0     3.3     3.6     V
+Temperature            -20     27      85      C
+clk_ref frequency              2.00            MHz   the cutoff is stated at this frequency only
+clk_ref duty cycle     40      50      60      %     rows run at 50 %, ends in section 7.3
+clk_ref edges                  2               ns    rail to rail, through 200 ohm
+pd levels              0               vdd     V     high powers the macro down
+Input common mode              1.45            V     through 1 kohm per side
+Generated vcm          1.40            1.55    V     over the corners and the crossings
+Output load                    200             fF    each of outp and outn to vss
+=====================  ======  ======  ======  ====  ============================================
+
+The corners of every row are given in the following table. The crossings of
+section 5.5 are run once outside CI.
+
+=======  =======  =====  =====  =========  ==========
+Corner   Process  vdd    temp   Resistors  Capacitors
+=======  =======  =====  =====  =========  ==========
+tt       tt       3.3 V  27 C   typical    typical
+ss_cold  ss       3.0 V  -20 C  wcs        wcs
+ff_hot   ff       3.6 V  85 C   bcs        bcs
+=======  =======  =====  =====  =========  ==========
+
+5 Electrical characteristics
+============================
+
+Gain and attenuation are taken from the transient that locks the loop, with
+probe tones on the slave from 20 us, because an operating point cannot lock
+a phase loop. Supply rejection comes only from fixed-seed mismatch samples,
+because an ac analysis of the matched circuit shows almost unlimited
+rejection. Every run uses ngspice with method gear, reltol 1e-3 and trtol 3.
+
+5.1 Rows at the corners
+-----------------------
+
+The rows of the specification and of the project are given in the following
+table with their limits and their figures at each corner. The figures come
+from the earlier whole run of .ci/run on a clean clone, on a commit before
+2f8b615, with gm_cell and the capacitor arrays extracted and every other
+block schematic (cmfb and clamp included). A cell marked n/a is a corner
+that the row does not name, and a cell marked no figure is a corner that
+gave none.
+
+================  ============  ==========  ==========  ==========  ====  ==================
+Row               Limit         tt          ss_cold     ff_hot      Unit  Status
+================  ============  ==========  ==========  ==========  ====  ==================
+function_tt       -3.6 to -2.4  -2.996      n/a         n/a         dB    met
+gain_2m           -3.6 to -2.4  -2.996      -3.195      -2.697      dB    met
+atten             at least 34   38.21       38.42       37.74       dB    met
+thd               at most -38   -51.5       -46.9       -59.4       dBc   met
+thd_level         at least 200  214.6       215.3       213.3       mVpp  met
+thd_stretch       at most -46   -51.5       -46.9       -59.4       dBc   met (stretch)
+psrr              at least 40   51.31       53.31       50.04       dB    met
+psrr_stretch      at least 50   51.31       53.31       50.04       dB    met (stretch)
+wake              at most 40    5.51        12.29       5.88        us    met
+idd               at most 1     1.022       n/a         n/a         mA    missed, pending
+ipd               at most 2     n/a         n/a         4.99        uA    missed, pending
+cmfb_pm           at least 45   60.30       63.14       57.06       deg   met
+startup           at most 5     0.448       0.472       0.425       us    met
+model_gain        -0.5 to 0.5   no figure   no figure   no figure   dB    no figure, pending
+wake_pulse        at most 40    n/a         12.29       n/a         us    met
+wake_late_clock   at most 40    n/a         10.91       n/a         us    met
+gain_2m_mismatch  -3.6 to -2.4  see 5.2     n/a         n/a         dB    missed, pending
+overload_recover  at most 2     1.05        1.04        1.15        us    met
+overload_gain     -3.6 to -2.4  -2.997      -3.195      -2.696      dB    met
+clock_pause       at most 5     2.41        0           2.76        us    met
+gm_tracking       at most 0.79  1.26        n/a         n/a         %     missed (stretch)
+================  ============  ==========  ==========  ==========  ====  ==================
+
+gain_2m is the locked slave gain at 2.00 MHz relative to 200 kHz, and
+atten the lowest attenuation from 7 to 40 MHz relative to 200 kHz. psrr is
+the worst of eight mismatch samples at each corner. idd and ipd were
+changed after this run (section 6). model_gain has no bench yet, because
+the Verilog-A model is not built.
+
+5.2 Mismatch
+------------
+
+The rows that take fixed-seed mismatch samples are given in the following
+table, from the same run.
+
+================  ======  =======  =============================================  ================
+Row               Corner  Samples  Figure                                         Status
+================  ======  =======  =============================================  ================
+gain_2m_mismatch  tt      8        -4.11 to -1.82 dB, three sigma about the mean  missed, pending
+psrr              each    8        worst sample 50.04 dB (ff_hot)                 met
+gm_tracking       tt      2        sigma(G)/G of 1.26 % over 64 extracted cells   missed (stretch)
+================  ======  =======  =============================================  ================
+
+The eight gain samples spread from -3.68 to -2.45 dB (mean -2.97 dB, sigma
+0.38 dB) while the master locks within -88.88 to -89.17 degrees in every
+sample, so the spread is random tracking error between master and slave
+cells. The three attempts on it are listed in the Dintaf design notes
+(section 1.5).
+
+5.3 Drawn slave alone
+---------------------
+
+The slave configuration judges the drawn slave by itself, with its tuning
+current set for -3.0 dB at 2.00 MHz. Its row is given in the following
+table, from the same run, with gm_cell and cap_slave extracted and cmfb and
+clamp schematic.
+
+=====  ===========  =====  =======  ======  ====  ======================================
+Row    Limit        tt     ss_cold  ff_hot  Unit  Status
+=====  ===========  =====  =======  ======  ====  ======================================
+atten  at least 34  38.09  38.19    37.84   dB    open, cmfb and clamp not drawn then
+=====  ===========  =====  =======  ======  ====  ======================================
+
+5.4 Benches and views
+---------------------
+
+Each row is measured by one bench, and the view of each bench is given in
+the following table. Extracted means the drawn cells from their extracted
+netlists and every other block as schematic.
+
+===========  =============================================  ===============================================================
+Bench        Rows                                           View
+===========  =============================================  ===============================================================
+macro        function_tt, gain_2m, atten, gain_2m_mismatch  whole macro, extracted
+thd          thd, thd_level, thd_stretch                    whole macro, extracted
+psrr         psrr, psrr_stretch                             whole macro, extracted
+wake         wake, idd                                      whole macro, extracted
+wake_pulse   wake_pulse                                     whole macro, extracted
+wake_late    wake_late_clock                                whole macro, extracted
+clock_pause  clock_pause                                    whole macro, extracted
+overload     overload_recover, overload_gain                whole macro, extracted
+pd           ipd                                            whole macro, extracted
+cmfb         cmfb_pm                                        cmfb with the cells and capacitors of all five nodes, extracted
+startup      startup                                        bias alone, schematic
+gm_mismatch  gm_tracking                                    64 gm_cell, extracted
+ladder       atten (slave configuration)                    drawn slave alone, extracted
+===========  =============================================  ===============================================================
+
+5.5 Crossings
+-------------
+
+The crossings that the specification's ranges allow were run once outside
+CI by make crossings on commit 2835a37, with gm_cell and the capacitor
+arrays extracted and every other block schematic. That commit precedes the
+power-down and comparator fixes of refdrv (Dintaf design notes, sections
+3.18 and 3.19), so its idd and ipd figures show the earlier timer path. The
+figures of the crossings record are given in the following table.
+
+===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
+Crossing     gain_2m  atten  wake   idd    ipd    cmfb_pm  startup  overload   headroom  vcm
+===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
+ss_hot       -3.061   38.09  10.22  1.062  3.142  63.17    0.475    1.054      0.178     1.535
+ff_hot_low   -2.683   37.71  5.863  1.201  3.992  57.21    0.406    1.140      0.247     1.413
+ff_cold      -2.861   38.29  2.576  1.065  4.928  57.03    0.409    1.046      0.175     1.406
+ss_cold_bcs  -2.895   38.21  2.307  1.001  3.701  59.02    0.381    1.049      0.200     1.522
+ff_hot_wcs   -3.030   38.12  9.278  1.148  4.127  61.39    0.513    1.052      0.198     1.420
+sf           -3.107   38.36  6.090  1.067  3.977  60.83    0.452    no figure  0.199     1.512
+fs           -2.874   38.03  5.048  0.980  3.886  59.74    0.453    no figure  0.188     1.434
+Unit         dB       dB     us     mA     uA     deg      us       us         V         V
+===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
+
+The crossings are defined in the following table.
+
+===========  =======  ======  =====  ==================
+Crossing     Process  vdd     temp   Passives
+===========  =======  ======  =====  ==================
+ss_hot       ss       3.0 V   85 C   wcs
+ff_hot_low   ff       3.0 V   85 C   bcs
+ff_cold      ff       3.6 V   -20 C  bcs
+ss_cold_bcs  ss       3.0 V   -20 C  bcs
+ff_hot_wcs   ff       3.6 V   85 C   wcs
+sf           sf       3.3 V   27 C   typical
+fs           fs       3.3 V   27 C   typical
+===========  =======  ======  =====  ==================
+
+The master locks within 1.2 degrees of quadrature at every crossing. The
+overload runs at sf and fs reached the 30 minute time-out with about 16
+runs sharing the machine and gave no figure. headroom is the smallest margin
+over vdsat of the conducting signal-path devices of gm_cell.
+
+6 Supply and power-down
+=======================
+
+Most of the supply current is in the 12 cells, each of which takes 16 bias
+units and two V_B sources that carry the locked tuning current. The supply
+figures are given in the following table.
+
+======  ==============  ======  ========  =============================================
+Figure  Limit           Corner  Value     View and run
+======  ==============  ======  ========  =============================================
+idd     at most 1.0 mA  tt      1.022 mA  earlier whole run, before the refdrv fix
+idd     at most 1.0 mA  tt      0.993 mA  wake bench, signoff sim, after the refdrv fix
+idd     at most 1.0 mA  tt      1.003 mA  wake bench, signoff sim, commit 2f8b615
+ipd     at most 2 uA    ff_hot  4.99 uA   earlier whole run, before the refdrv fix
+ipd     at most 2 uA    ff_hot  0.027 uA  pd bench, signoff sim, after the refdrv fix
+ipd     at most 2 uA    tt      0.014 uA  pd bench, signoff sim, after the refdrv fix
+======  ==============  ======  ========  =============================================
+
+idd is the supply current after lock with the clock running and no signal,
+and ipd the supply current in power-down with the clock running. The runs
+after the refdrv fix are single runs with gm_cell and the capacitor arrays
+extracted (Dintaf design notes, sections 3.18 and 3.19). The run on commit
+2f8b615 has every drawn cell extracted and is the run of the wake picture
+in section 7.1. Its idd of 1.003 mA misses the row by 3 uA.
+
+pd high clears ready within 1 ns, turns every bias off and holds the loop
+capacitor at vss. clk_ref first meets a NAND gate with pd_b, so a running
+clock toggles no gate behind it in power-down. At release the self-biased reference
+starts by itself (startup row), and bias raises ready about 1 to 1.5 us
+later.
+
+7 Wake-up and clock conditions
+==============================
+
+7.1 Wake-up
+-----------
+
+The wake-up time is counted from the later of the pd release and the first
+clk_ref edge, and ends when vc stays within 1 % of its final value. At
+release, tune_vi holds vc at a preset from a replica of its own input stage
+while bias settles. The cmfb equaliser holds every integrating node balanced
+until ready. The loop takes over once ready is high, clk_ok is high and vc
+has reached the replica, and it then only trims the corner spread of G. A
+settling time counts only with the master within 3 degrees of quadrature
+over the last 2 us of the run.
+
+The wake-up of one run at tt is shown below. Its record (doc/records/wake_plot.txt)
+gives the command, the commit and the bench figures of the run.
+
+.. figure:: wake.png
+   :width: 100%
+
+   Wake bench at tt (signoff sim signoff/dintaf.toml wake --corner tt
+   --samples 0 -j 1, commit 2f8b615, drawn cells extracted). The upper
+   trace is vc, the lower the phase of the master's lowpass output against
+   the reference in windows of two clock periods. The picture is made by
+   doc/plot_wake.py (make doc-plots).
+
+The preset lands -33 % (ss_cold) and +23 % (ff_hot) from the locked vc,
+against the 30 % of the wake budget, because the preset follows the bias
+current while the locked vc follows the capacitor corner. The wake row is
+met with this start at every corner.
+
+7.2 Power-down pulse, late clock and clock pause
+------------------------------------------------
+
+The wake rows under special conditions are given in the following table,
+from the run of section 5.1.
+
+================  ===========  ======  =======  ======  ==========================================================
+Row               Limit (us)   tt      ss_cold  ff_hot  Condition
+================  ===========  ======  =======  ======  ==========================================================
+wake              at most 40   5.51    12.29    5.88    pd release with the clock running
+wake_pulse        at most 40   n/a     12.29    n/a     1 us pd pulse from lock, from the second release
+wake_late_clock   at most 40   n/a     10.91    n/a     clock starting 10 us after release, from its first edge
+clock_pause       at most 5    2.41    0        2.76    1.25 us pause held high and held low, from the return
+================  ===========  ======  =======  ======  ==========================================================
+
+wake_pulse and wake_late_clock are rows at ss_cold only, where the loop
+settles slowest. In the same run, before that change, wake_pulse gave
+5.48 us (tt) and 5.80 us (ff_hot), and wake_late_clock 4.23 us (tt) and
+4.84 us (ff_hot).
+
+While clk_ref is static, refdrv holds clk_ok low (about 2 us after the last
+edge) and tune_vi holds vc at its preset, so a late or stopped clock never
+drives the loop to a rail. A shorter pause is caught by the missing-edge
+timer. About a quarter period after a missing edge refdrv raises stall and
+holds lo and lo_b high, which balances the detector, and tune_vi holds the
+detector output at vc until about 1 us after the clock returns.
+
+7.3 Clock duty cycle
+--------------------
+
+The duty cycle of clk_ref gives the reference and the LO a DC part, and the
+detector multiplies the two, so the lock moves with the square of the duty
+error. The macro bench at the ends of the duty range gives the figures in
+the following table (make duty on commit 71428a0, drawn cells extracted).
+
+====  ============  =========  =========  =========  ====
+Duty  Limit         tt         ss_cold    ff_hot     Unit
+====  ============  =========  =========  =========  ====
+40 %  -3.6 to -2.4  -3.086     -3.315     -2.745     dB
+60 %  -3.6 to -2.4  no figure  no figure  no figure  dB
+====  ============  =========  =========  =========  ====
+
+The three 60 % runs reached the 30 minute time-out with about nine runs
+sharing the machine. An earlier run at 60 % and tt gave -3.249 dB (Dintaf
+design notes, section 3.20). The master locks within 0.5 degree of
+quadrature in every 40 % run. The other rows were run at 50 % only.
+
+8 Output noise
+==============
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The output noise is therefore an estimate from a .noise analysis
+of the slave alone, with the tuning node held at its locked value of each
+corner and the equaliser switches of cmfb off. The estimate is given in the
+following table, to be filled from the noise record (make noise).
+
+==============================================  =======  =======  =======  ===========
+Figure                                          tt       ss_cold  ff_hot   Unit
+==============================================  =======  =======  =======  ===========
+Output noise density at 200 kHz                 not run  not run  not run  nV/sqrt(Hz)
+Output noise density at 1 MHz                   not run  not run  not run  nV/sqrt(Hz)
+Integrated output noise, 10 kHz to 1 MHz        not run  not run  not run  uVrms
+Integrated output noise, 10 kHz to 2 MHz        not run  not run  not run  uVrms
+Dynamic range at 200 mVpp, 10 kHz to 2 MHz      not run  not run  not run  dB
+==============================================  =======  =======  =======  ===========
+
+9 Linearity and response on the model
+=====================================
+
+The long sweeps run on the Verilog-A model of gm_cell, with the tuning held
+at its locked value, and a few points of each are checked against the
+transistor slave. The model's gain at 2.00 MHz agrees with the transistors
+within the model_gain row. The tables below are to be filled from the
+sweep records.
+
+THD of the slave against output amplitude at 500 kHz is given in the
+following table.
+
+=================  =======  =======  =======  ====
+Output (mVpp)      tt       ss_cold  ff_hot   Unit
+=================  =======  =======  =======  ====
+50                 not run  not run  not run  dBc
+100                not run  not run  not run  dBc
+200                not run  not run  not run  dBc
+300                not run  not run  not run  dBc
+400                not run  not run  not run  dBc
+=================  =======  =======  =======  ====
+
+THD of the slave at 200 mVpp against tone frequency is given in the
+following table.
+
+=================  =======  =======  =======  ====
+Tone (kHz)         tt       ss_cold  ff_hot   Unit
+=================  =======  =======  =======  ====
+100                not run  not run  not run  dBc
+200                not run  not run  not run  dBc
+500                not run  not run  not run  dBc
+1000               not run  not run  not run  dBc
+=================  =======  =======  =======  ====
+
+Two-tone intermodulation near the band edge is given in the following
+table.
+
+======================================  =======  =======  =======  ====
+Figure                                  tt       ss_cold  ff_hot   Unit
+======================================  =======  =======  =======  ====
+IM3, output-referred, lower level       not run  not run  not run  dBc
+IM3, output-referred, upper level       not run  not run  not run  dBc
+======================================  =======  =======  =======  ====
+
+The response from 10 kHz to 100 MHz against the ideal third-order inverse
+Chebyshev of the same cutoff is given in the following table.
+
+============================================  =======  =======  =======  ====
+Figure                                        tt       ss_cold  ff_hot   Unit
+============================================  =======  =======  =======  ====
+Largest deviation from the ideal in band      not run  not run  not run  dB
+Least attenuation from 7 to 40 MHz            not run  not run  not run  dB
+Model less transistors at 2 MHz               not run  not run  not run  dB
+Model less transistors at 7 MHz               not run  not run  not run  dB
+Model less transistors, THD at 200 mVpp       not run  not run  not run  dB
+============================================  =======  =======  =======  ====
+
+10 Layout
+=========
+
+The drawn leaf cells are made by Magic scripts (make layout), which place
+the kit's device generators and draw the wiring between them. The cells are
+given in the following table with their size from the written GDS on commit
+2f8b615. No top-level layout exists yet, and bias, refdrv, phase_detect and
+tune_vi are not drawn.
+
+==========  =========  ================  ==========  =================
+Cell        Instances  Size (um)         Area (um2)  Picture
+==========  =========  ================  ==========  =================
+gm_cell     12         81.80 by 96.50    7894        doc/gm_cell.png
+cmfb        5          69.02 by 52.50    3624        doc/cmfb.png
+clamp       5          62.52 by 40.02    2502        doc/clamp.png
+cap_slave   1          212.77 by 89.91   19130       doc/cap_slave.png
+cap_master  1          164.55 by 55.06   9060        doc/cap_master.png
+==========  =========  ================  ==========  =================
+
+gm_cell's input quad is a common-centroid cross-quad with dummies, and the
+capacitor arrays are made of one unit cap_cmim, so that the master and
+slave capacitors track over the process. In the earlier whole run the
+slave configuration passed DRC (kit deck, antenna and density not run),
+LVS and extraction of gm_cell, cap_slave and cap_master, and its planted
+layout fault (quad_gate) was caught by LVS. cmfb and clamp were drawn
+after that run. They pass DRC and LVS in signoff run signoff/slave.toml
+--only drc,lvs,pex (Dintaf cmfb and clamp layout, section 4).
+
+11 Open items
+=============
+
+The release is held by the items below, each of which stands in the
+project's pending list.
+
+The gain_2m_mismatch row is missed. Eight extracted samples at tt give
+three sigma about the mean of -4.11 to -1.82 dB, and three attempts are
+recorded in the Dintaf design notes (section 1.5).
+
+The Verilog-A model, its parameter fit from block benches, the model bench
+of the model_gain row, the long sweeps on the model and a planted circuit
+fault that moves a model figure are not built yet. Sections 8 and 9 of this
+datasheet wait for the noise estimate and the sweep records.
+
+The crossings were last run on commit 2835a37, before the refdrv fixes and
+before cmfb and clamp were drawn, and the overload runs at sf and fs gave
+no figure. make mismatch (30 samples of the macro bench at tt and ss_cold)
+has not been run on the drawn design.
+
+Runs have stopped with "timestep too small" at fast switching events, and
+no single cause was found. Every run of the last whole run finished with
+the present options.
+
+The lock depends on the clock duty cycle. The 60 % end of the duty range
+has no figure at ss_cold and ff_hot, and removing the dependence needs a
+half-period delay or a duty-cycle loop, which is not built.
+
+The wake preset lands -33 % (ss_cold) and +23 % (ff_hot) from the locked
+value, outside the 30 % of the plan, because the preset current comes from
+the bias current.
+
+One extracted macro run takes 12 to 14 minutes of one thread with eight
+runs sharing the machine, over the 5 minute aim, and .ci/run took 72
+minutes on 8 cores.

@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# run_figures.py   Row figures of a sign-off run, by corner
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+DIGITS  = 4
+
+
+class RunError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def rows_of(config, root, seen=None):
+    """The [[spec]] rows of the files a configuration includes, then its own."""
+    seen = set() if seen is None else seen
+    path = Path(config)
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        data = tomllib.loads(_read(path))
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"{path}: {error}") from None
+    includes = data.get("include", [])
+    found = []
+    for name in [includes] if isinstance(includes, str) else includes:
+        found.extend(rows_of(Path(root) / name, root, seen))
+    found.extend(data.get("spec", []))
+    for row in found:
+        if "name" not in row or not ("min" in row or "max" in row):
+            raise RunError(f"{path}: row {row.get('name', '?')} has no name or no limit")
+    return found
+
+
+def read_values(path):
+    """values.csv as {row: [(where, value)]}."""
+    text = _read(path).splitlines()
+    table = list(csv.reader(text))
+    if not table or table[0][:3] != ["row", "where", "value"]:
+        raise RunError(f"{path}: header is not row, where, value")
+    values = {}
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) < 3:
+            raise RunError(f"{path}: line {number} holds {len(fields)} fields")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise RunError(f"{path}: line {number} is not numeric") from None
+        if not math.isfinite(value):
+            raise RunError(f"{path}: line {number} holds a value that is not finite")
+        values.setdefault(fields[0], []).append((fields[1], value))
+    return values
+
+
+def read_report(path):
+    try:
+        report = json.loads(_read(path))
+    except json.JSONDecodeError as error:
+        raise RunError(f"{path}: {error}") from None
+    if "verdict" not in report or "spec" not in report.get("checks", {}):
+        raise RunError(f"{path}: no verdict or no spec check")
+    return report
+
+
+# ---------------------------------------------------------------------------
+# Figures and verdicts
+# ---------------------------------------------------------------------------
+def margin(row, value):
+    bars = [value - row["min"]] if "min" in row else []
+    bars += [row["max"] - value] if "max" in row else []
+    return min(bars)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def number(value):
+    return f"{value:.{DIGITS}g}"
+
+
+def at_corner(row, values, corner):
+    """The figure of a row at one corner: its value, the worst sample, or a statistic's range."""
+    own = [(where, value) for where, value in values
+           if where == corner or where.startswith(corner + " ") or where.startswith(corner + ",")]
+    if not own:
+        return ""
+    if row.get("statistic", "worst") != "worst":
+        numbers = sorted(value for _, value in own)
+        return " to ".join(number(value) for value in numbers) if len(numbers) > 1 else number(numbers[0])
+    return number(min((value for _, value in own), key=lambda value: margin(row, value)))
+
+
+def status_of(row, report):
+    spec = report["checks"]["spec"]
+    if row.get("stretch"):
+        prefix = f"stretch row {row['name']}, "
+        for note in spec.get("notes", []):
+            if note.startswith(prefix):
+                return note[len(prefix):].split(":")[0] + " (stretch)"
+        return "not judged"
+    items = [item for item in spec.get("items", []) if item.get("name") == row["name"]]
+    if not items:
+        return "not judged"
+    if any(item["status"] == "error" for item in items):
+        word = "no figure"
+    elif all(item["status"] == "pass" for item in items):
+        return "met"
+    else:
+        word = "missed"
+    return word + ", pending" * any("pending" in item for item in items)
+
+
+def table(config, folder, root="."):
+    folder = Path(folder)
+    report = read_report(folder / "report.json")
+    values = read_values(folder / "spec" / "values.csv")
+    lines = []
+    rows = rows_of(config, root)
+    if not rows:
+        raise RunError(f"{config}: no [[spec]] row")
+    for row in rows:
+        mine = values.get(row["name"], [])
+        named = row.get("corners") or (["tt"] if row.get("samples") else CORNERS)
+        cells = [at_corner(row, mine, corner) or ("no figure" if corner in named else "n/a")
+                 for corner in CORNERS]
+        lines.append([row["name"], limit_text(row), *cells, row.get("unit", ""), status_of(row, report)])
+    return report["verdict"], lines
+
+
+def rst(lines):
+    header = ["Row", "Limit", *CORNERS, "Unit", "Status"]
+    widths = [max(len(line[column]) for line in [header, *lines]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    head = "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip()
+    return "\n".join([rule, head, rule, *body, rule])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="row figures of a sign-off run, by corner")
+    parser.add_argument("config", help="the configuration that the run judged")
+    parser.add_argument("folder", help="the run's output folder, with report.json and spec/values.csv")
+    args = parser.parse_args()
+    try:
+        verdict, lines = table(args.config, args.folder)
+    except RunError as error:
+        print(f"run_figures.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"verdict {verdict}")
+    print(rst(lines))
+
+
+if __name__ == "__main__":
+    main()
