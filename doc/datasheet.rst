@@ -322,8 +322,11 @@ has reached the replica, and it then only trims the corner spread of G. A
 settling time counts only with the master within 3 degrees of quadrature
 over the last 2 us of the run.
 
-The wake-up of one run at tt is shown below. Its record (doc/records/wake_plot.txt)
-gives the command, the commit and the bench figures of the run.
+The wake-up of one run at tt is shown below. vc settles 5.84 us after the
+release, at 1.635 V with the master at -88.99 degrees, and the preset ends
+18.4 % below the locked vc. The record of the picture
+(doc/records/wake_plot.txt) gives the command, the commit and every figure
+of the run.
 
 .. figure:: wake.png
    :width: 100%
@@ -355,7 +358,8 @@ clock_pause       at most 5    2.41    0        2.76    1.25 us pause held high 
 ================  ===========  ======  =======  ======  ==========================================================
 
 wake_pulse and wake_late_clock are rows at ss_cold only, where the loop
-settles slowest. In the same run, before that change, wake_pulse gave
+settles slowest. A clock_pause of 0 means that vc stayed within its 1 % band
+from the first returning edge. In the same run, before that change, wake_pulse gave
 5.48 us (tt) and 5.80 us (ff_hot), and wake_late_clock 4.23 us (tt) and
 4.84 us (ff_hot).
 
@@ -371,8 +375,9 @@ detector output at vc until about 1 us after the clock returns.
 
 The duty cycle of clk_ref gives the reference and the LO a DC part, and the
 detector multiplies the two, so the lock moves with the square of the duty
-error. The macro bench at the ends of the duty range gives the figures in
-the following table (make duty on commit 71428a0, drawn cells extracted).
+error. The gain_2m figures of the macro bench at the ends of the duty range
+are given in the following table (make duty on commit 71428a0, drawn cells
+extracted).
 
 ====  ============  =========  =========  =========  ====
 Duty  Limit         tt         ss_cold    ff_hot     Unit
@@ -392,8 +397,8 @@ quadrature in every 40 % run. The other rows were run at 50 % only.
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The output noise is therefore an estimate from a .noise analysis
 of the slave alone, with the tuning node held at its locked value of each
-corner and the equaliser switches of cmfb off. The estimate is given in the
-following table, to be filled from the noise record (make noise).
+corner. The estimate is given in the following table. Its cells are to be
+filled from the noise record, which has not been made yet.
 
 ==============================================  =======  =======  =======  ===========
 Figure                                          tt       ss_cold  ff_hot   Unit
@@ -408,10 +413,11 @@ Dynamic range at 200 mVpp, 10 kHz to 2 MHz      not run  not run  not run  dB
 9 Linearity and response on the model
 =====================================
 
-The long sweeps run on the Verilog-A model of gm_cell, with the tuning held
-at its locked value, and a few points of each are checked against the
-transistor slave. The model's gain at 2.00 MHz agrees with the transistors
-within the model_gain row. The tables below are to be filled from the
+The long linearity and response sweeps run on the Verilog-A model of
+gm_cell, with the tuning held at its locked value, and a few points of each
+are checked against the transistor slave. The model is held to the
+transistors by its gain at 2.00 MHz (model_gain row). The model and the
+sweeps are not built yet, so the tables below are to be filled from the
 sweep records.
 
 THD of the slave against output amplitude at 500 kHz is given in the
