@@ -5,6 +5,8 @@ import argparse
 import csv
 import json
 import math
+import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -77,6 +79,49 @@ def read_report(path):
     if "verdict" not in report or "spec" not in report.get("checks", {}):
         raise RunError(f"{path}: no verdict or no spec check")
     return report
+
+
+def read_printed(path):
+    """The 'name = number' lines of a bench's post output."""
+    found = {}
+    for number, line in enumerate(_read(path).splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = [field.strip() for field in line.split("=")]
+        if len(fields) != 2 or not fields[0]:
+            raise RunError(f"{path}: line {number} is not 'name = number'")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise RunError(f"{path}: line {number} is not numeric") from None
+        if not math.isfinite(value):
+            raise RunError(f"{path}: line {number} holds a value that is not finite")
+        found[fields[0]] = value
+    if not found:
+        raise RunError(f"{path}: no figure")
+    return found
+
+
+def sample_figures(folder, bench, corner):
+    """{sample: figures} of every mismatch sample of one bench at one corner."""
+    runs = Path(folder) / "spec" / bench
+    found = {}
+    for path in sorted(runs.glob(f"{corner}_sample_*")):
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", path.name)
+        if match:
+            found[int(match[1])] = read_printed(path / "post.log")
+    if len(found) < 2:
+        raise RunError(f"{runs}: fewer than two samples at {corner}")
+    return dict(sorted(found.items()))
+
+
+def spread(samples, name):
+    values = []
+    for sample, figures in samples.items():
+        if name not in figures:
+            raise RunError(f"sample {sample} printed no {name}")
+        values.append(figures[name])
+    return min(values), max(values), statistics.fmean(values), statistics.stdev(values)
 
 
 # ---------------------------------------------------------------------------
@@ -162,14 +207,22 @@ def main():
     parser = argparse.ArgumentParser(description="row figures of a sign-off run, by corner")
     parser.add_argument("config", help="the configuration that the run judged")
     parser.add_argument("folder", help="the run's output folder, with report.json and spec/values.csv")
+    parser.add_argument("--samples", nargs=2, metavar=("BENCH", "CORNER"),
+                        help="also the spread of every figure over the mismatch samples of one bench")
     args = parser.parse_args()
     try:
         verdict, lines = table(args.config, args.folder)
+        samples = sample_figures(args.folder, *args.samples) if args.samples else {}
+        names = list(next(iter(samples.values()))) if samples else []
+        spreads = {name: spread(samples, name) for name in names}
     except RunError as error:
         print(f"run_figures.py: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"verdict {verdict}")
     print(rst(lines))
+    for name, (low, high, mean, sigma) in spreads.items():
+        print(f"{args.samples[0]}.{name} over {len(samples)} samples at {args.samples[1]}: "
+              f"{number(low)} to {number(high)}, mean {number(mean)}, sigma {number(sigma)}")
 
 
 if __name__ == "__main__":

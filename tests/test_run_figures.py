@@ -115,3 +115,42 @@ def test_table_is_aligned_rst():
     for line in text[3:-1]:
         for start in starts[1:]:
             assert line[start - 1] == " "
+
+
+def test_sample_spread():
+    samples = run_figures.sample_figures(ROOT / CASE, "macro", "tt")
+    assert list(samples) == [1, 2, 3]
+    low, high, mean, sigma = run_figures.spread(samples, "gain_2m_db")
+    assert (low, high) == (-3.68, -2.45)
+    assert mean == pytest.approx(-3.0333, abs=1e-4)
+    assert sigma == pytest.approx(0.61744, abs=1e-4)
+
+
+def test_sample_with_garbled_output_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "spec/macro/tt_sample_2/post.log").write_text("gain_2m_db = \nlock_phase_deg = -89.2\n")
+    with pytest.raises(RunError, match="line 1 is not numeric"):
+        run_figures.sample_figures(folder, "macro", "tt")
+
+
+def test_sample_missing_a_figure_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "spec/macro/tt_sample_3/post.log").write_text("lock_phase_deg = -88.9\n")
+    samples = run_figures.sample_figures(folder, "macro", "tt")
+    with pytest.raises(RunError, match="sample 3 printed no gain_2m_db"):
+        run_figures.spread(samples, "gain_2m_db")
+
+
+def test_one_sample_is_no_spread(tmp_path):
+    folder = copy_case(tmp_path)
+    for sample in (2, 3):
+        shutil.rmtree(folder / f"spec/macro/tt_sample_{sample}")
+    with pytest.raises(RunError, match="fewer than two samples"):
+        run_figures.sample_figures(folder, "macro", "tt")
+
+
+def test_command_line_prints_the_spread():
+    result = subprocess.run([sys.executable, "doc/run_figures.py", CONFIG, CASE, "--samples", "macro", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "macro.gain_2m_db over 3 samples at tt: -3.68 to -2.45, mean -3.033, sigma 0.6174" in result.stdout
