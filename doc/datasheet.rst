@@ -499,8 +499,12 @@ after that run. They pass DRC and LVS in signoff run signoff/slave.toml
 11 Open items
 =============
 
-The release is held by the items below, each of which stands in the
-project's pending list.
+The release is held by the items below. Every item except the idd row
+stands in the project's pending list.
+
+The idd row is missed at tt on commit 2f8b615. A single wake run there
+(section 6) gives 1.003 mA against the 1.0 mA row, where the run after the
+refdrv fix gave 0.993 mA.
 
 The gain_2m_mismatch row is missed. Eight extracted samples at tt give
 three sigma about the mean of -4.11 to -1.82 dB, and three attempts are
