@@ -200,14 +200,21 @@ cells. The three attempts on it are listed in the Dintaf design notes
 
 The slave configuration judges the drawn slave by itself, with its tuning
 current set for -3.0 dB at 2.00 MHz. Its row is given in the following
-table, from the same run, with gm_cell and cap_slave extracted and cmfb and
-clamp schematic.
+table from the whole run of .ci/run on a clean clone, commit 2f8b615, with
+gm_cell, cmfb, clamp and cap_slave extracted. The configuration's verdict
+is SIGNOFF PASS.
 
-=====  ===========  =====  =======  ======  ====  ======================================
-Row    Limit        tt     ss_cold  ff_hot  Unit  Status
-=====  ===========  =====  =======  ======  ====  ======================================
-atten  at least 34  38.09  38.19    37.84   dB    open, cmfb and clamp not drawn then
-=====  ===========  =====  =======  ======  ====  ======================================
+===============  ===========  ======  =======  ======  ====  ==========
+Row              Limit        tt      ss_cold  ff_hot  Unit  Status
+===============  ===========  ======  =======  ======  ====  ==========
+atten            at least 34  38.49   38.56    38.29   dB    met
+gain_2m_tracked  none         -3.220  -3.478   -2.953  dB    diagnostic
+===============  ===========  ======  =======  ======  ====  ==========
+
+gain_2m_tracked is the slave gain at 2.00 MHz at the tuning current for
+which the extracted master alone is in quadrature. It is printed by the
+ladder bench (ac analysis, without the loop) and gates nothing, since the
+locked gain is judged by gain_2m on the whole macro.
 
 5.4 Benches and views
 ---------------------
@@ -489,12 +496,24 @@ cap_master  1          164.55 by 55.06   9060        doc/cap_master.png
 
 gm_cell's input quad is a common-centroid cross-quad with dummies, and the
 capacitor arrays are made of one unit cap_cmim, so that the master and
-slave capacitors track over the process. In the earlier whole run the
-slave configuration passed DRC (kit deck, antenna and density not run),
-LVS and extraction of gm_cell, cap_slave and cap_master, and its planted
-layout fault (quad_gate) was caught by LVS. cmfb and clamp were drawn
-after that run. They pass DRC and LVS in signoff run signoff/slave.toml
---only drc,lvs,pex (Dintaf cmfb and clamp layout, section 4).
+slave capacitors track over the process. The checks of the slave
+configuration in the whole run of .ci/run on a clean clone, commit
+2f8b615, are given in the following table.
+
+==========  ============  =============================  ================
+Cell        DRC           LVS                            Extracted wiring
+==========  ============  =============================  ================
+gm_cell     no violation  25 devices and 10 ports match  470.4 fF
+cmfb        no violation  16 devices and 9 ports match   223.0 fF
+clamp       no violation  10 devices and 6 ports match   165.5 fF
+cap_slave   no violation  322 devices and 7 ports match  285.3 fF
+cap_master  no violation  148 devices and 5 ports match  132.9 fF
+==========  ============  =============================  ================
+
+DRC runs the kit deck without the antenna and density rules, and the
+extraction takes capacitance only. The planted layout fault (quad_gate, one
+half of a quad device gated from the wrong V_B node) is caught by LVS in the
+same run.
 
 11 Open items
 =============
