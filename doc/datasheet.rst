@@ -136,44 +136,51 @@ rejection. Every run uses ngspice with method gear, reltol 1e-3 and trtol 3.
 -----------------------
 
 The rows of the specification and of the project are given in the following
-table with their limits and their figures at each corner. The figures come
-from the earlier whole run of .ci/run on a clean clone, on a commit before
-2f8b615, with gm_cell and the capacitor arrays extracted and every other
-block schematic (cmfb and clamp included). A cell marked n/a is a corner
-that the row does not name, and a cell marked no figure is a corner that
-gave none.
+table with their limits and their figures at each corner. The figures and
+verdicts come from the whole run of .ci/run on a clean clone, commit
+2f8b615, with gm_cell, cmfb, clamp and the capacitor arrays extracted and
+every other block schematic. The table is printed from that run's report by
+doc/run_figures.py. A cell marked n/a is a corner that the row does not
+name, and a cell marked no figure is a corner that gave none. The macro
+configuration's verdict in that run is SIGNOFF FAIL, because idd is missed
+and does not stand in the pending list.
 
-================  ============  ==========  ==========  ==========  ====  ==================
-Row               Limit         tt          ss_cold     ff_hot      Unit  Status
-================  ============  ==========  ==========  ==========  ====  ==================
-function_tt       -3.6 to -2.4  -2.996      n/a         n/a         dB    met
-gain_2m           -3.6 to -2.4  -2.996      -3.195      -2.697      dB    met
-atten             at least 34   38.21       38.42       37.74       dB    met
-thd               at most -38   -51.5       -46.9       -59.4       dBc   met
-thd_level         at least 200  214.6       215.3       213.3       mVpp  met
-thd_stretch       at most -46   -51.5       -46.9       -59.4       dBc   met (stretch)
-psrr              at least 40   51.31       53.31       50.04       dB    met
-psrr_stretch      at least 50   51.31       53.31       50.04       dB    met (stretch)
-wake              at most 40    5.51        12.29       5.88        us    met
-idd               at most 1     1.022       n/a         n/a         mA    missed, pending
-ipd               at most 2     n/a         n/a         4.99        uA    missed, pending
-cmfb_pm           at least 45   60.30       63.14       57.06       deg   met
-startup           at most 5     0.448       0.472       0.425       us    met
-model_gain        -0.5 to 0.5   no figure   no figure   no figure   dB    no figure, pending
-wake_pulse        at most 40    n/a         12.29       n/a         us    met
-wake_late_clock   at most 40    n/a         10.91       n/a         us    met
-gain_2m_mismatch  -3.6 to -2.4  see 5.2     n/a         n/a         dB    missed, pending
-overload_recover  at most 2     1.05        1.04        1.15        us    met
-overload_gain     -3.6 to -2.4  -2.997      -3.195      -2.696      dB    met
-clock_pause       at most 5     2.41        0           2.76        us    met
-gm_tracking       at most 0.79  1.26        n/a         n/a         %     missed (stretch)
-================  ============  ==========  ==========  ==========  ====  ==================
+================  ============  ================  =========  =========  ====  ==================
+Row               Limit         tt                ss_cold    ff_hot     Unit  Status
+================  ============  ================  =========  =========  ====  ==================
+function_tt       -3.6 to -2.4  -2.798            n/a        n/a        dB    met
+gain_2m           -3.6 to -2.4  -2.798            -3.007     -2.482     dB    met
+atten             at least 34   38.59             38.78      38.16      dB    met
+thd               at most -38   -51.49            -46.89     -59.41     dBc   met
+thd_level         at least 200  214.4             215.2      213.2      mVpp  met
+thd_stretch       at most -46   -51.49            -46.89     -59.41     dBc   met (stretch)
+psrr              at least 40   52.86             52.69      53.21      dB    met
+psrr_stretch      at least 50   52.86             52.69      53.21      dB    met (stretch)
+wake              at most 40    5.836             13.11      5.793      us    met
+idd               at most 1     1.003             n/a        n/a        mA    missed
+ipd               at most 2     n/a               n/a        0.03452    uA    met
+cmfb_pm           at least 45   54.53             57.33      51.32      deg   met
+startup           at most 5     0.4482            0.4724     0.4251     us    met
+model_gain        -0.5 to 0.5   no figure         no figure  no figure  dB    no figure, pending
+wake_pulse        at most 40    n/a               13.1       n/a        us    met
+wake_late_clock   at most 40    n/a               11.71      n/a        us    met
+gain_2m_mismatch  -3.6 to -2.4  -3.798 to -1.927  n/a        n/a        dB    missed, pending
+overload_recover  at most 2     1.042             1.035      1.148      us    met
+overload_gain     -3.6 to -2.4  -2.798            -3.006     -2.483     dB    met
+clock_pause       at most 5     2.448             0          2.782      us    met
+gm_tracking       at most 0.79  1.26              n/a        n/a        %     missed (stretch)
+================  ============  ================  =========  =========  ====  ==================
 
 gain_2m is the locked slave gain at 2.00 MHz relative to 200 kHz, and
 atten the lowest attenuation from 7 to 40 MHz relative to 200 kHz. psrr is
-the worst of eight mismatch samples at each corner. idd and ipd were
-changed after this run (section 6). model_gain has no bench yet, because
-the Verilog-A model is not built.
+the worst of eight mismatch samples at each corner. model_gain has no
+bench yet, because the Verilog-A model is not built.
+
+Against the earlier whole run, on a commit before 2f8b615 with cmfb and
+clamp schematic, gain_2m moved from -2.996 to -2.798 dB at tt, from -3.195
+to -3.007 dB at ss_cold and from -2.697 to -2.482 dB at ff_hot, so the
+ff_hot figure is 0.08 dB inside its limit. idd moved from 1.022 mA and ipd
+from 4.99 uA (section 6).
 
 5.2 Mismatch
 ------------
@@ -181,19 +188,20 @@ the Verilog-A model is not built.
 The rows that take fixed-seed mismatch samples are given in the following
 table, from the same run.
 
-================  ======  =======  =============================================  ================
-Row               Corner  Samples  Figure                                         Status
-================  ======  =======  =============================================  ================
-gain_2m_mismatch  tt      8        -4.11 to -1.82 dB, three sigma about the mean  missed, pending
-psrr              each    8        worst sample 50.04 dB (ff_hot)                 met
-gm_tracking       tt      2        sigma(G)/G of 1.26 % over 64 extracted cells   missed (stretch)
-================  ======  =======  =============================================  ================
+================  ======  =======  =====================================================  ================
+Row               Corner  Samples  Figure                                                 Status
+================  ======  =======  =====================================================  ================
+gain_2m_mismatch  tt      8        -3.80 to -1.93 dB, three sigma about the mean          missed, pending
+psrr              each    8        worst sample 52.69 dB (ss_cold)                        met
+gm_tracking       tt      2        sigma(G)/G of 1.11 and 1.26 % over 64 extracted cells  missed (stretch)
+================  ======  =======  =====================================================  ================
 
-The eight gain samples spread from -3.68 to -2.45 dB (mean -2.97 dB, sigma
-0.38 dB) while the master locks within -88.88 to -89.17 degrees in every
+The eight gain samples spread from -3.29 to -2.41 dB (mean -2.86 dB, sigma
+0.31 dB) while the master locks within -89.09 to -89.40 degrees in every
 sample, so the spread is random tracking error between master and slave
-cells. The three attempts on it are listed in the Dintaf design notes
-(section 1.5).
+cells. These sample figures are read from the runs' own output with
+doc/run_figures.py --samples macro tt. The three attempts on it are listed
+in the Dintaf design notes (section 1.5).
 
 5.3 Drawn slave alone
 ---------------------
@@ -290,29 +298,34 @@ Most of the supply current is in the 12 cells, each of which takes 16 bias
 units and two V_B sources that carry the locked tuning current. The supply
 figures are given in the following table.
 
-======  ==============  ======  ========  =============================================
-Figure  Limit           Corner  Value     View and run
-======  ==============  ======  ========  =============================================
-idd     at most 1.0 mA  tt      1.022 mA  earlier whole run, before the refdrv fix
-idd     at most 1.0 mA  tt      0.993 mA  wake bench, signoff sim, after the refdrv fix
-idd     at most 1.0 mA  tt      1.003 mA  wake bench, signoff sim, commit 2f8b615
-ipd     at most 2 uA    ff_hot  4.99 uA   earlier whole run, before the refdrv fix
-ipd     at most 2 uA    ff_hot  0.027 uA  pd bench, signoff sim, after the refdrv fix
-ipd     at most 2 uA    tt      0.014 uA  pd bench, signoff sim, after the refdrv fix
-======  ==============  ======  ========  =============================================
+======  ==============  =======  ========  =============================================
+Figure  Limit           Corner   Value     Run
+======  ==============  =======  ========  =============================================
+idd     at most 1.0 mA  tt       1.003 mA  whole run, commit 2f8b615
+idd     none            ss_cold  0.880 mA  whole run, commit 2f8b615
+idd     none            ff_hot   1.220 mA  whole run, commit 2f8b615
+ipd     at most 2 uA    ff_hot   0.035 uA  whole run, commit 2f8b615
+idd     at most 1.0 mA  tt       1.022 mA  earlier whole run, before the refdrv fix
+idd     at most 1.0 mA  tt       0.993 mA  wake bench, signoff sim, after the refdrv fix
+ipd     at most 2 uA    ff_hot   4.99 uA   earlier whole run, before the refdrv fix
+ipd     at most 2 uA    ff_hot   0.027 uA  pd bench, signoff sim, after the refdrv fix
+======  ==============  =======  ========  =============================================
 
 idd is the supply current after lock with the clock running and no signal,
-and ipd the supply current in power-down with the clock running. The runs
-after the refdrv fix are single runs with gm_cell and the capacitor arrays
-extracted (Dintaf design notes, sections 3.18 and 3.19). The run on commit
-2f8b615 has every drawn cell extracted and is the run of the wake picture
-in section 7.1. Its idd of 1.003 mA misses the row by 3 uA.
+and ipd the supply current in power-down with the clock running. The whole
+run has every drawn cell extracted, and its idd at ss_cold and ff_hot comes
+from the same wake runs, where the row does not apply. The single runs
+after the refdrv fix had gm_cell and the capacitor arrays extracted and
+cmfb and clamp schematic (Dintaf design notes, sections 3.18 and 3.19).
+With cmfb and clamp extracted, idd at tt is 1.003 mA and misses the row by
+3 uA. A single wake run on commit 2f8b615 (the run of the wake picture in
+section 7.1) gives the same figure.
 
 pd high clears ready within 1 ns, turns every bias off and holds the loop
 capacitor at vss. clk_ref first meets a NAND gate with pd_b, so a running
-clock toggles no gate behind it in power-down. At release the self-biased reference
-starts by itself (startup row), and bias raises ready about 1 to 1.5 us
-later.
+clock toggles no gate behind it in power-down. At release the self-biased
+reference starts by itself (startup row), and bias raises ready about 1 to
+1.5 us later.
 
 7 Wake-up and clock conditions
 ==============================
@@ -344,8 +357,9 @@ of the run.
    the reference in windows of two clock periods. The picture is made by
    doc/plot_wake.py (make doc-plots).
 
-The preset lands -33 % (ss_cold) and +23 % (ff_hot) from the locked vc,
-against the 30 % of the wake budget, because the preset follows the bias
+In the whole run of section 5.1 the preset lands -18.4 % (tt), -35.5 %
+(ss_cold) and +13.2 % (ff_hot) from the locked vc. At ss_cold that is
+outside the 30 % of the wake budget, because the preset follows the bias
 current while the locked vc follows the capacitor corner. The wake row is
 met with this start at every corner.
 
@@ -355,20 +369,20 @@ met with this start at every corner.
 The wake rows under special conditions are given in the following table,
 from the run of section 5.1.
 
-================  ===========  ======  =======  ======  ==========================================================
-Row               Limit (us)   tt      ss_cold  ff_hot  Condition
-================  ===========  ======  =======  ======  ==========================================================
-wake              at most 40   5.51    12.29    5.88    pd release with the clock running
-wake_pulse        at most 40   n/a     12.29    n/a     1 us pd pulse from lock, from the second release
-wake_late_clock   at most 40   n/a     10.91    n/a     clock starting 10 us after release, from its first edge
-clock_pause       at most 5    2.41    0        2.76    1.25 us pause held high and held low, from the return
-================  ===========  ======  =======  ======  ==========================================================
+===============  ==========  ====  =======  ======  =======================================================
+Row              Limit (us)  tt    ss_cold  ff_hot  Condition
+===============  ==========  ====  =======  ======  =======================================================
+wake             at most 40  5.84  13.11    5.79    pd release with the clock running
+wake_pulse       at most 40  n/a   13.10    n/a     1 us pd pulse from lock, from the second release
+wake_late_clock  at most 40  n/a   11.71    n/a     clock starting 10 us after release, from its first edge
+clock_pause      at most 5   2.45  0        2.78    1.25 us pause held high and held low, from the return
+===============  ==========  ====  =======  ======  =======================================================
 
 wake_pulse and wake_late_clock are rows at ss_cold only, where the loop
 settles slowest. A clock_pause of 0 means that vc stayed within its 1 % band
-from the first returning edge. In the same run, before that change, wake_pulse gave
-5.48 us (tt) and 5.80 us (ff_hot), and wake_late_clock 4.23 us (tt) and
-4.84 us (ff_hot).
+from the first returning edge. In the earlier whole run, before these two
+rows were limited to ss_cold, wake_pulse gave 5.48 us (tt) and 5.80 us
+(ff_hot), and wake_late_clock 4.23 us (tt) and 4.84 us (ff_hot).
 
 While clk_ref is static, refdrv holds clk_ok low (about 2 us after the last
 edge) and tune_vi holds vc at its preset, so a late or stopped clock never
@@ -521,13 +535,14 @@ same run.
 The release is held by the items below. Every item except the idd row
 stands in the project's pending list.
 
-The idd row is missed at tt on commit 2f8b615. A single wake run there
-(section 6) gives 1.003 mA against the 1.0 mA row, where the run after the
-refdrv fix gave 0.993 mA.
+The idd row is missed at tt. The whole run on commit 2f8b615 gives
+1.003 mA against the 1.0 mA row, where the single run after the refdrv fix
+gave 0.993 mA with cmfb and clamp schematic.
 
 The gain_2m_mismatch row is missed. Eight extracted samples at tt give
-three sigma about the mean of -4.11 to -1.82 dB, and three attempts are
-recorded in the Dintaf design notes (section 1.5).
+three sigma about the mean of -3.80 to -1.93 dB in the whole run on commit
+2f8b615, and three attempts are recorded in the Dintaf design notes
+(section 1.5).
 
 The Verilog-A model, its parameter fit from block benches, the model bench
 of the model_gain row, the long sweeps on the model and a planted circuit
@@ -547,10 +562,11 @@ The lock depends on the clock duty cycle. The 60 % end of the duty range
 has no figure at ss_cold and ff_hot, and removing the dependence needs a
 half-period delay or a duty-cycle loop, which is not built.
 
-The wake preset lands -33 % (ss_cold) and +23 % (ff_hot) from the locked
-value, outside the 30 % of the plan, because the preset current comes from
-the bias current.
+The wake preset lands -35.5 % (ss_cold) and +13.2 % (ff_hot) from the
+locked value in the whole run on commit 2f8b615, and the ss_cold end is
+outside the 30 % of the plan, because the preset current comes from the
+bias current.
 
 One extracted macro run takes 12 to 14 minutes of one thread with eight
-runs sharing the machine, over the 5 minute aim, and .ci/run took 72
-minutes on 8 cores.
+runs sharing the machine, over the 5 minute aim. The whole run on commit
+2f8b615 took 107 minutes on 8 cores, which other simulations shared.

@@ -14,6 +14,10 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DIGITS  = 4
 
+# A models configuration says this of every row whose bench holds an undrawn block, so the
+# view is stated beside the table and the words are left out of the status.
+ON_SCHEMATIC = " on the schematic"
+
 
 class RunError(ValueError):
     pass
@@ -163,7 +167,7 @@ def status_of(row, report):
         prefix = f"stretch row {row['name']}, "
         for note in spec.get("notes", []):
             if note.startswith(prefix):
-                return note[len(prefix):].split(":")[0] + " (stretch)"
+                return note[len(prefix):].split(":")[0].removesuffix(ON_SCHEMATIC) + " (stretch)"
         return "not judged"
     items = [item for item in spec.get("items", []) if item.get("name") == row["name"]]
     if not items:
@@ -190,7 +194,10 @@ def table(config, folder, root="."):
         named = row.get("corners") or (["tt"] if row.get("samples") else CORNERS)
         cells = [at_corner(row, mine, corner) or ("no figure" if corner in named else "n/a")
                  for corner in CORNERS]
-        lines.append([row["name"], limit_text(row), *cells, row.get("unit", ""), status_of(row, report)])
+        status = status_of(row, report)
+        if not mine and status.startswith("missed"):
+            status = "no figure" + status.removeprefix("missed")
+        lines.append([row["name"], limit_text(row), *cells, row.get("unit", ""), status])
     return report["verdict"], lines
 
 
