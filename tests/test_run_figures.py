@@ -154,3 +154,8 @@ def test_command_line_prints_the_spread():
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "macro.gain_2m_db over 3 samples at tt: -3.68 to -2.45, mean -3.033, sigma 0.6174" in result.stdout
+
+
+def test_row_whose_run_broke_gives_no_figure():
+    report = {"checks": {"spec": {"items": [{"name": "gain", "status": "error", "text": "time-out"}]}}}
+    assert run_figures.status_of({"name": "gain", "min": -3.6}, report) == "no figure"
