@@ -330,6 +330,7 @@ class Record:
                       f"cells: {cells.mode}"]
         self.figures = {}
         self.failed = []
+        self.data = []
 
     def row(self, text):
         self.lines.append(text)
@@ -340,6 +341,8 @@ class Record:
 
     def finish(self):
         (self.folder / f"{self.kind}_table.txt").write_text("\n".join(self.lines) + "\n")
+        if self.data:
+            (self.folder / f"{self.kind}_points.txt").write_text("\n".join(self.data) + "\n")
         print("\n".join(self.lines), file=sys.stderr)
         for name, value in self.figures.items():
             print(f"{name} = {value:.6g}")
@@ -428,6 +431,7 @@ def sweep_thd(folder, cells, record):
             record.miss(point, result)
             continue
         record.row(f"{point:<28} {result['vout_mvpp']:12.1f} {result['thd_dbc']:10.2f}")
+        record.data.append(f"{freq:.6g} {level} {result['vout_mvpp']:.6g} {result['thd_dbc']:.6g}")
         record.figures[f"thd_{level}mvpp_{freq / 1e3:g}k_dbc"] = result["thd_dbc"]
         record.figures[f"vout_{level}mvpp_{freq / 1e3:g}k_mvpp"] = result["vout_mvpp"]
 

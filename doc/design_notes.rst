@@ -675,3 +675,37 @@ figure. The patch now changes the layout script too, and the fault's
 build draws the layout. With it the cmfb bench at tt gives a phase
 margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
 sim on a patched copy, cmfb extracted).
+
+7 Noise and long sweeps
+=======================
+
+7.1 No noise data under KLU
+---------------------------
+ngspice on this machine solves with KLU by default. A .noise of a
+resistor into a capacitor then ran without an error message and wrote no
+noise vectors, and the output files of an earlier run stayed in place. The noise decks now set the sparse solver (.option sparse), and
+the sweep driver deletes every output file before its run and fails when
+one is not written again. The known-answer case tests/cases/noise_rc.sp
+gives 12.87 nV/sqrt(Hz) for 10 kohm and the rppd resistor's own
+4kTR density at 27 C, both within 0.1 % of the thermal value.
+
+7.2 Noise sweep ending below 2 MHz
+----------------------------------
+A decade sweep from 10 kHz to 2 MHz at 50 points per decade ends at its
+last point below the stop frequency, 1.995 MHz, so the 10 kHz to 2 MHz
+integral had no upper end and the post script stopped. Both noise decks
+now sweep to 3 MHz and the integral is taken between the exact limits.
+Over the same span the script's integral of onoise_spectrum (386.99 uV)
+agrees with ngspice's own onoise_total (386.96 uV) at tt.
+
+7.3 Device noise totals that do not add up
+------------------------------------------
+With a summary requested, ngspice prints an integrated total for every
+device. For the kit's PSP and r3_cmc devices these totals do not add up
+to the output total (their root sum of squares is 645 uV against 387 uV
+at tt). The cause was not traced. The record lists the largest totals only as printed and
+takes every figure from onoise_spectrum. Every source is still checked,
+because a fully-on switch can read negative in the kit, and none is
+negative or nan with ready held high (every cmfb equaliser off). The
+triode V_B devices (MRp, MRn) carry current and top the list at every
+corner.

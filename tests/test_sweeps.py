@@ -230,3 +230,33 @@ def test_model_levels_swap_every_cell(tmp_path):
         lines = [line for line in path.read_text().splitlines() if line.startswith("x")]
         assert sum(line.split()[-1] == sweeps.MODEL_CELL for line in lines) == count
         assert not any(line.split()[-1] == "gm_cell" for line in lines)
+
+
+# ---------------------------------------------------------------------------
+# Pictures
+# ---------------------------------------------------------------------------
+def test_png_writer(tmp_path):
+    import sweep_plots
+    import zlib
+
+    canvas = sweep_plots.Canvas(40, 30)
+    canvas.line((0, 0), (39, 29), (255, 0, 0), 1)
+    canvas.text(2, 2, "1M", (0, 0, 255))
+    canvas.png(tmp_path / "a.png")
+    data = (tmp_path / "a.png").read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert (width, height) == (40, 30)
+    start = data.index(b"IDAT") + 4
+    length = int.from_bytes(data[start - 8:start - 4], "big")
+    raw = zlib.decompress(data[start:start + length])
+    assert len(raw) == 30 * (1 + 40 * 3)
+    rows = np.frombuffer(raw, dtype=np.uint8).reshape(30, 121)
+    assert rows[0, 1:4].tolist() == [255, 0, 0] and rows[29, -3:].tolist() == [255, 0, 0]
+
+
+def test_thd_picture_needs_points(tmp_path):
+    import sweep_plots
+
+    with pytest.raises(MeasureError):
+        sweep_plots.thd_picture(tmp_path, tmp_path / "thd.png")
