@@ -17,7 +17,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": (0, 90, 200), "ss_cold": (0, 150, 60), "ff_hot": (210, 60, 0),
            "ideal": (0, 0, 0), "limit": (150, 150, 150)}
 WIDTH, HEIGHT = 640, 400
-LEFT, RIGHT, TOP, BOTTOM = 70, 20, 30, 50
+LEFT, RIGHT, TOP, BOTTOM = 70, 20, 44, 50
 SCALE = 2                      # pixels per font dot
 
 # ---------------------------------------------------------------------------
@@ -97,7 +97,7 @@ class Plot:
         self.x_range, self.y_range, self.x_log = x_range, y_range, x_log
         self.right = WIDTH - RIGHT
         self.bottom = HEIGHT - BOTTOM
-        self.canvas.text(WIDTH / 2, 8, title, anchor="centre")
+        self.canvas.text(WIDTH / 2, 6, title, anchor="centre")
         self.canvas.text((LEFT + self.right) / 2, HEIGHT - 18, x_label, anchor="centre")
         self.canvas.text(8, TOP - 16, y_label)
         self.legend = 0
@@ -167,7 +167,7 @@ def thd_picture(runs, target):
     plot = Plot((0, 450), (-100, -20), False, "THD AT 500 KHZ AGAINST OUTPUT SWING",
                 "OUTPUT (MVPP DIFFERENTIAL)", "THD (DBC)")
     plot.grid(range(0, 451, 50), range(-100, -19, 10), str, str)
-    plot.series([0, 450], [-38, -38], COLOURS["limit"], "row limit -38", dash=6)
+    plot.series([0, 450], [-38, -38], COLOURS["limit"], "row limit -38 dBc", dash=6)
     for corner in CORNERS:
         path = runs / "sweep_thd" / "spec" / "sweep_thd" / corner / "thd_points.txt"
         try:
