@@ -156,7 +156,7 @@ def response_picture(runs, target):
     freq = np.logspace(4, 8, 801)
     plot.series(freq, sweep_measure.ideal_db(freq), COLOURS["ideal"], "ideal", dash=6)
     for corner in CORNERS:
-        path = runs / "sweep_response" / "spec" / "sweep_response" / corner / "response" / "response.txt"
+        path = runs / "spec" / "sweep_response" / corner / "response" / "response.txt"
         freq, magnitude = sweep_measure.read_spectrum(path, ("frequency", "magnitude"))
         reference = sweep_measure.log_interpolate(freq, magnitude, sweep_measure.REFERENCE_HZ)
         plot.series(freq, 20 * np.log10(magnitude / reference), COLOURS[corner], corner)
@@ -169,7 +169,7 @@ def thd_picture(runs, target):
     plot.grid(range(0, 451, 50), range(-100, -19, 10), str, str)
     plot.series([0, 450], [-38, -38], COLOURS["limit"], "row limit -38 dBc", dash=6)
     for corner in CORNERS:
-        path = runs / "sweep_thd" / "spec" / "sweep_thd" / corner / "thd_points.txt"
+        path = runs / "spec" / "sweep_thd" / corner / "thd_points.txt"
         try:
             rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
             table = np.array(rows, dtype=float)
@@ -186,19 +186,21 @@ def thd_picture(runs, target):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: sweep_plots.py RUNS DOC", file=sys.stderr)
+    if len(argv) != 4 or argv[2] not in ("model", "transistor"):
+        print("usage: sweep_plots.py RUNS model|transistor DOC", file=sys.stderr)
         return 2
-    runs, doc = Path(argv[1]), Path(argv[2])
+    runs, cells, doc = Path(argv[1]), argv[2], Path(argv[3])
+    suffix = "_transistor" if cells == "transistor" else ""
     try:
         revision = commit()
-        for name, draw, run, record in (("response", response_picture, "sweep_response", "sweep_response"),
-                                        ("thd_amplitude", thd_picture, "sweep_thd", "sweep_thd")):
+        for name, draw, run in (("response", response_picture, "sweep_response"),
+                                ("thd_amplitude", thd_picture, "sweep_thd")):
             target = doc / f"{name}.png"
-            draw(runs, target)
-            line = (f"\nPicture {target} drawn by benches/sweep_plots.py from {runs / run} "
-                    f"(corners {', '.join(CORNERS)}), commit {revision}.\n")
-            with open(doc / "records" / f"{record}.txt", "a") as stream:
+            folder = runs / f"{run}_{cells}"
+            draw(folder, target)
+            line = (f"\nPicture {target} drawn by benches/sweep_plots.py from {folder} "
+                    f"(corners {', '.join(CORNERS)}, {cells} cells), commit {revision}.\n")
+            with open(doc / "records" / f"{run}{suffix}.txt", "a") as stream:
                 stream.write(line)
             print(line.strip())
     except MeasureError as error:

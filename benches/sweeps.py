@@ -32,9 +32,8 @@ STEP_S          = 5e-9
 NOISE_POINTS    = 50           # per decade
 NOISE_SPAN_HZ   = (10e3, 3.0e6)    # a dec sweep ends at its last point below the stop
 
-JOBS            = 2
 CELL_MODES      = ("transistor", "model")
-MODEL_CELL      = "gm_cell_model"
+CHECK_CORNERS   = ("tt",)       # each transistor search takes about 5 minutes
 
 
 class SweepError(RuntimeError):
@@ -48,7 +47,6 @@ FIXTURE = """\
 @TITLE@
 .include @HEADER@
 .include @NETLIST@
-@CELLS@
 .include @SLAVE@
 .include @MASTER@
 
@@ -187,44 +185,48 @@ def _fill(text, **fields):
     return text
 
 
-def _model_levels(folder):
-    """slave.sp and master.sp with every gm_cell instance on the model cell."""
-    paths = []
-    for name in ("slave", "master"):
-        text = (ROOT / "spice" / f"{name}.sp").read_text()
-        text, count = re.subn(r"(?m)^(x\S+(?:\s+\S+){10})\s+gm_cell\s*$", rf"\1 {MODEL_CELL}", text)
-        if count == 0:
-            raise SweepError(f"spice/{name}.sp: no gm_cell instance found")
-        path = folder / f"{name}_model.sp"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+def fit_model(folder):
+    """Sweeps and fit of one gm_cell at this corner, as the model bench makes them.
+
+    Returns a netlist with the fitted model in place of gm_cell, and the fit quality.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import bench
+    import fit
+
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        bench.run_ngspice(str(folder), "cell_cm", bench.cell_deck(header, netlist))
+        common = fit.read_table(str(folder / "cell_cm"), ["v-sweep", "v(cmc)", "i(vop)", "i(von)"])
+        vcmc = fit.fit_common_mode({"cm_vcmc": common[:, 1], "cm_current": common[:, 2] + common[:, 3]})["v_cmc0"]
+        bench.run_ngspice(str(folder), "cell", bench.cell_deck(header, netlist, vcmc))
+        parameters, quality = fit.fit(fit.read_sweeps(str(folder), bench.ITUNES))
+        others = bench.strip_subckt(Path(netlist).read_text(), "gm_cell")
+    except (bench.BenchError, fit.FitError, OSError) as error:
+        raise SweepError(f"model fit: {error}") from None
+    path = folder / "model_cells.spice"
+    path.write_text(others + "\n" + bench.MODEL_CELL.format(card=fit.model_card(parameters)))
+    return path, quality
 
 
 class Cells:
-    """The slave's cells: the transistors as signoff gives them, or the model."""
+    """The slave's and master's cells: the transistors as signoff gives them, or the fitted model."""
 
     def __init__(self, mode, folder):
         if mode not in CELL_MODES:
             raise SweepError(f"cell mode {mode!r} is not one of {', '.join(CELL_MODES)}")
         self.mode = mode
-        if mode == "transistor":
-            self.include = ""
-            self.slave = ROOT / "spice" / "slave.sp"
-            self.master = ROOT / "spice" / "master.sp"
-            return
-        model = os.environ.get("SWEEP_MODEL")
-        if not model or not Path(model).is_file():
-            raise SweepError("cells=model needs SWEEP_MODEL, a SPICE file with subcircuit "
-                             f"{MODEL_CELL} on the ports of gm_cell")
-        self.include = f".include {Path(model).resolve()}"
-        self.slave, self.master = _model_levels(folder)
+        self.quality = {}
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        if mode == "model":
+            self.netlist, self.quality = fit_model(folder / "fit")
 
 
 def deck(cells, title, drive, control, itune="6u", master=False, options=""):
-    return _fill(FIXTURE, title=title, header=os.environ["SIGNOFF_HEADER"],
-                 netlist=os.environ["SIGNOFF_NETLIST"], cells=cells.include,
-                 slave=cells.slave, master=cells.master, options=options, itune=itune,
+    return _fill(FIXTURE, title=title, header=os.environ["SIGNOFF_HEADER"], netlist=cells.netlist,
+                 slave=ROOT / "spice" / "slave.sp", master=ROOT / "spice" / "master.sp",
+                 options=options, itune=itune,
                  drive=drive, master_part=MASTER_PART if master else "") + control
 
 
@@ -305,9 +307,12 @@ def run_tone(folder, cells, itune, parts):
 
 
 def parallel(jobs):
-    """Run (key, call) pairs, at most JOBS at a time; return key -> result or exception."""
+    """Run (key, call) pairs, SWEEP_JOBS (1 or 2) at a time; return key -> result or exception."""
     results = {}
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    jobs_allowed = os.environ.get("SWEEP_JOBS", "2")
+    if jobs_allowed not in ("1", "2"):
+        raise SweepError(f"SWEEP_JOBS={jobs_allowed} is not 1 or 2")
+    with ThreadPoolExecutor(max_workers=int(jobs_allowed)) as pool:
         futures = {key: pool.submit(call) for key, call in jobs}
         for key, future in futures.items():
             try:
@@ -329,6 +334,9 @@ class Record:
         self.lines = [f"{kind} sweep, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
                       f"cells: {cells.mode}"]
         self.figures = {}
+        for name, value in cells.quality.items():
+            self.lines.append(f"model fit {name:<18} {value:10.4g}")
+            self.figures[name] = value
         self.failed = []
         self.data = []
 
@@ -352,9 +360,13 @@ class Record:
         return 0
 
 
-def check_cells(cells, folder):
-    """Transistor cells for the check points, or None when the sweep already runs on them."""
+def check_cells(cells, folder, record):
+    """Transistor cells for the check points, or None where none are run."""
     if cells.mode == "transistor":
+        record.row("transistor check not run: the sweep itself runs on the transistors")
+        return None
+    if os.environ.get("SIGNOFF_CORNER") not in CHECK_CORNERS:
+        record.row(f"transistor check not run at this corner, only at {', '.join(CHECK_CORNERS)}")
         return None
     return Cells("transistor", folder)
 
@@ -436,9 +448,8 @@ def sweep_thd(folder, cells, record):
         record.figures[f"vout_{level}mvpp_{freq / 1e3:g}k_mvpp"] = result["vout_mvpp"]
 
     # Check point on the transistors
-    check = check_cells(cells, folder)
+    check = check_cells(cells, folder, record)
     if check is None:
-        record.row("transistor check not run: the sweep itself runs on the transistors")
         return
     freq, level = AMPLITUDE_HZ, FREQUENCY_MVPP
     try:
@@ -481,9 +492,8 @@ def sweep_im3(folder, cells, record):
         record.figures[f"im3_{level}mvpp_dbc"] = result["im3_dbc"]
         record.figures[f"tone_{level}mvpp_mvpp"] = result["tone_mvpp"]
 
-    check = check_cells(cells, folder)
+    check = check_cells(cells, folder, record)
     if check is None:
-        record.row("transistor check not run: the sweep itself runs on the transistors")
         return
     level = IM3_LEVELS_MVPP[-1]
     try:
@@ -513,9 +523,8 @@ def sweep_response(folder, cells, record):
     for name, value in figures.items():
         record.row(f"{name:<28} {value:10.4g}")
 
-    check = check_cells(cells, folder)
+    check = check_cells(cells, folder, record)
     if check is None:
-        record.row("transistor check not run: the sweep itself runs on the transistors")
         return
     try:
         _, _, reference = _response(folder / "response_check", check)

@@ -217,19 +217,20 @@ def test_driver_unknown_sweep(tmp_path):
 
 
 def test_driver_model_without_cell(tmp_path):
+    # A netlist without gm_cell leaves nothing to fit, so the run must stop.
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     result = run_driver(["thd"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
                                   "SIGNOFF_NETLIST": str(header), "SWEEP_CELLS": "model"})
-    assert result.returncode != 0 and "SWEEP_MODEL" in result.stderr
+    assert result.returncode != 0 and "model fit" in result.stderr and result.stdout == ""
 
 
-def test_model_levels_swap_every_cell(tmp_path):
-    slave, master = sweeps._model_levels(tmp_path)
-    for path, count in ((slave, 8), (master, 4)):
-        lines = [line for line in path.read_text().splitlines() if line.startswith("x")]
-        assert sum(line.split()[-1] == sweeps.MODEL_CELL for line in lines) == count
-        assert not any(line.split()[-1] == "gm_cell" for line in lines)
+def test_driver_unknown_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    result = run_driver(["thd"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                                  "SIGNOFF_NETLIST": str(header), "SWEEP_CELLS": "behavioural"})
+    assert result.returncode != 0 and "cell mode" in result.stderr
 
 
 # ---------------------------------------------------------------------------
