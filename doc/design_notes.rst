@@ -780,3 +780,21 @@ because a fully-on switch can read negative in the kit, and none is
 negative or nan with ready held high (every cmfb equaliser off). The
 triode V_B devices (MRp, MRn) carry current and top the list at every
 corner.
+
+7.4 Model distortion above the transistors
+------------------------------------------
+The THD sweep on the fitted model cell reads about 8 dB worse than the
+transistor slave at every corner. At 200 mVpp and 500 kHz, tuning held at
+quadrature, the model gives -44.3, -42.9 and -45.4 dBc at tt, ss_cold and
+ff_hot, against -52.9, -50.9 and -52.2 dBc on the transistors (make
+sweep-thd on commit c845a43, and SWEEP_CELLS=transistor on commit
+e4dddf8, gm_cell and the arrays extracted). The IM3 check at 100 mVpp per
+tone shows the same 8 dB at tt (-35.4 against -43.4 dBc). The model
+compresses its input as tanh(v_id / v_range), with v_range fitted to the
+large-signal dc transfer, so the third-order term at small swing follows
+from that range alone. The cross-coupled quad is linear to a higher order
+within its range, which is the likely cause, but no other form of the
+term was tried. Until the model's compression is fitted to a small-signal
+distortion figure of the cell, the linearity figures of the datasheet are
+taken from the transistor records, and the model sweeps stand as records
+of the model.
