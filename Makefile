@@ -160,6 +160,8 @@ SOURCE_model      := the Verilog-A model of gm_cell, fitted at each corner, in t
 SOURCE_transistor := the transistor-level slave and master, with gm_cell, cmfb, clamp and the capacitor arrays extracted, not from the Verilog-A model
 
 # $(call sweep_record,BENCH,RECORD,CELLS)
+# The record is written in build/ first, so that git describe does not see
+# the tracked record being rewritten as a change of the tree.
 define sweep_record
 	@mkdir -p doc/records build/sweeps
 	@status=0; \
@@ -172,7 +174,9 @@ define sweep_record
 	  for corner in $$(echo $(SWEEP_CORNERS) | tr , ' '); do \
 	    echo; cat build/sweeps/$(1)_$(3)/spec/$(1)/$$corner/*_table.txt 2>/dev/null || \
 	      { echo "$$corner: no table, the run failed (build/sweeps/$(1)_$(3)/spec/$(1)/$$corner/command.log)"; status=1; }; \
-	  done; } > doc/records/$(2)$(if $(filter transistor,$(3)),$(if $(filter noise,$(1)),,_transistor)).txt; exit $$status
+	  done; } > build/sweeps/$(2)_$(3).txt; \
+	cp build/sweeps/$(2)_$(3).txt doc/records/$(2)$(if $(filter transistor,$(3)),$(if $(filter noise,$(1)),,_transistor)).txt; \
+	exit $$status
 endef
 
 noise: all

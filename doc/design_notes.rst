@@ -788,7 +788,7 @@ transistor slave at every corner. At 200 mVpp and 500 kHz, tuning held at
 quadrature, the model gives -44.3, -42.9 and -45.4 dBc at tt, ss_cold and
 ff_hot, against -52.9, -50.9 and -52.2 dBc on the transistors (make
 sweep-thd on commit c845a43, and SWEEP_CELLS=transistor on commit
-e4dddf8, gm_cell and the arrays extracted). The IM3 check at 100 mVpp per
+edabb20, gm_cell and the arrays extracted). The IM3 check at 100 mVpp per
 tone shows the same 8 dB at tt (-35.4 against -43.4 dBc). The model
 compresses its input as tanh(v_id / v_range), with v_range fitted to the
 large-signal dc transfer, so the third-order term at small swing follows
@@ -798,3 +798,12 @@ term was tried. Until the model's compression is fitted to a small-signal
 distortion figure of the cell, the linearity figures of the datasheet are
 taken from the transistor records, and the model sweeps stand as records
 of the model.
+
+7.5 Records marked dirty by their own output
+--------------------------------------------
+The first sweep targets sent their output straight into the tracked
+record, so the shell emptied that file before git describe ran, and a
+rerun on a clean tree named its commit with -dirty (the THD record of the
+transistors, commit edabb20, where the record was the only changed file).
+The record is now written under build/sweeps/ and copied into doc/records
+when the run ends.
