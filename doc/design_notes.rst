@@ -746,3 +746,64 @@ first form of the bench stopped at the cell sweeps on such an offset and
 printed no figure. An L of 0.5 um, tried in a scratch copy with the
 offset check lifted, gave a cell whose G at 2.5 uA of tuning current
 was no longer positive, and the bench stopped at its data check there.
+
+7 Noise and long sweeps
+=======================
+
+7.1 No noise data under KLU
+---------------------------
+ngspice on this machine solves with KLU by default. A .noise of a
+resistor into a capacitor then ran without an error message and wrote no
+noise vectors, and the output files of an earlier run stayed in place. The noise decks now set the sparse solver (.option sparse), and
+the sweep driver deletes every output file before its run and fails when
+one is not written again. The known-answer case tests/cases/noise_rc.sp
+gives 12.87 nV/sqrt(Hz) for 10 kohm and the rppd resistor's own
+4kTR density at 27 C, both within 0.1 % of the thermal value.
+
+7.2 Noise sweep ending below 2 MHz
+----------------------------------
+A decade sweep from 10 kHz to 2 MHz at 50 points per decade ends at its
+last point below the stop frequency, 1.995 MHz, so the 10 kHz to 2 MHz
+integral had no upper end and the post script stopped. Both noise decks
+now sweep to 3 MHz and the integral is taken between the exact limits.
+Over the same span the script's integral of onoise_spectrum (386.99 uV)
+agrees with ngspice's own onoise_total (386.96 uV) at tt.
+
+7.3 Device noise totals that do not add up
+------------------------------------------
+With a summary requested, ngspice prints an integrated total for every
+device. For the kit's PSP and r3_cmc devices these totals do not add up
+to the output total (their root sum of squares is 645 uV against 387 uV
+at tt). The cause was not traced. The record lists the largest totals only as printed and
+takes every figure from onoise_spectrum. Every source is still checked,
+because a fully-on switch can read negative in the kit, and none is
+negative or nan with ready held high (every cmfb equaliser off). The
+triode V_B devices (MRp, MRn) carry current and top the list at every
+corner.
+
+7.4 Model distortion above the transistors
+------------------------------------------
+The THD sweep on the fitted model cell reads about 8 dB worse than the
+transistor slave at every corner. At 200 mVpp and 500 kHz, tuning held at
+quadrature, the model gives -44.3, -42.9 and -45.4 dBc at tt, ss_cold and
+ff_hot, against -52.9, -50.9 and -52.2 dBc on the transistors (make
+sweep-thd on commit c845a43, and SWEEP_CELLS=transistor on commit
+edabb20, gm_cell and the arrays extracted). The IM3 check at 100 mVpp per
+tone shows the same 8 dB at tt (-35.4 against -43.4 dBc). The model
+compresses its input as tanh(v_id / v_range), with v_range fitted to the
+large-signal dc transfer, so the third-order term at small swing follows
+from that range alone. The cross-coupled quad is linear to a higher order
+within its range, which is the likely cause, but no other form of the
+term was tried. Until the model's compression is fitted to a small-signal
+distortion figure of the cell, the linearity figures of the datasheet are
+taken from the transistor records, and the model sweeps stand as records
+of the model.
+
+7.5 Records marked dirty by their own output
+--------------------------------------------
+The first sweep targets sent their output straight into the tracked
+record, so the shell emptied that file before git describe ran, and a
+rerun on a clean tree named its commit with -dirty (the THD record of the
+transistors, commit edabb20, where the record was the only changed file).
+The record is now written under build/sweeps/ and copied into doc/records
+when the run ends.
