@@ -417,41 +417,48 @@ quadrature in every 40 % run. The other rows were run at 50 % only.
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The output noise is therefore an estimate from a .noise analysis
-of the slave alone, with the tuning node held at its locked value of each
-corner. The estimate is given in the following table. Its cells are to be
-filled from the noise record, which has not been made yet.
+of the slave alone, with the tuning current held where the master is in
+quadrature at 2.00 MHz and ready held high, so that every cmfb equaliser is
+off. The noise of the clocked tuning loop is not in it. The estimate is
+given in the following table (make noise on commit e4dddf8, transistors,
+every drawn cell extracted). The dynamic range is taken at 200 mVpp
+differential output over the noise from 10 kHz to 2 MHz.
 
 ==============================================  =======  =======  =======  ===========
 Figure                                          tt       ss_cold  ff_hot   Unit
 ==============================================  =======  =======  =======  ===========
-Output noise density at 200 kHz                 not run  not run  not run  nV/sqrt(Hz)
-Output noise density at 1 MHz                   not run  not run  not run  nV/sqrt(Hz)
-Integrated output noise, 10 kHz to 1 MHz        not run  not run  not run  uVrms
-Integrated output noise, 10 kHz to 2 MHz        not run  not run  not run  uVrms
-Dynamic range at 200 mVpp, 10 kHz to 2 MHz      not run  not run  not run  dB
+Output noise density at 200 kHz                 259      229      296      nV/sqrt(Hz)
+Output noise density at 1 MHz                   264      231      304      nV/sqrt(Hz)
+Integrated output noise, 10 kHz to 1 MHz        263      232      301      uVrms
+Integrated output noise, 10 kHz to 2 MHz        387      339      447      uVrms
+Dynamic range at 200 mVpp, 10 kHz to 2 MHz      45.2     46.4     44.0     dB
 ==============================================  =======  =======  =======  ===========
 
-9 Linearity and response on the model
-=====================================
+9 Linearity and response
+========================
 
-The long linearity and response sweeps run on the Verilog-A model of
-gm_cell, with the tuning held at its locked value, and a few points of each
-are checked against the transistor slave. The model is held to the
-transistors by its gain at 2.00 MHz (model_gain row). The model and the
-sweeps are not built yet, so the tables below are to be filled from the
-sweep records.
+The long sweeps hold the tuning current where the master is in quadrature
+at 2.00 MHz and run on the slave. Each runs once on the Verilog-A model of
+gm_cell, fitted at its corner, and once on the transistors, and both records
+are kept. The model follows the transistors' response within 0.1 dB but
+overstates their THD by about 8.6 dB (tt, 200 mVpp, 500 kHz), because its
+compression is fitted to the large-signal dc transfer only. The linearity
+tables below are therefore the transistor runs (make sweep-thd and make
+sweep-im3 with SWEEP_CELLS=transistor, commits edabb20 and 04eb35a, every
+drawn cell extracted).
 
 THD of the slave against output amplitude at 500 kHz is given in the
-following table.
+following table. At ff_hot the output reaches only 384 mVpp at the 400 mVpp
+point.
 
 =================  =======  =======  =======  ====
 Output (mVpp)      tt       ss_cold  ff_hot   Unit
 =================  =======  =======  =======  ====
-50                 not run  not run  not run  dBc
-100                not run  not run  not run  dBc
-200                not run  not run  not run  dBc
-300                not run  not run  not run  dBc
-400                not run  not run  not run  dBc
+50                 -77.2    -75.3    -78.3    dBc
+100                -65.2    -63.2    -66.0    dBc
+200                -52.9    -50.9    -52.2    dBc
+300                -45.3    -43.5    -41.3    dBc
+400                -39.0    -37.8    -31.3    dBc
 =================  =======  =======  =======  ====
 
 THD of the slave at 200 mVpp against tone frequency is given in the
@@ -460,34 +467,43 @@ following table.
 =================  =======  =======  =======  ====
 Tone (kHz)         tt       ss_cold  ff_hot   Unit
 =================  =======  =======  =======  ====
-100                not run  not run  not run  dBc
-200                not run  not run  not run  dBc
-500                not run  not run  not run  dBc
-1000               not run  not run  not run  dBc
+100                -67.5    -65.8    -57.9    dBc
+200                -61.7    -59.8    -56.8    dBc
+500                -52.9    -50.9    -52.2    dBc
+700                -51.7    -49.8    -52.0    dBc
+1000               -53.5    -51.5    -55.2    dBc
 =================  =======  =======  =======  ====
 
-Two-tone intermodulation near the band edge is given in the following
-table.
+Two-tone intermodulation with tones at 1.6 and 1.8 MHz is given in the
+following table. At 200 mVpp per tone the output tones are compressed to
+165 to 181 mVpp.
 
 ======================================  =======  =======  =======  ====
 Figure                                  tt       ss_cold  ff_hot   Unit
 ======================================  =======  =======  =======  ====
-IM3, output-referred, lower level       not run  not run  not run  dBc
-IM3, output-referred, upper level       not run  not run  not run  dBc
+IM3, output-referred, 100 mVpp a tone   -43.4    -41.4    -41.7    dBc
+IM3, output-referred, 200 mVpp a tone   -23.1    -24.9    -20.7    dBc
 ======================================  =======  =======  =======  ====
 
-The response from 10 kHz to 100 MHz against the ideal third-order inverse
-Chebyshev of the same cutoff is given in the following table.
+The response from 10 kHz to 100 MHz is compared with the ideal third-order
+inverse Chebyshev of 40 dB stopband, scaled to -3 dB at 2.00 MHz (stopband
+edge 6.02 MHz). The figures are given in the following table (make
+sweep-response on commit edabb20, model cells, with transistor check points
+at tt).
 
 ============================================  =======  =======  =======  ====
 Figure                                        tt       ss_cold  ff_hot   Unit
 ============================================  =======  =======  =======  ====
-Largest deviation from the ideal in band      not run  not run  not run  dB
-Least attenuation from 7 to 40 MHz            not run  not run  not run  dB
-Model less transistors at 2 MHz               not run  not run  not run  dB
-Model less transistors at 7 MHz               not run  not run  not run  dB
-Model less transistors, THD at 200 mVpp       not run  not run  not run  dB
+Largest deviation from the ideal in band      +0.46    -0.45    +0.59    dB
+Least attenuation from 7 to 40 MHz            38.55    38.62    38.36    dB
+Model less transistors at 2 MHz               -0.067   not run  not run  dB
+Model less transistors at 7 MHz               -0.090   not run  not run  dB
+Model less transistors, THD at 200 mVpp       +8.57    not run  not run  dB
 ============================================  =======  =======  =======  ====
+
+The response of the slave and the ideal are drawn in doc/response.png, and
+THD against output amplitude in doc/thd_amplitude.png. Both pictures are
+drawn by benches/sweep_plots.py from the transistor runs named above.
 
 10 Layout
 =========

@@ -323,9 +323,9 @@ findings and their handling are given in the following table.
 5 Cases found while drawing the core
 ====================================
 
-The cases met while the remaining cells were drawn and the supply
-currents were brought back within their rows are given in the following
-table. Each is described in the Dintaf design notes.
+The cases met while the remaining cells were drawn, the supply
+currents were brought back within their rows and the model was fitted are
+given in the following table. Each is described in the Dintaf design notes.
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +375,30 @@ table. Each is described in the Dintaf design notes.
      - The patch changes the layout script too, and the fault's build
        draws the layout (design notes 5.8)
      - cmfb_tail fault, caught by cmfb_pm
+   * - C6
+     - With cmfb and the clamp extracted, idd stood at 1.003 mA at tt
+     - Serious
+     - The refdrv timer followers carry half a unit and its comparator
+       tails one unit. Halving the bias diodes was tried first and not
+       kept, because the macro run at tt then stopped at the end of the
+       preset (design notes 1.13)
+     - idd row (wake bench), clock_pause row
+   * - C7
+     - With cmfb and the clamp extracted, gain_2m rose by about 0.2 dB at
+       every corner, to -2.482 dB at ff_hot
+     - Moderate
+     - Master node B has 36 units in place of 37, in columns of eight
+       (design notes 1.14)
+     - gain_2m row (macro bench), slave configuration (DRC and LVS of
+       cap_master)
+   * - C8
+     - The Verilog-A model's THD is about 8.6 dB above the transistors'
+       at 200 mVpp, 500 kHz, tt
+     - Moderate
+     - Open. The linearity figures of the datasheet come from the
+       transistor sweeps, and the model's compression needs a fit to a
+       small-signal distortion figure of the cell (design notes 7.4)
+     - make sweep-thd, on the model and with SWEEP_CELLS=transistor
 
 6 Figures
 =========

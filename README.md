@@ -25,6 +25,19 @@ simulate these cells from their extracted netlists, in the master as in the
 slave. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
 with junction areas and estimated wire loads.
 
+A Verilog-A model of gm_cell (model/gm_cell.va, compiled by OpenVAF) has the
+cell's ports. Its output current is 2 K V_B V_id at low frequency, with V_B
+set by the mirrored tuning current, and its offset gates lag the input
+through the V_B source, which gives the cell's excess phase. It also has a
+folded-cascode pole, tanh compression, output conductance and input and
+output capacitance, and its output common mode is held by the real cmfb. At
+each corner the model bench sweeps one extracted gm_cell, fits the model
+(model/fit.py), locks the slave and master on both views by a search for
+master quadrature at 2.00 MHz and prints the model's gain error. The long
+sweeps run on the model, with transistor check points.
+
+The datasheet of the macro is doc/datasheet.rst.
+
 ## 1 Block diagram
 
 The blocks of the macro and their main signals are shown below.
@@ -170,20 +183,28 @@ Other targets are given in the following table.
 | `make crossings`                | the block benches, macro, wake and overload at the crossed corners of crossings/crossings.toml, recorded in doc/records/crossings.txt |
 | `make mismatch`                 | 30 fixed-seed samples of the macro bench at tt and ss_cold, recorded in doc/records/mismatch.txt |
 | `make duty`                     | the macro bench with clk_ref at 40 % and 60 % duty, recorded in doc/records/duty.txt (DUTY_CORNERS, default tt) |
+| `make model`                    | the Verilog-A model of gm_cell compiled by OpenVAF into build/gm_cell.osdi (part of `make all`) |
+| `make noise`                    | the .noise estimate of the slave at tt, ss_cold and ff_hot, tuning held where the master is in quadrature, recorded in doc/records/noise.txt |
+| `make sweeps`                   | the THD, IM3 and response sweeps of the slave on the fitted model cell, with transistor check points at tt, recorded in doc/records/, then doc/response.png and doc/thd_amplitude.png |
+| `make sweep-thd`, `make sweep-im3`, `make sweep-response` | one sweep each; SWEEP_CELLS=transistor runs it on the transistors into a record ending in _transistor |
+| `make doc-plots`                | one wake run at tt and its picture doc/wake.png, recorded in doc/records/wake_plot.txt |
 
 The project needs these tools on the path: ngspice, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this machine.
+KLayout, OpenVAF, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk),
+Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of
+this machine.
 signoff judges every row of signoff/dintaf.limits.toml and
 signoff/slave.limits.toml, and its last line gives the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending. The measurement scripts need only numpy, so scipy is not
-installed.
+signoff/pending. The measurement scripts need only numpy. The model fit
+(model/fit.py), the sweeps and their tests need scipy, which .ci/run
+installs at 1.17.1.
 
 The macro has no synthesised logic. The kit's standard cells are 1.2 V core
 cells and the macro has one 3.0 to 3.6 V rail, so the clock gate, the ready
 timer and the preset control are transistor-level sg13_hv circuits inside the
-analog blocks, and the logic checks of the specification do not apply.
+analog blocks, and the logic checks, the OpenROAD flow and the logic fault
+of the specification do not apply.
 
 ## 5 Tree
 
@@ -195,5 +216,7 @@ analog blocks, and the logic checks of the specification do not apply.
 | benches/  | ngspice decks and their Python post scripts                      |
 | signoff/  | sign-off configurations, locked limits, pending list             |
 | crossings/| configuration of the crossed corners, run outside CI             |
-| doc/      | design review, design notes, layout pictures, run records        |
+| model/    | Verilog-A model of gm_cell, its fit and the model bench          |
+| sweeps/   | configuration of the noise estimate and the long sweeps, run outside CI |
+| doc/      | datasheet, design review, design notes, pictures, run records    |
 | tests/    | pytest tests of the measurements, cases in tests/cases/          |
