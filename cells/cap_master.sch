@@ -27,10 +27,10 @@ C {lab_pin.sym} 420 150 0 0 {name=l4 lab=vss}
 T {37 units} 260 150 0 0 0.2 0.2 {}
 
 T {Node B} 200 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=CBP[36:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=CBP[35:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l5 lab=bp}
 C {lab_pin.sym} 220 350 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=CBN[36:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=CBN[35:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l7 lab=bn}
 C {lab_pin.sym} 420 350 0 0 {name=l8 lab=vss}
-T {37 units} 260 350 0 0 0.2 0.2 {}
+T {36 units} 260 350 0 0 0.2 0.2 {}

@@ -428,19 +428,19 @@ C {sg13g2_pr/cap_cmim.sym} 1080 2510 0 0 {name=C14 model=cap_cmim w=18.4e-6 l=18
 C {lab_pin.sym} 1080 2480 0 1 {name=l346 lab=ramp_low}
 C {lab_pin.sym} 1080 2540 0 1 {name=l347 lab=vss}
 T {0.5 pF, six times the slope} 1150 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2510 0 0 {name=M60 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2510 0 0 {name=M60 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 2540 0 1 {name=l348 lab=sense_a}
 C {lab_pin.sym} 1320 2510 0 0 {name=l349 lab=vbp}
 C {lab_pin.sym} 1360 2480 0 1 {name=l350 lab=vdd}
 C {lab_pin.sym} 1360 2510 0 1 {name=l351 lab=vdd}
-T {follower bias, one unit} 1280 2560 0 0 0.2 0.2 {}
+T {follower bias, half a unit} 1280 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2510 0 0 {name=M61 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2540 0 1 {name=l352 lab=vss}
 C {lab_pin.sym} 1580 2510 0 0 {name=l353 lab=ramp_a}
 C {lab_pin.sym} 1620 2480 0 1 {name=l354 lab=sense_a}
 C {lab_pin.sym} 1620 2510 0 1 {name=l355 lab=sense_a}
 T {level shift} 1540 2560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1860 2510 0 0 {name=M62 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 2510 0 0 {name=M62 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 2540 0 1 {name=l356 lab=sense_b}
 C {lab_pin.sym} 1840 2510 0 0 {name=l357 lab=vbp}
 C {lab_pin.sym} 1880 2480 0 1 {name=l358 lab=vdd}
@@ -450,7 +450,7 @@ C {lab_pin.sym} 2140 2540 0 1 {name=l360 lab=vss}
 C {lab_pin.sym} 2100 2510 0 0 {name=l361 lab=ramp_b}
 C {lab_pin.sym} 2140 2480 0 1 {name=l362 lab=sense_b}
 C {lab_pin.sym} 2140 2510 0 1 {name=l363 lab=sense_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2510 0 0 {name=M64 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2510 0 0 {name=M64 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 2540 0 1 {name=l364 lab=sense_high}
 C {lab_pin.sym} 2360 2510 0 0 {name=l365 lab=vbp}
 C {lab_pin.sym} 2400 2480 0 1 {name=l366 lab=vdd}
@@ -460,7 +460,7 @@ C {lab_pin.sym} 2660 2540 0 1 {name=l368 lab=vss}
 C {lab_pin.sym} 2620 2510 0 0 {name=l369 lab=ramp_high}
 C {lab_pin.sym} 2660 2480 0 1 {name=l370 lab=sense_high}
 C {lab_pin.sym} 2660 2510 0 1 {name=l371 lab=sense_high}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 2770 0 0 {name=M66 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2770 0 0 {name=M66 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2800 0 1 {name=l372 lab=sense_low}
 C {lab_pin.sym} 280 2770 0 0 {name=l373 lab=vbp}
 C {lab_pin.sym} 320 2740 0 1 {name=l374 lab=vdd}
@@ -499,12 +499,12 @@ C {lab_pin.sym} 2100 2770 0 0 {name=l395 lab=pd_b}
 C {lab_pin.sym} 2140 2740 0 1 {name=l396 lab=vdd}
 C {lab_pin.sym} 2140 2770 0 1 {name=l397 lab=vdd}
 T {starts high} 2060 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2770 0 0 {name=M70 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2770 0 0 {name=M70 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 2800 0 1 {name=l398 lab=tail_a}
 C {lab_pin.sym} 2360 2770 0 0 {name=l399 lab=vbp}
 C {lab_pin.sym} 2400 2740 0 1 {name=l400 lab=vdd}
 C {lab_pin.sym} 2400 2770 0 1 {name=l401 lab=vdd}
-T {two units} 2320 2820 0 0 0.2 0.2 {}
+T {one unit} 2320 2820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 2770 0 0 {name=M71 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 2800 0 1 {name=l402 lab=cmp_a}
 C {lab_pin.sym} 2620 2770 0 0 {name=l403 lab=mean}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 1620 3000 0 1 {name=l426 lab=timely_a}
 C {lab_pin.sym} 1580 3030 0 0 {name=l427 lab=cmp_a}
 C {lab_pin.sym} 1620 3060 0 1 {name=l428 lab=vss}
 C {lab_pin.sym} 1620 3030 0 1 {name=l429 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3030 0 0 {name=M80 l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 3030 0 0 {name=M80 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 3060 0 1 {name=l430 lab=tail_b}
 C {lab_pin.sym} 1840 3030 0 0 {name=l431 lab=vbp}
 C {lab_pin.sym} 1880 3000 0 1 {name=l432 lab=vdd}

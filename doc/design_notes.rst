@@ -217,6 +217,35 @@ take 2 bias units each, and the V_B sources of the 12 cells 298 uA,
 which only a longer triode device in gm_cell could lower, at the cost of
 the V_B follower pole.
 
+With cmfb and the clamp drawn and extracted, the whole run of .ci/run on
+a clean clone at commit 2f8b615 gave 1.003 mA at tt, over the row again.
+Halving the vbn and vbp diodes of the bias block (four units each to two,
+same current density) gave 0.993 mA, but the settling time at tt rose
+from 5.84 to 6.65 us with the slower bias lines, and the macro bench at
+tt then stopped with "timestep too small" at the end of the preset (note
+3.16). That change was dropped. The four followers of the refdrv timer
+now carry half a unit each and its two comparator tails one unit each,
+in place of one and two. The followers drive only comparator gates and
+the sample switches, and the comparators decide once a clock period.
+The wake bench at tt (its signoff deck run by hand with ngspice) then
+gives 0.993 mA, settling in 5.80 us, vc 1.635 V and the master at -88.99
+degrees, as before. With the timer change, signoff sim gives clock_pause
+0 to 2.75 us over tt, ss_cold and ff_hot, wake_late 11.05 us and
+wake_pulse 12.43 us at ss_cold, and ipd 0.034 uA at ff_hot.
+
+1.14 Gain moved by drawn cmfb and clamp
+---------------------------------------
+The whole run on commit 2f8b615, the first with cmfb and the clamp
+extracted, gave gain_2m -2.798 dB (tt), -3.007 dB (ss_cold) and
+-2.482 dB (ff_hot), about 0.2 dB above the earlier runs, and ff_hot came
+within 0.08 dB of the row. Master node B now has 36 units in place of 37
+(note 1.10), and cap_master has columns of eight units, because a column
+of one unit left its top plate off the strap (LVS) with a TopMetal1
+notch (DRC). The macro bench then gives -3.025 dB at tt (its signoff
+deck run by hand), and -3.232 dB at ss_cold and -2.710 dB at ff_hot
+(signoff sim with the halved bias diodes of note 1.13, which leave the
+gain at tt at -3.024 dB).
+
 2 Bias
 ======
 

@@ -4,8 +4,8 @@
 set here [file dirname [file normalize [info script]]]
 source $here/cap_units.tcl
 
-set counts {ap 37 an 37 bp 37 bn 37}
-set height 7
+set counts {ap 37 an 37 bp 36 bn 36}
+set height 8
 set top    [expr {$height * $unit_pitch}]
 
 # Cell
