@@ -138,49 +138,54 @@ rejection. Every run uses ngspice with method gear, reltol 1e-3 and trtol 3.
 The rows of the specification and of the project are given in the following
 table with their limits and their figures at each corner. The figures and
 verdicts come from the whole run of .ci/run on a clean clone, commit
-2f8b615, with gm_cell, cmfb, clamp and the capacitor arrays extracted and
+1ebf414, with gm_cell, cmfb, clamp and the capacitor arrays extracted and
 every other block schematic. The table is printed from that run's report by
 doc/run_figures.py. A cell marked n/a is a corner that the row does not
-name, and a cell marked no figure is a corner that gave none. The macro
-configuration's verdict in that run is SIGNOFF FAIL, because idd is missed
-and does not stand in the pending list.
+name. The macro configuration's verdict in that run is SIGNOFF OPEN, since
+the one row missed (gain_2m_mismatch) stands in the pending list.
 
-================  ============  ================  =========  =========  ====  ==================
+================  ============  ================  =========  =========  ====  ================
 Row               Limit         tt                ss_cold    ff_hot     Unit  Status
-================  ============  ================  =========  =========  ====  ==================
-function_tt       -3.6 to -2.4  -2.798            n/a        n/a        dB    met
-gain_2m           -3.6 to -2.4  -2.798            -3.007     -2.482     dB    met
-atten             at least 34   38.59             38.78      38.16      dB    met
-thd               at most -38   -51.49            -46.89     -59.41     dBc   met
-thd_level         at least 200  214.4             215.2      213.2      mVpp  met
-thd_stretch       at most -46   -51.49            -46.89     -59.41     dBc   met (stretch)
-psrr              at least 40   52.86             52.69      53.21      dB    met
-psrr_stretch      at least 50   52.86             52.69      53.21      dB    met (stretch)
-wake              at most 40    5.836             13.11      5.793      us    met
-idd               at most 1     1.003             n/a        n/a        mA    missed
-ipd               at most 2     n/a               n/a        0.03452    uA    met
+================  ============  ================  =========  =========  ====  ================
+function_tt       -3.6 to -2.4  -3.025            n/a        n/a        dB    met
+gain_2m           -3.6 to -2.4  -3.025            -3.233     -2.71      dB    met
+atten             at least 34   38.61             38.79      38.19      dB    met
+thd               at most -38   -51.41            -46.82     -59.35     dBc   met
+thd_level         at least 200  214.5             215.2      213.2      mVpp  met
+thd_stretch       at most -46   -51.41            -46.82     -59.35     dBc   met (stretch)
+psrr              at least 40   45.41             47.22      44.93      dB    met
+psrr_stretch      at least 50   45.41             47.22      44.93      dB    missed (stretch)
+wake              at most 40    5.568             12.43      5.764      us    met
+idd               at most 1     0.9884            n/a        n/a        mA    met
+ipd               at most 2     n/a               n/a        0.03422    uA    met
 cmfb_pm           at least 45   54.53             57.33      51.32      deg   met
 startup           at most 5     0.4482            0.4724     0.4251     us    met
-model_gain        -0.5 to 0.5   no figure         no figure  no figure  dB    no figure, pending
-wake_pulse        at most 40    n/a               13.1       n/a        us    met
-wake_late_clock   at most 40    n/a               11.71      n/a        us    met
-gain_2m_mismatch  -3.6 to -2.4  -3.798 to -1.927  n/a        n/a        dB    missed, pending
-overload_recover  at most 2     1.042             1.035      1.148      us    met
-overload_gain     -3.6 to -2.4  -2.798            -3.006     -2.483     dB    met
-clock_pause       at most 5     2.448             0          2.782      us    met
+model_gain        -0.5 to 0.5   -0.0283           -0.02168   -0.03785   dB    met
+wake_pulse        at most 40    n/a               12.43      n/a        us    met
+wake_late_clock   at most 40    n/a               11.05      n/a        us    met
+gain_2m_mismatch  -3.6 to -2.4  -3.878 to -2.202  n/a        n/a        dB    missed, pending
+overload_recover  at most 2     1.056             1.048      1.163      us    met
+overload_gain     -3.6 to -2.4  -3.024            -3.232     -2.707     dB    met
+clock_pause       at most 5     2.425             0          2.755      us    met
 gm_tracking       at most 0.79  1.26              n/a        n/a        %     missed (stretch)
-================  ============  ================  =========  =========  ====  ==================
+model_offset      at most 2     6.172e-06         4.925e-05  5.789e-06  %     met
+================  ============  ================  =========  =========  ====  ================
 
 gain_2m is the locked slave gain at 2.00 MHz relative to 200 kHz, and
 atten the lowest attenuation from 7 to 40 MHz relative to 200 kHz. psrr is
-the worst of eight mismatch samples at each corner. model_gain has no
-bench yet, because the Verilog-A model is not built.
+the worst of eight mismatch samples at each corner. model_gain is the
+Verilog-A model's locked gain at 2.00 MHz less the transistors' (ac lock of
+both views by a search for master quadrature), and model_offset the output
+current of the swept gm_cell at zero input, in % of its largest transfer
+current.
 
-Against the earlier whole run, on a commit before 2f8b615 with cmfb and
-clamp schematic, gain_2m moved from -2.996 to -2.798 dB at tt, from -3.195
-to -3.007 dB at ss_cold and from -2.697 to -2.482 dB at ff_hot, so the
-ff_hot figure is 0.08 dB inside its limit. idd moved from 1.022 mA and ipd
-from 4.99 uA (section 6).
+Against the whole run on commit 2f8b615, master node B has one unit
+capacitor less, which moved gain_2m from -2.798 to -3.025 dB at tt and
+from -2.482 to -2.710 dB at ff_hot, and the refdrv timer carries half its
+former current, which brought idd from 1.003 to 0.988 mA (Dintaf design
+notes, sections 1.13 and 1.14). The worst psrr sample fell from 52.69 to
+44.93 dB with the timer change (section 3.22 of the notes), so the
+psrr_stretch row is missed while the psrr row is met.
 
 5.2 Mismatch
 ------------
@@ -191,13 +196,14 @@ table, from the same run.
 ================  ======  =======  =====================================================  ================
 Row               Corner  Samples  Figure                                                 Status
 ================  ======  =======  =====================================================  ================
-gain_2m_mismatch  tt      8        -3.80 to -1.93 dB, three sigma about the mean          missed, pending
-psrr              each    8        worst sample 52.69 dB (ss_cold)                        met
+gain_2m_mismatch  tt      8        -3.88 to -2.20 dB, three sigma about the mean          missed, pending
+psrr              each    8        worst sample 44.93 dB (ff_hot)                         met
+psrr_stretch      each    8        worst sample 44.93 dB (ff_hot), 6 of 24 below 50 dB    missed (stretch)
 gm_tracking       tt      2        sigma(G)/G of 1.11 and 1.26 % over 64 extracted cells  missed (stretch)
 ================  ======  =======  =====================================================  ================
 
-The eight gain samples spread from -3.29 to -2.41 dB (mean -2.86 dB, sigma
-0.31 dB) while the master locks within -89.09 to -89.40 degrees in every
+The eight gain samples spread from -3.56 to -2.62 dB (mean -3.04 dB, sigma
+0.28 dB) while the master locks within -88.78 to -89.35 degrees in every
 sample, so the spread is random tracking error between master and slave
 cells. These sample figures are read from the runs' own output with
 doc/run_figures.py --samples macro tt. The three attempts on it are listed
@@ -208,15 +214,15 @@ in the Dintaf design notes (section 1.5).
 
 The slave configuration judges the drawn slave by itself, with its tuning
 current set for -3.0 dB at 2.00 MHz. Its row is given in the following
-table from the whole run of .ci/run on a clean clone, commit 2f8b615, with
+table from the whole run of .ci/run on a clean clone, commit 1ebf414, with
 gm_cell, cmfb, clamp and cap_slave extracted. The configuration's verdict
 is SIGNOFF PASS.
 
 ===============  ===========  ======  =======  ======  ====  ==========
 Row              Limit        tt      ss_cold  ff_hot  Unit  Status
 ===============  ===========  ======  =======  ======  ====  ==========
-atten            at least 34  38.49   38.56    38.29   dB    met
-gain_2m_tracked  none         -3.220  -3.478   -2.953  dB    diagnostic
+atten            at least 34  38.49   38.57    38.29   dB    met
+gain_2m_tracked  none         -3.493  -3.687   -3.220  dB    diagnostic
 ===============  ===========  ======  =======  ======  ====  ==========
 
 gain_2m_tracked is the slave gain at 2.00 MHz at the tuning current for
@@ -301,25 +307,22 @@ figures are given in the following table.
 ======  ==============  =======  ========  =============================================
 Figure  Limit           Corner   Value     Run
 ======  ==============  =======  ========  =============================================
-idd     at most 1.0 mA  tt       1.003 mA  whole run, commit 2f8b615
-idd     none            ss_cold  0.880 mA  whole run, commit 2f8b615
-idd     none            ff_hot   1.220 mA  whole run, commit 2f8b615
+idd     at most 1.0 mA  tt       0.988 mA  whole run, commit 1ebf414
+idd     none            ss_cold  0.868 mA  whole run, commit 1ebf414
+idd     none            ff_hot   1.202 mA  whole run, commit 1ebf414
+ipd     at most 2 uA    ff_hot   0.034 uA  whole run, commit 1ebf414
+idd     at most 1.0 mA  tt       1.003 mA  whole run, commit 2f8b615, before the timer change
 ipd     at most 2 uA    ff_hot   0.035 uA  whole run, commit 2f8b615
-idd     at most 1.0 mA  tt       1.022 mA  earlier whole run, before the refdrv fix
-idd     at most 1.0 mA  tt       0.993 mA  wake bench, signoff sim, after the refdrv fix
-ipd     at most 2 uA    ff_hot   4.99 uA   earlier whole run, before the refdrv fix
-ipd     at most 2 uA    ff_hot   0.027 uA  pd bench, signoff sim, after the refdrv fix
 ======  ==============  =======  ========  =============================================
 
 idd is the supply current after lock with the clock running and no signal,
 and ipd the supply current in power-down with the clock running. The whole
 run has every drawn cell extracted, and its idd at ss_cold and ff_hot comes
-from the same wake runs, where the row does not apply. The single runs
-after the refdrv fix had gm_cell and the capacitor arrays extracted and
-cmfb and clamp schematic (Dintaf design notes, sections 3.18 and 3.19).
-With cmfb and clamp extracted, idd at tt is 1.003 mA and misses the row by
-3 uA. A single wake run on commit 2f8b615 (the run of the wake picture in
-section 7.1) gives the same figure.
+from the same wake runs, where the row does not apply. With cmfb and clamp
+extracted, idd at tt was 1.003 mA on commit 2f8b615. The four followers of
+the refdrv missing-edge timer now carry half a bias unit each and its two
+comparator tails one unit each, which brought idd to 0.988 mA (Dintaf design
+notes, section 1.13).
 
 pd high clears ready within 1 ns, turns every bias off and holds the loop
 capacitor at vss. clk_ref first meets a NAND gate with pd_b, so a running
@@ -357,8 +360,8 @@ of the run.
    the reference in windows of two clock periods. The picture is made by
    doc/plot_wake.py (make doc-plots).
 
-In the whole run of section 5.1 the preset lands -18.4 % (tt), -35.5 %
-(ss_cold) and +13.2 % (ff_hot) from the locked vc. At ss_cold that is
+In the whole run of section 5.1 the preset lands -17.4 % (tt), -34.7 %
+(ss_cold) and +14.8 % (ff_hot) from the locked vc. At ss_cold that is
 outside the 30 % of the wake budget, because the preset follows the bias
 current while the locked vc follows the capacitor corner. The wake row is
 met with this start at every corner.
@@ -372,10 +375,10 @@ from the run of section 5.1.
 ===============  ==========  ====  =======  ======  =======================================================
 Row              Limit (us)  tt    ss_cold  ff_hot  Condition
 ===============  ==========  ====  =======  ======  =======================================================
-wake             at most 40  5.84  13.11    5.79    pd release with the clock running
-wake_pulse       at most 40  n/a   13.10    n/a     1 us pd pulse from lock, from the second release
-wake_late_clock  at most 40  n/a   11.71    n/a     clock starting 10 us after release, from its first edge
-clock_pause      at most 5   2.45  0        2.78    1.25 us pause held high and held low, from the return
+wake             at most 40  5.57  12.43    5.76    pd release with the clock running
+wake_pulse       at most 40  n/a   12.43    n/a     1 us pd pulse from lock, from the second release
+wake_late_clock  at most 40  n/a   11.05    n/a     clock starting 10 us after release, from its first edge
+clock_pause      at most 5   2.43  0        2.75    1.25 us pause held high and held low, from the return
 ===============  ==========  ====  =======  ======  =======================================================
 
 wake_pulse and wake_late_clock are rows at ss_cold only, where the loop
@@ -511,7 +514,7 @@ drawn by benches/sweep_plots.py from the transistor runs named above.
 The drawn leaf cells are made by Magic scripts (make layout), which place
 the kit's device generators and draw the wiring between them. The cells are
 given in the following table with their size from the written GDS on commit
-2f8b615. No top-level layout exists yet, and bias, refdrv, phase_detect and
+1ebf414. No top-level layout exists yet, and bias, refdrv, phase_detect and
 tune_vi are not drawn.
 
 ==========  =========  ================  ==========  =================
@@ -521,14 +524,14 @@ gm_cell     12         81.80 by 96.50    7894        doc/gm_cell.png
 cmfb        5          69.02 by 52.50    3624        doc/cmfb.png
 clamp       5          62.52 by 40.02    2502        doc/clamp.png
 cap_slave   1          212.77 by 89.91   19130       doc/cap_slave.png
-cap_master  1          164.55 by 55.06   9060        doc/cap_master.png
+cap_master  1          138.27 by 61.63   8522        doc/cap_master.png
 ==========  =========  ================  ==========  =================
 
 gm_cell's input quad is a common-centroid cross-quad with dummies, and the
 capacitor arrays are made of one unit cap_cmim, so that the master and
 slave capacitors track over the process. The checks of the slave
 configuration in the whole run of .ci/run on a clean clone, commit
-2f8b615, are given in the following table.
+1ebf414, are given in the following table.
 
 ==========  ============  =============================  ================
 Cell        DRC           LVS                            Extracted wiring
@@ -537,7 +540,7 @@ gm_cell     no violation  25 devices and 10 ports match  470.4 fF
 cmfb        no violation  16 devices and 9 ports match   223.0 fF
 clamp       no violation  10 devices and 6 ports match   165.5 fF
 cap_slave   no violation  322 devices and 7 ports match  285.3 fF
-cap_master  no violation  148 devices and 5 ports match  132.9 fF
+cap_master  no violation  146 devices and 5 ports match  127.8 fF
 ==========  ============  =============================  ================
 
 DRC runs the kit deck without the antenna and density rules, and the
@@ -548,22 +551,22 @@ same run.
 11 Open items
 =============
 
-The release is held by the items below. Every item except the idd row
-stands in the project's pending list.
-
-The idd row is missed at tt. The whole run on commit 2f8b615 gives
-1.003 mA against the 1.0 mA row, where the single run after the refdrv fix
-gave 0.993 mA with cmfb and clamp schematic.
+The release is held by the items below, each of which stands in the
+project's pending list.
 
 The gain_2m_mismatch row is missed. Eight extracted samples at tt give
-three sigma about the mean of -3.80 to -1.93 dB in the whole run on commit
-2f8b615, and three attempts are recorded in the Dintaf design notes
+three sigma about the mean of -3.88 to -2.20 dB in the whole run on commit
+1ebf414, and three attempts are recorded in the Dintaf design notes
 (section 1.5).
 
-The Verilog-A model, its parameter fit from block benches, the model bench
-of the model_gain row, the long sweeps on the model and a planted circuit
-fault that moves a model figure are not built yet. Sections 8 and 9 of this
-datasheet wait for the noise estimate and the sweep records.
+The psrr_stretch row is missed in mismatch sample 1 at every corner (worst
+44.93 dB at ff_hot against 50 dB) since the refdrv timer currents were
+halved, and the gm_tracking stretch row is missed (1.26 % against 0.79 %).
+The psrr row itself is met.
+
+The Verilog-A model overstates the THD of the transistors by about 8.6 dB,
+because its compression is fitted to the large-signal dc transfer only.
+Section 9 therefore takes its linearity figures from the transistor sweeps.
 
 The crossings were last run on commit 2835a37, before the refdrv fixes and
 before cmfb and clamp were drawn, and the overload runs at sf and fs gave
@@ -571,18 +574,16 @@ no figure. make mismatch (30 samples of the macro bench at tt and ss_cold)
 has not been run on the drawn design.
 
 Runs have stopped with "timestep too small" at fast switching events, and
-no single cause was found. Every run of the last whole run finished with
-the present options.
+no single cause was found. The options of the configuration are unchanged.
 
 The lock depends on the clock duty cycle. The 60 % end of the duty range
 has no figure at ss_cold and ff_hot, and removing the dependence needs a
 half-period delay or a duty-cycle loop, which is not built.
 
-The wake preset lands -35.5 % (ss_cold) and +13.2 % (ff_hot) from the
-locked value in the whole run on commit 2f8b615, and the ss_cold end is
+The wake preset lands -34.7 % (ss_cold) and +14.8 % (ff_hot) from the
+locked value in the whole run on commit 1ebf414, and the ss_cold end is
 outside the 30 % of the plan, because the preset current comes from the
 bias current.
 
 One extracted macro run takes 12 to 14 minutes of one thread with eight
-runs sharing the machine, over the 5 minute aim. The whole run on commit
-2f8b615 took 107 minutes on 8 cores, which other simulations shared.
+runs sharing the machine, over the 5 minute aim.

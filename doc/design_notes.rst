@@ -588,6 +588,20 @@ corner must sense the capacitors, for example a switched-capacitor
 current from the reference clock, and that is a new block. The case
 stays listed.
 
+3.22 Supply rejection after the timer change
+--------------------------------------------
+The whole run of .ci/run on a clean clone at commit 1ebf414, the first
+with the halved refdrv timer currents of note 1.13 and master node B at
+36 units, gave a worst psrr of 44.93 dB (ff_hot), 45.41 dB (tt) and
+47.22 dB (ss_cold), all from mismatch sample 1, against 53.21, 52.86 and
+52.69 dB in the run on commit 2f8b615. The psrr row (at least 40 dB) is
+still met and the psrr_stretch row (at least 50 dB) is missed in 6 of its
+24 samples. The same seed is the worst at every corner, which points at
+the larger mismatch of the halved timer devices, where 50 mV of supply
+ripple can reach the comparator threshold of the missing-edge timer and
+stall the detector. This cause has not been confirmed by a run, and no fix
+is in the design.
+
 4 Simulation
 ============
 

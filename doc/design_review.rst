@@ -404,8 +404,9 @@ given in the following table. Each is described in the Dintaf design notes.
 =========
 
 The figures of this section come from one whole run of .ci/run on a clean
-clone of the release, with gm_cell and the capacitor arrays extracted and
-the other blocks schematic, method gear, reltol 1e-3 and trtol 3.
+clone at commit 1ebf414, with gm_cell, cmfb, the clamp and the capacitor
+arrays extracted and the other blocks schematic, method gear, reltol 1e-3
+and trtol 3.
 
 6.1 Split of the cutoff error
 -----------------------------
@@ -425,42 +426,42 @@ moves the master by about 0.9 % of its cutoff in a Q = 1 biquad.
      - gain_2m_db
      - atten_db
    * - tt
-     - -89.07
-     - 1.587
-     - -2.996
-     - 38.21
+     - -89.08
+     - 1.611
+     - -3.025
+     - 38.61
    * - ss_cold
-     - -89.04
-     - 1.966
-     - -3.195
-     - 38.42
+     - -89.06
+     - 1.990
+     - -3.233
+     - 38.79
    * - ff_hot
-     - -89.18
-     - 1.203
-     - -2.697
-     - 37.74
+     - -89.19
+     - 1.228
+     - -2.710
+     - 38.19
 
 The master locks within 1 degree of quadrature at every corner, and vc
 stays inside the 0.9 to 2.2 V range in which the detector output and the
-V-to-I are linear at 3.0 V. The 0.50 dB between ss_cold and ff_hot is
+V-to-I are linear at 3.0 V. The 0.52 dB between ss_cold and ff_hot is
 the corner spread of master-to-slave tracking on the extracted cells,
-about 3.6 % of cutoff against the 1.7 % that the accuracy budget of the
+about 3.7 % of cutoff against the 1.7 % that the accuracy budget of the
 Dintaf architecture (section 5) allots to corner errors. The master
-capacitors are centred at tt on the extracted cells (design notes
-1.11).
+capacitors are centred at tt on the extracted cells (design notes 1.11
+and 1.14).
 
 6.2 Regressions of this release
 -------------------------------
-Two locked rows that the first cut met are missed in this run: idd at tt
-(1.022 mA against 1.0 mA) and ipd at ff_hot (4.99 uA against 2 uA). Their
-causes are in the design notes (sections 1.13 and 3.18), and both stand in
-signoff/pending.
+idd (1.022 mA) and ipd (4.99 uA) of the earlier whole run are met (0.988 mA
+at tt, 0.034 uA at ff_hot). The psrr_stretch row, met at 52.69 dB or more
+in the run on commit 2f8b615, is missed at 44.93 dB (ff_hot, mismatch
+sample 1) after the refdrv timer currents were halved, while the psrr row
+of 40 dB is met (design notes 3.22). It stands in signoff/pending.
 
 6.3 CI time
 -----------
-.ci/run on a clean clone took 72 minutes on 8 cores, with the slave
-configuration beside the macro's. One extracted macro run takes 12 to 14
-minutes of one thread with eight runs sharing the machine, against about 5
-minutes on the schematic. The 5 minute aim for one run is missed and
-listed.
-
+.ci/run on a clean clone took 73 minutes on 8 cores, with the
+slave configuration beside the macro's. One extracted macro run takes 12
+to 14 minutes of one thread with eight runs sharing the machine, against
+about 5 minutes on the schematic. The 5 minute aim for one run is missed
+and listed.

@@ -113,47 +113,54 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 
 ## 3 Results
 
-The results of the last whole run of .ci/run on a clean clone are given in
-the following table. gm_cell and the capacitor arrays are simulated from
-their extracted netlists and every other block from its schematic (ngspice,
-method gear, reltol 1e-3, trtol 3). The mismatch rows take fixed-seed
-samples at the corners named.
+The results of the last whole run of .ci/run on a clean clone (commit
+1ebf414) are given in the following table. gm_cell, cmfb, the clamp and the
+capacitor arrays are simulated from their extracted netlists and every other
+block from its schematic (ngspice, method gear, reltol 1e-3, trtol 3). The
+mismatch rows take fixed-seed samples at the corners named, and psrr gives
+the worst of eight samples at each corner. model_gain and model_offset come
+from the model bench, which compares the Verilog-A model with the same
+extracted transistors.
 
 | Row              | Limit             | tt      | ss_cold | ff_hot  | Unit | Bench      | Status            |
 |------------------|-------------------|---------|---------|---------|------|------------|-------------------|
-| function_tt      | -3.6 to -2.4      | -2.996  |         |         | dB   | macro      | met               |
-| gain_2m          | -3.6 to -2.4      | -2.996  | -3.195  | -2.697  | dB   | macro      | met               |
-| atten            | at least 34       | 38.21   | 38.42   | 37.74   | dB   | macro      | met               |
-| thd              | at most -38       | -51.5   | -46.9   | -59.4   | dBc  | thd        | met               |
-| thd_level        | at least 200      | 214.6   | 215.3   | 213.3   | mVpp | thd        | met               |
-| psrr (worst of 8)| at least 40       | 51.31   | 53.31   | 50.04   | dB   | psrr       | met               |
-| wake             | at most 40        | 5.51    | 12.29   | 5.88    | us   | wake       | met               |
-| idd              | at most 1.0       | 1.022   |         |         | mA   | wake       | missed            |
-| ipd              | at most 2         |         |         | 4.99    | uA   | pd         | missed            |
-| cmfb_pm          | at least 45       | 60.30   | 63.14   | 57.06   | deg  | cmfb       | met               |
+| function_tt      | -3.6 to -2.4      | -3.025  |         |         | dB   | macro      | met               |
+| gain_2m          | -3.6 to -2.4      | -3.025  | -3.233  | -2.710  | dB   | macro      | met               |
+| atten            | at least 34       | 38.61   | 38.79   | 38.19   | dB   | macro      | met               |
+| thd              | at most -38       | -51.4   | -46.8   | -59.3   | dBc  | thd        | met               |
+| thd_level        | at least 200      | 214.5   | 215.2   | 213.2   | mVpp | thd        | met               |
+| psrr (worst of 8)| at least 40       | 45.41   | 47.22   | 44.93   | dB   | psrr       | met               |
+| wake             | at most 40        | 5.57    | 12.43   | 5.76    | us   | wake       | met               |
+| idd              | at most 1.0       | 0.988   |         |         | mA   | wake       | met               |
+| ipd              | at most 2         |         |         | 0.034   | uA   | pd         | met               |
+| cmfb_pm          | at least 45       | 54.53   | 57.33   | 51.32   | deg  | cmfb       | met               |
 | startup          | at most 5         | 0.448   | 0.472   | 0.425   | us   | startup    | met               |
-| model_gain       | -0.5 to 0.5       |         |         |         | dB   | model      | no model yet      |
-| wake_pulse       | at most 40        | 5.48    | 12.29   | 5.80    | us   | wake_pulse | met               |
-| wake_late_clock  | at most 40        | 4.23    | 10.91   | 4.84    | us   | wake_late  | met               |
-| clock_pause      | at most 5         | 2.41    | 0       | 2.76    | us   | clock_pause| met               |
-| overload_recover | at most 2         | 1.05    | 1.04    | 1.15    | us   | overload   | met               |
-| overload_gain    | -3.6 to -2.4      | -2.997  | -3.195  | -2.696  | dB   | overload   | met               |
-| gain_2m_mismatch | -3.6 to -2.4      | -4.11 to -1.82 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
-| thd_stretch      | at most -46       | -51.5   | -46.9   | -59.4   | dBc  | thd        | met (stretch)     |
-| psrr_stretch     | at least 50       | 51.31   | 53.31   | 50.04   | dB   | psrr       | met (stretch)     |
+| model_gain       | -0.5 to 0.5       | -0.028  | -0.022  | -0.038  | dB   | model      | met               |
+| model_offset     | at most 2         | 6.2e-6  | 4.9e-5  | 5.8e-6  | %    | model      | met               |
+| wake_pulse       | at most 40        |         | 12.43   |         | us   | wake_pulse | met               |
+| wake_late_clock  | at most 40        |         | 11.05   |         | us   | wake_late  | met               |
+| clock_pause      | at most 5         | 2.43    | 0       | 2.75    | us   | clock_pause| met               |
+| overload_recover | at most 2         | 1.06    | 1.05    | 1.16    | us   | overload   | met               |
+| overload_gain    | -3.6 to -2.4      | -3.024  | -3.232  | -2.707  | dB   | overload   | met               |
+| gain_2m_mismatch | -3.6 to -2.4      | -3.88 to -2.20 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
+| thd_stretch      | at most -46       | -51.4   | -46.8   | -59.3   | dBc  | thd        | met (stretch)     |
+| psrr_stretch     | at least 50       | 45.41   | 47.22   | 44.93   | dB   | psrr       | missed (stretch)  |
 | gm_tracking      | at most 0.79      | 1.26    |         |         | %    | gm_mismatch| missed (stretch)  |
-| slave atten      | at least 34       | 38.09   | 38.19   | 37.84   | dB   | ladder     | open, cmfb and clamp not drawn |
+| slave atten      | at least 34       | 38.49   | 38.57   | 38.29   | dB   | ladder     | met               |
 
-The tt mismatch samples lock within -88.88 to -89.17 degrees while their
-gain spreads from -3.68 to -2.45 dB, so the spread is master-to-slave
-tracking error. wake_pulse and wake_late_clock are rows at ss_cold only; the
-tt and ff_hot figures above come from the same run, before that change. The
-slave configuration passes DRC, LVS and extraction of gm_cell (7894 um2),
-cap_slave (19130 um2) and cap_master (9060 um2), and its planted layout fault
-is caught. .ci/run took 72 minutes on 8 cores. Rows that are not met stand in
-signoff/pending with their figures and reasons, beside the parts not built.
-The review table is in the Dintaf design review and the failures met on the
-way in the Dintaf design notes.
+The tt mismatch samples lock within -88.78 to -89.35 degrees while their
+gain spreads from -3.56 to -2.62 dB, so the spread is master-to-slave
+tracking error. The worst psrr comes from mismatch sample 1 at every corner,
+after the refdrv timer currents were halved for idd (Dintaf design notes,
+section 3.22). The slave configuration passes DRC, LVS and extraction of
+gm_cell (7894 um2), cmfb (3624 um2), clamp (2502 um2), cap_slave
+(19130 um2) and cap_master (8522 um2), and its planted layout fault is
+caught. The macro configuration's planted faults are caught in the same
+run (cmfb_tail by cmfb_pm, triode_side by model_offset).
+.ci/run took 73 minutes on 8 cores. Rows that are not met stand in
+signoff/pending with their figures and reasons. The review table is in the
+Dintaf design review, the failures met on the way in the Dintaf design
+notes, and every figure with its conditions in the Dintaf datasheet.
 
 ## 4 Use
 
