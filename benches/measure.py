@@ -54,14 +54,40 @@ def _resolution(field):
     return 10.0 ** value.as_tuple().exponent
 
 
-def read_table(path, columns):
-    """Read a wrdata file (wr_singlescale, wr_vecnames) into one array per column."""
-    path = Path(path)
-    text = _read_text(path)
+def read_lines(path):
+    """Numbered, split, non-empty lines of a text file."""
+    text = _read_text(Path(path))
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)
              if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty")
+    return lines
+
+
+def parse_rows(path, rows, width):
+    """Numeric, finite rows of exactly width values, at least MIN_ROWS of them."""
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows of data, too short")
+    data = np.empty((len(rows), width))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {number} holds {len(fields)} values, "
+                               f"expected {width}")
+        try:
+            data[index] = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric") from None
+    finite = np.isfinite(data).all(axis=1)
+    if not finite.all():
+        number = rows[int(np.argmin(finite))][0]
+        raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+    return data
+
+
+def read_table(path, columns):
+    """Read a wrdata file (wr_singlescale, wr_vecnames) into one array per column."""
+    path = Path(path)
+    lines = read_lines(path)
 
     # Header
     _, header = lines[0]
@@ -75,21 +101,7 @@ def read_table(path, columns):
 
     # Rows
     rows = lines[1:]
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} rows of data, too short")
-    data = np.empty((len(rows), len(columns)))
-    for index, (number, fields) in enumerate(rows):
-        if len(fields) != len(columns):
-            raise MeasureError(f"{path}: line {number} holds {len(fields)} values, "
-                               f"expected {len(columns)}")
-        try:
-            data[index] = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric") from None
-    finite = np.isfinite(data).all(axis=1)
-    if not finite.all():
-        number = rows[int(np.argmin(finite))][0]
-        raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+    data = parse_rows(path, rows, len(columns))
 
     # Time axis
     time = data[:, 0]

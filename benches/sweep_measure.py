@@ -34,14 +34,7 @@ FULL_SCALE_VPP = 0.2
 def read_spectrum(path, columns):
     """Read a wrdata file whose first column is a rising frequency."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
+    lines = measure.read_lines(path)
 
     # Header
     _, header = lines[0]
@@ -49,22 +42,7 @@ def read_spectrum(path, columns):
         raise MeasureError(f"{path}: header names {' '.join(header)}, expected {' '.join(columns)}")
 
     # Rows
-    rows = lines[1:]
-    if len(rows) < MIN_POINTS:
-        raise MeasureError(f"{path}: {len(rows)} rows of data, too short")
-    data = np.empty((len(rows), len(columns)))
-    for index, (number, fields) in enumerate(rows):
-        if len(fields) != len(columns):
-            raise MeasureError(f"{path}: line {number} holds {len(fields)} values, "
-                               f"expected {len(columns)}")
-        try:
-            data[index] = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric") from None
-    finite = np.isfinite(data).all(axis=1)
-    if not finite.all():
-        number = rows[int(np.argmin(finite))][0]
-        raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+    data = measure.parse_rows(path, lines[1:], len(columns))
     if not (data[0, 0] > 0 and np.all(np.diff(data[:, 0]) > 0)):
         raise MeasureError(f"{path}: frequency does not rise from above zero")
     return tuple(data[:, column].copy() for column in range(len(columns)))

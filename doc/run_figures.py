@@ -33,6 +33,16 @@ def _read(path):
         raise RunError(f"{path}: cannot be read ({error.strerror})") from None
 
 
+def _number(path, number, field):
+    try:
+        value = float(field)
+    except ValueError:
+        raise RunError(f"{path}: line {number} is not numeric") from None
+    if not math.isfinite(value):
+        raise RunError(f"{path}: line {number} holds a value that is not finite")
+    return value
+
+
 def rows_of(config, root, seen=None):
     """The [[spec]] rows of the files a configuration includes, then its own."""
     seen = set() if seen is None else seen
@@ -65,13 +75,7 @@ def read_values(path):
     for number, fields in enumerate(table[1:], start=2):
         if len(fields) < 3:
             raise RunError(f"{path}: line {number} holds {len(fields)} fields")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise RunError(f"{path}: line {number} is not numeric") from None
-        if not math.isfinite(value):
-            raise RunError(f"{path}: line {number} holds a value that is not finite")
-        values.setdefault(fields[0], []).append((fields[1], value))
+        values.setdefault(fields[0], []).append((fields[1], _number(path, number, fields[2])))
     return values
 
 
@@ -94,13 +98,7 @@ def read_printed(path):
         fields = [field.strip() for field in line.split("=")]
         if len(fields) != 2 or not fields[0]:
             raise RunError(f"{path}: line {number} is not 'name = number'")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise RunError(f"{path}: line {number} is not numeric") from None
-        if not math.isfinite(value):
-            raise RunError(f"{path}: line {number} holds a value that is not finite")
-        found[fields[0]] = value
+        found[fields[0]] = _number(path, number, fields[1])
     if not found:
         raise RunError(f"{path}: no figure")
     return found

@@ -150,22 +150,22 @@ def garble(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def set_word(path, line, index, word):
+    lines = path.read_text().splitlines()
+    words = lines[line].split()
+    words[index] = word
+    lines[line] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_unreadable_number_raises(cell):
-    lines = (cell / "cell_dc_2").read_text().splitlines()
-    words = lines[5].split()
-    words[2] = "1.2.3e-06"
-    lines[5] = " ".join(words)
-    (cell / "cell_dc_2").write_text("\n".join(lines) + "\n")
+    set_word(cell / "cell_dc_2", 5, 2, "1.2.3e-06")
     with pytest.raises(FitError, match="unreadable"):
         fit.read_sweeps(cell, ITUNES)
 
 
 def test_nan_raises(cell):
-    lines = (cell / "cell_acin_1").read_text().splitlines()
-    words = lines[3].split()
-    words[1] = "nan"
-    lines[3] = " ".join(words)
-    (cell / "cell_acin_1").write_text("\n".join(lines) + "\n")
+    set_word(cell / "cell_acin_1", 3, 1, "nan")
     with pytest.raises(FitError, match="not finite"):
         fit.read_sweeps(cell, ITUNES)
 
