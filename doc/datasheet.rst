@@ -184,8 +184,10 @@ capacitor less, which moved gain_2m from -2.798 to -3.025 dB at tt and
 from -2.482 to -2.710 dB at ff_hot, and the refdrv timer carries half its
 former current, which brought idd from 1.003 to 0.988 mA (Dintaf design
 notes, sections 1.13 and 1.14). The worst psrr sample fell from 52.69 to
-44.93 dB with the timer change (section 3.22 of the notes), so the
-psrr_stretch row is missed while the psrr row is met.
+44.93 dB, so the psrr_stretch row is missed while the psrr row is met. A
+rerun of that sample with the former timer widths gives the same figure,
+and the drop follows a new draw of the mismatch seed after cap_master lost
+two devices (section 3.22 of the notes).
 
 5.2 Mismatch
 ------------

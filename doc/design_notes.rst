@@ -596,11 +596,26 @@ with the halved refdrv timer currents of note 1.13 and master node B at
 47.22 dB (ss_cold), all from mismatch sample 1, against 53.21, 52.86 and
 52.69 dB in the run on commit 2f8b615. The psrr row (at least 40 dB) is
 still met and the psrr_stretch row (at least 50 dB) is missed in 6 of its
-24 samples. The same seed is the worst at every corner, which points at
-the larger mismatch of the halved timer devices, where 50 mV of supply
-ripple can reach the comparator threshold of the missing-edge timer and
-stall the detector. This cause has not been confirmed by a run, and no fix
-is in the design.
+24 samples. The same seed is the worst at every corner, which first
+pointed at the larger mismatch of the halved timer devices, where 50 mV of
+supply ripple could reach the comparator threshold of the missing-edge
+timer and stall the detector.
+
+A run does not bear that out. The netlist of tt sample 1 from the .ci/run
+on commit f04c8aa, run again by hand with only the timer followers
+(M60, M62, M64, M66 at 8 um) and comparator tails (M70, M80 at 16 um) of
+refdrv put back to their former widths, gives 45.35 dB against 45.41 dB
+with the halved devices (psrr_post.py on both). The kit draws each
+device's mismatch with agauss in netlist order from one seeded sequence,
+and the flattened macro lists bias, refdrv, the master with cap_master,
+tune and then the slave. The extracted cap_master has 146 capacitor
+devices with master node B at 36 units against 148 at 37, so by this
+reading every device after cap_master, the whole slave included, takes a
+different draw of the same seed than in the run on commit 2f8b615, and
+sample 1 is a new draw rather than the old one made worse. The 24 samples
+of the f04c8aa run give 44.93 to 69.53 dB, mean 56.3 dB, sigma 6.6 dB, so
+a worst of eight near 45 dB is within the spread of the draws. Which devices of sample 1 set its rejection was not found, and no
+change was made.
 
 4 Simulation
 ============
@@ -618,6 +633,15 @@ of one thread. They now end 33 and 34 us after their event, which still
 covers more than twice the slowest settling time seen (12.2 us at
 ss_cold), and the drift check of the final window fails a run that has
 not settled.
+
+The kit's solver KLU was tried against the default sparse solver on the
+extracted macro bench at tt, cut to 6 us (same deck otherwise, two runs
+side by side with ten runs sharing the machine): 2 min 11 s against
+2 min 46 s, with vc, the reference and the output equal to seven digits
+at 6 us. That is 1.26 times faster, not enough for the 5 minute aim, and
+KLU gives no noise data (note 7.1), so the configuration keeps the sparse
+solver. One extracted macro run took 16 minutes in make mismatch with
+nine runs sharing the machine.
 
 4.2 Timestep too small at rising clock edges
 --------------------------------------------
@@ -849,4 +873,7 @@ record, so the shell emptied that file before git describe ran, and a
 rerun on a clean tree named its commit with -dirty (the THD record of the
 transistors, commit edabb20, where the record was the only changed file).
 The record is now written under build/sweeps/ and copied into doc/records
-when the run ends.
+when the run ends. The crossings, mismatch and duty targets still wrote
+straight into their records, so the crossings record of commit f04c8aa
+names it f04c8aa-dirty although the record itself was the only change;
+they now write under build/records/ first.

@@ -455,8 +455,12 @@ and 1.14).
 idd (1.022 mA) and ipd (4.99 uA) of the earlier whole run are met (0.988 mA
 at tt, 0.034 uA at ff_hot). The psrr_stretch row, met at 52.69 dB or more
 in the run on commit 2f8b615, is missed at 44.93 dB (ff_hot, mismatch
-sample 1) after the refdrv timer currents were halved, while the psrr row
-of 40 dB is met (design notes 3.22). It stands in signoff/pending.
+sample 1) in the run on commit 1ebf414, while the psrr row of 40 dB is met.
+A rerun of tt sample 1 with the refdrv timer put back to its former
+widths gives 45.35 dB against 45.41 dB, so the timer change is not the
+cause; the two capacitor devices fewer in cap_master move every later
+device, the slave included, to another draw of the seed (design notes
+3.22). It stands in signoff/pending.
 
 6.3 CI time
 -----------

@@ -150,9 +150,10 @@ extracted transistors.
 
 The tt mismatch samples lock within -88.78 to -89.35 degrees while their
 gain spreads from -3.56 to -2.62 dB, so the spread is master-to-slave
-tracking error. The worst psrr comes from mismatch sample 1 at every corner,
-after the refdrv timer currents were halved for idd (Dintaf design notes,
-section 3.22). The slave configuration passes DRC, LVS and extraction of
+tracking error. The worst psrr comes from mismatch sample 1 at every corner;
+a rerun of that sample with the former refdrv timer widths gives the same
+figure, and the drop from the earlier run follows a new draw of the seed
+after cap_master lost two devices (Dintaf design notes, section 3.22). The slave configuration passes DRC, LVS and extraction of
 gm_cell (7894 um2), cmfb (3624 um2), clamp (2502 um2), cap_slave
 (19130 um2) and cap_master (8522 um2), and its planted layout fault is
 caught. The macro configuration's planted faults are caught in the same
