@@ -643,6 +643,20 @@ KLU gives no noise data (note 7.1), so the configuration keeps the sparse
 solver. One extracted macro run took 16 minutes in make mismatch with
 nine runs sharing the machine.
 
+The same 4 us cut of the deck with ngspice's rusage (sparse solver) spent
+56.7 s of its 77.5 s of analysis loading the devices, 13.0 s factoring and
+3.6 s solving, over 1679 accepted and 301 rejected time points, 3.8
+iterations per point, with 10736 circuit equations. The device load is
+thus the cost. The macro holds 1258 MOS devices, 888 of them in the twelve
+extracted gm_cells: the extraction gives each finger its own device, 74
+per cell, where the schematic has 25 devices with up to eight fingers.
+Merging the parallel fingers of each device into one, in a netlist of the
+project's own given by the extracted key, would leave about 670 devices
+and should roughly halve the load time; it keeps every wire capacitor,
+and each device's mismatch draw then covers its whole area as in the
+schematic. It was not built: it changes every simulated row and its
+mismatch draws, and needs a whole run to check.
+
 4.2 Timestep too small at rising clock edges
 --------------------------------------------
 The first whole sign-off run at reltol 1e-3 lost 12 of its 54 runs, at
