@@ -12,6 +12,8 @@ CAP_CELLS  := cap_slave cap_master
 RES_CELLS  := cmfb clamp
 DRAWN      := gm_cell $(RES_CELLS) $(CAP_CELLS)
 GDS        := $(DRAWN:%=build/gds/%.gds)
+MOS_CELLS  := gm_cell $(RES_CELLS)
+MERGED     := $(MOS_CELLS:%=build/merged/%.spice)
 
 CONFIG     := signoff/dintaf.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -27,11 +29,11 @@ SWEEP_CELLS  ?= model
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-caps model doc-layout doc-plots sim main test signoff check \
+.PHONY: all netlists layout layout-caps merged model doc-layout doc-plots sim main test signoff check \
         headroom crossings mismatch duty noise sweeps sweep-thd sweep-im3 sweep-response \
         sweep-plots clean
 
-all: netlists layout model
+all: netlists layout merged model
 
 netlists: $(NETLISTS)
 
@@ -66,6 +68,19 @@ $(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/analog_rows
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Netlists that the macro configuration simulates: signoff's extraction
+# with the fingers of each MOS device merged (layout/merge_fingers.py).
+# signoff extract writes nothing for a layout that does not match its
+# schematic, so this is not part of make layout, which the planted layout
+# fault builds. The slave's configuration gives the extraction, because the
+# macro's names these files as its own.
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds build/netlists/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/slave.toml $*
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Pictures of the drawn cells for the documents
 doc-layout: layout
@@ -114,7 +129,7 @@ signoff: all
 # in a log until the macro's run ends, so that the runs do not interleave.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-check: test layout model
+check: test layout merged model
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

@@ -22,7 +22,11 @@ The slave's core is drawn: gm_cell with its V_B sources and a common-centroid
 input quad, cmfb, the node clamp, and the integrating capacitors of the slave
 and the master as arrays of one unit cap_cmim. Both sign-off configurations
 simulate these cells from their extracted netlists, in the master as in the
-slave. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
+slave. The macro configuration takes gm_cell, cmfb and the clamp from
+signoff's extraction (`signoff extract`, which writes nothing for a layout
+that does not match its schematic) with the fingers of each MOS device
+merged into one by layout/merge_fingers.py (`make merged`), which halves the
+time of a macro transient; every wire capacitor is kept. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
 with junction areas and estimated wire loads.
 
 A Verilog-A model of gm_cell (model/gm_cell.va, compiled by OpenVAF) has the
@@ -186,11 +190,12 @@ Other targets are given in the following table.
 | `make sim BENCH=wake CORNER=ss_cold` | one bench at one corner                                       |
 | `make test`                     | pytest only                                                        |
 | `make layout`                   | GDS of the drawn cells under build/gds/ from their Magic scripts   |
+| `make merged`                   | the extracted netlists of gm_cell, cmfb and the clamp with their fingers merged, under build/merged/, which the macro configuration simulates (part of `make all`) |
 | `make doc-layout`               | the PNG pictures of the drawn cells in doc/                        |
 | `make headroom`                 | cell headroom at ss_cold and at the crossed corners                |
 | `make crossings`                | the block benches, macro, wake and overload at the crossed corners of crossings/crossings.toml, recorded in doc/records/crossings.txt |
 | `make mismatch`                 | 30 fixed-seed samples of the macro bench at tt and ss_cold, recorded in doc/records/mismatch.txt |
-| `make duty`                     | the macro bench with clk_ref at 40 % and 60 % duty, recorded in doc/records/duty.txt (DUTY_CORNERS, default tt) |
+| `make duty`                     | the macro bench with clk_ref at 40 % and 60 % duty, recorded in doc/records/duty.txt (DUTY_CORNERS, default tt,ss_cold,ff_hot) |
 | `make model`                    | the Verilog-A model of gm_cell compiled by OpenVAF into build/gm_cell.osdi (part of `make all`) |
 | `make noise`                    | the .noise estimate of the slave at tt, ss_cold and ff_hot, tuning held where the master is in quadrature, recorded in doc/records/noise.txt |
 | `make sweeps`                   | the THD, IM3 and response sweeps of the slave on the fitted model cell, with transistor check points at tt, recorded in doc/records/, then doc/response.png and doc/thd_amplitude.png |
@@ -220,7 +225,7 @@ of the specification do not apply.
 |-----------|------------------------------------------------------------------|
 | cells/    | xschem schematics of the leaf cells                              |
 | spice/    | slave, master, tune and the top cell dintaf                      |
-| layout/   | Magic scripts of the drawn cells and their picture scripts       |
+| layout/   | Magic scripts of the drawn cells, their picture scripts and the finger merge of the extracted netlists |
 | benches/  | ngspice decks and their Python post scripts                      |
 | signoff/  | sign-off configurations, locked limits, pending list             |
 | crossings/| configuration of the crossed corners, run outside CI             |
