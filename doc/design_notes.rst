@@ -650,12 +650,21 @@ iterations per point, with 10736 circuit equations. The device load is
 thus the cost. The macro holds 1258 MOS devices, 888 of them in the twelve
 extracted gm_cells: the extraction gives each finger its own device, 74
 per cell, where the schematic has 25 devices with up to eight fingers.
-Merging the parallel fingers of each device into one, in a netlist of the
-project's own given by the extracted key, would leave about 670 devices
-and should roughly halve the load time; it keeps every wire capacitor,
-and each device's mismatch draw then covers its whole area as in the
-schematic. It was not built: it changes every simulated row and its
-mismatch draws, and needs a whole run to check.
+The macro configuration therefore simulates gm_cell, cmfb and the clamp
+from netlists of the project's own (the extracted key): signoff's
+extraction, which it writes only for a layout that matches the schematic,
+with the fingers that share gate, bulk, source/drain nets, W and L merged
+into one device with ng fingers, the total width and the summed junction
+areas and perimeters, and the all-vss dummies left out
+(layout/merge_fingers.py). gm_cell goes from 74 devices to 25, cmfb from
+20 to 14 and the clamp from 10 to 8, so the macro holds about 670 MOS
+devices, and every wire capacitor is kept. On the same 4 us cut the merged
+netlist took 42.7 s against 80.6 s, with 6620 circuit equations and 30.0 s
+of device load, and gave vc 1.38020 V against 1.38034 V and the master's LP
+output -165.14 mV against -165.18 mV at 4 us. Each merged device draws its
+mismatch once over its whole area, as in the schematic, so the mismatch
+samples of every row are new draws of the same seeds. The slave's own
+configuration keeps Magic's netlist as signoff extracts it.
 
 4.2 Timestep too small at rising clock edges
 --------------------------------------------
