@@ -639,8 +639,8 @@ extracted macro bench at tt, cut to 6 us (same deck otherwise, two runs
 side by side with ten runs sharing the machine): 2 min 11 s against
 2 min 46 s, with vc, the reference and the output equal to seven digits
 at 6 us. That is 1.26 times faster, not enough for the 5 minute aim, and
-KLU gives no noise data (note 7.1), so the configuration keeps the sparse
-solver. One extracted macro run took 16 minutes in make mismatch with
+KLU gives no noise data (note 7.1) and broke the cmfb bench (note 4.2),
+so the configuration keeps the sparse solver. One extracted macro run took 16 minutes in make mismatch with
 nine runs sharing the machine.
 
 The same 4 us cut of the deck with ngspice's rusage (sparse solver) spent
@@ -688,6 +688,26 @@ wake and psrr runs to the end at about their former run time (180 to
 225 s, eight runs sharing the machine). The configuration now sets
 trtol 3. The figures do not move with it: tt mismatch sample 5 of the
 psrr bench gives 64.519 dB at trtol 3 and 64.519 dB at reltol 1e-4.
+
+With the merged gm_cell, cmfb and clamp netlists (note 4.1), make
+crossings on commit 5dc119c stopped the macro bench at ff, -20 C, 3.6 V,
+bcs with "timestep too small" at 31.7509 us, 0.9 ns into a falling clock
+edge, naming node pd; the unmerged netlist had run the same deck to the
+end (-2.871 dB). A rerun of that deck by hand that saved every node from
+31.5 us shows nothing out of range at the last accepted point: clk_ref at
+2.07 V on its way down and refdrv's clk_n just starting to rise (88 mV).
+The only node outside the rails is latch_q, the inner node of the stack
+XM13/XM14 of refdrv's phase latch, which floats while clk is high and sits
+at -0.23 V after the rising edge's charge through XM13's gate; it returns
+to ground at each falling edge in the earlier periods, so it marks the
+event without being shown to cause it. The same deck ran to the end with
+trtol 1 (-2.857 dB, 1.29 times the time points) and with the KLU solver at
+trtol 3 (-2.869 dB). KLU is not taken: in a signoff sim run of the short
+benches at tt it broke the cmfb bench, whose operating point needed source
+stepping and whose loop then showed no unity-gain crossing. trtol 1 for
+every run would cost about 1.3 times the time and has not been run over
+the corners, crossings and samples, so the options are unchanged and the
+case stays listed.
 
 5 Layout
 ========
