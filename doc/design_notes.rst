@@ -89,6 +89,24 @@ listed below, each with the run that measured it.
    cause (the unit capacitors' own mismatch, the clamps, or the
    extraction) has not been split. This row stays listed.
 
+With the fingers of the extracted cells merged (note 4.1), make mismatch
+on commit 5dc119c ran 30 samples of the macro bench at tt and at ss_cold
+with no failed run. At tt gain_2m is -3.303 to -2.627 dB, mean -2.963 dB,
+sigma 0.180 dB, three sigma about the mean -3.504 to -2.422 dB, inside
+the limits; the first eight samples, which CI takes, give -3.482 to
+-2.438 dB. At ss_cold it is -3.528 to -2.860 dB, mean -3.173 dB, sigma
+0.179 dB, three sigma -3.709 to -2.637 dB, outside the -3.6 dB limit,
+where the row is not applied (tt only) but the corner's mean sits 0.21 dB
+lower. Every sample locks within -88.73 to -89.49 degrees, with vc 1.575
+to 1.654 V (tt) and 1.949 to 2.040 V (ss_cold). The eight tt samples of
+the run on commit 1ebf414, with per-finger netlists, gave sigma 0.28 dB.
+Four samples of the gm_mismatch bench give sigma(G)/G of 1.01 to 1.31 %
+merged and 1.11 to 1.26 % per finger (signoff sim runs at tt), so the
+cell-level spread is the same in both netlists. The kit's width and length
+mismatch are absolute per device, so a merged device draws one length
+error where its fingers drew one each; whether the smaller gain spread
+comes from that or from the draws was not settled.
+
 1.6 V_B source out of saturation at ss_hot
 ------------------------------------------
 At ss, 85 C and 3.0 V with wcs capacitors the first cell could not reach
@@ -567,6 +585,15 @@ ss_cold and -2.745 dB at ff_hot, the master within 0.5 degree of
 quadrature at each. All three 60 % runs reached the 30 minute time-out
 and gave no figure, so the 60 % end is shown only by the earlier tt run
 above; it stays an open item.
+
+make duty on commit 6ee7102 (merged netlists of note 4.1, 60 minutes for
+each run) ran both ends at the three corners, each run taking about 7
+minutes beside the other records. At 40 % gain_2m is -3.313 dB (tt),
+-3.540 dB (ss_cold) and -2.972 dB (ff_hot), at 60 % -3.277, -3.496 and
+-2.928 dB, against -3.022, -3.232 and -2.710 dB at 50 % in make mismatch
+on 5dc119c; atten is at least 38.11 dB and the master sits at -90.43 to
+-90.52 degrees. gain_2m and atten thus hold at both ends, with 0.06 dB to
+the limit at ss_cold and 40 %.
 
 3.21 Preset range against the corners
 -------------------------------------
