@@ -261,24 +261,23 @@ ladder       atten (slave configuration)                    drawn slave alone, e
 -------------
 
 The crossings that the specification's ranges allow were run once outside
-CI by make crossings on commit 2835a37, with gm_cell and the capacitor
-arrays extracted and every other block schematic. That commit precedes the
-power-down and comparator fixes of refdrv (Dintaf design notes, sections
-3.18 and 3.19), so its idd and ipd figures show the earlier timer path. The
-figures of the crossings record are given in the following table.
+CI by make crossings on commit 5dc119c (doc/records/crossings.txt), with
+gm_cell, cmfb and the clamp extracted with their fingers merged, the
+capacitor arrays extracted and every other block schematic. Its figures
+are given in the following table.
 
-===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
-Crossing     gain_2m  atten  wake   idd    ipd    cmfb_pm  startup  overload   headroom  vcm
-===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
-ss_hot       -3.061   38.09  10.22  1.062  3.142  63.17    0.475    1.054      0.178     1.535
-ff_hot_low   -2.683   37.71  5.863  1.201  3.992  57.21    0.406    1.140      0.247     1.413
-ff_cold      -2.861   38.29  2.576  1.065  4.928  57.03    0.409    1.046      0.175     1.406
-ss_cold_bcs  -2.895   38.21  2.307  1.001  3.701  59.02    0.381    1.049      0.200     1.522
-ff_hot_wcs   -3.030   38.12  9.278  1.148  4.127  61.39    0.513    1.052      0.198     1.420
-sf           -3.107   38.36  6.090  1.067  3.977  60.83    0.452    no figure  0.199     1.512
-fs           -2.874   38.03  5.048  0.980  3.886  59.74    0.453    no figure  0.188     1.434
-Unit         dB       dB     us     mA     uA     deg      us       us         V         V
-===========  =======  =====  =====  =====  =====  =======  =======  =========  ========  =====
+===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
+Crossing     gain_2m    atten  wake   idd    ipd    cmfb_pm  startup  overload  headroom  vcm
+===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
+ss_hot       -3.103     38.46  10.37  1.051  0.027  58.24    0.475    1.059     0.178     1.535
+ff_hot_low   -2.706     38.14  5.730  1.175  0.031  51.55    0.406    1.157     0.247     1.413
+ff_cold      no figure  -      1.121  0.976  0.018  50.31    0.409    1.050     0.175     1.406
+ss_cold_bcs  -2.897     38.65  3.123  0.996  0.016  52.42    0.381    1.053     0.200     1.522
+ff_hot_wcs   -3.078     38.48  9.401  1.024  0.034  56.37    0.513    1.057     0.198     1.420
+sf           -3.128     38.76  6.178  1.023  0.021  55.16    0.452    1.058     0.199     1.512
+fs           -2.902     38.43  6.828  0.954  0.021  53.87    0.453    1.053     0.188     1.434
+Unit         dB         dB     us     mA     uA     deg      us       us        V         V
+===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
 
 The crossings are defined in the following table.
 
@@ -294,10 +293,13 @@ sf           sf       3.3 V   27 C   typical
 fs           fs       3.3 V   27 C   typical
 ===========  =======  ======  =====  ==================
 
-The master locks within 1.2 degrees of quadrature at every crossing. The
-overload runs at sf and fs reached the 30 minute time-out with about 16
-runs sharing the machine and gave no figure. headroom is the smallest margin
-over vdsat of the conducting signal-path devices of gm_cell.
+The master locks within 1.2 degrees of quadrature at every crossing whose
+macro run finished. The macro run at ff_cold stopped with "timestep too
+small" 0.9 ns into a falling clock edge; the same deck rerun by hand gives
+-2.857 dB with trtol 1 and -2.869 dB with the KLU solver (Dintaf design
+notes, section 4.2). idd passes 1 mA at four crossings; its row holds at
+the typical corner only. headroom is the smallest margin over vdsat of the
+conducting signal-path devices of gm_cell.
 
 6 Supply and power-down
 =======================
@@ -402,20 +404,20 @@ detector output at vc until about 1 us after the clock returns.
 The duty cycle of clk_ref gives the reference and the LO a DC part, and the
 detector multiplies the two, so the lock moves with the square of the duty
 error. The gain_2m figures of the macro bench at the ends of the duty range
-are given in the following table (make duty on commit 71428a0, drawn cells
-extracted).
+are given in the following table (make duty on commit 6ee7102, drawn cells
+extracted, doc/records/duty.txt).
 
-====  ============  =========  =========  =========  ====
-Duty  Limit         tt         ss_cold    ff_hot     Unit
-====  ============  =========  =========  =========  ====
-40 %  -3.6 to -2.4  -3.086     -3.315     -2.745     dB
-60 %  -3.6 to -2.4  no figure  no figure  no figure  dB
-====  ============  =========  =========  =========  ====
+====  ============  ======  =======  ======  ====
+Duty  Limit         tt      ss_cold  ff_hot  Unit
+====  ============  ======  =======  ======  ====
+40 %  -3.6 to -2.4  -3.313  -3.540   -2.972  dB
+50 %  -3.6 to -2.4  -3.022  -3.232   -2.710  dB
+60 %  -3.6 to -2.4  -3.277  -3.496   -2.928  dB
+====  ============  ======  =======  ======  ====
 
-The three 60 % runs reached the 30 minute time-out with about nine runs
-sharing the machine. An earlier run at 60 % and tt gave -3.249 dB (Dintaf
-design notes, section 3.20). The master locks within 0.5 degree of
-quadrature in every 40 % run. The other rows were run at 50 % only.
+The 50 % figures are the nominal runs of make mismatch on commit 5dc119c.
+atten is at least 38.11 dB and the master sits within -90.43 to -90.52
+degrees in every 40 % and 60 % run. The other rows were run at 50 % only.
 
 8 Output noise
 ==============
@@ -570,17 +572,14 @@ The Verilog-A model overstates the THD of the transistors by about 8.6 dB,
 because its compression is fitted to the large-signal dc transfer only.
 Section 9 therefore takes its linearity figures from the transistor sweeps.
 
-The crossings were last run on commit 2835a37, before the refdrv fixes and
-before cmfb and clamp were drawn, and the overload runs at sf and fs gave
-no figure. make mismatch (30 samples of the macro bench at tt and ss_cold)
-has not been run on the drawn design.
+One run of the 117 of make crossings, make mismatch and make duty stopped
+with "timestep too small" (the macro bench at ff_cold), and no single cause
+was found. The options of the configuration are unchanged.
 
-Runs have stopped with "timestep too small" at fast switching events, and
-no single cause was found. The options of the configuration are unchanged.
-
-The lock depends on the clock duty cycle. The 60 % end of the duty range
-has no figure at ss_cold and ff_hot, and removing the dependence needs a
-half-period delay or a duty-cycle loop, which is not built.
+The lock depends on the clock duty cycle: gain_2m holds at 40 and 60 % at
+the three corners, with 0.06 dB to its limit at ss_cold and 40 %, and
+removing the dependence needs a half-period delay or a duty-cycle loop,
+which is not built.
 
 The wake preset lands -34.7 % (ss_cold) and +14.8 % (ff_hot) from the
 locked value in the whole run on commit 1ebf414, and the ss_cold end is

@@ -688,7 +688,10 @@ areas and perimeters, and the all-vss dummies left out
 devices, and every wire capacitor is kept. On the same 4 us cut the merged
 netlist took 42.7 s against 80.6 s, with 6620 circuit equations and 30.0 s
 of device load, and gave vc 1.38020 V against 1.38034 V and the master's LP
-output -165.14 mV against -165.18 mV at 4 us. Each merged device draws its
+output -165.14 mV against -165.18 mV at 4 us. The whole macro bench gives
+gain_2m within 0.004 dB of the per-finger netlist at tt, ss_cold and five
+crossings (make mismatch and make crossings on commit 5dc119c against the
+same runs on f04c8aa, stopped after their nominal runs). Each merged device draws its
 mismatch once over its whole area, as in the schematic, so the mismatch
 samples of every row are new draws of the same seeds. The slave's own
 configuration keeps Magic's netlist as signoff extracts it.

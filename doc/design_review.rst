@@ -190,8 +190,9 @@ capacitor arrays) put back from their extracted netlists.
        capacitor is 5.0 pF, and the cell's V_B was lowered so that it
        reaches the G of ss, 85 C, 3.0 V (design notes 1.6, 3.13)
      - gain_2m row at every corner (macro bench, vc_v and
-       lock_phase_deg), crossings record (make crossings, vc 1.21 to
-       2.03 V and lock within 1.2 degrees at every crossing)
+       lock_phase_deg), crossings record (make crossings on commit
+       5dc119c, vc 1.23 to 2.06 V and lock within 1.2 degrees at the six
+       crossings whose macro run finished)
    * - R2
      - The wake bench printed a settling time on a loop parked at its
        range limit
@@ -206,10 +207,12 @@ capacitor arrays) put back from their extracted netlists.
        and at tt, -20 C (detector tail)
      - Serious
      - Pin routes and logic nodes carry wire loads. sf and ff, -20 C,
-       3.6 V now finish, but a wake run at tt stopped at the end of the
-       preset on one output grid and ran on others. Open and listed
-       (design notes 3.16)
-     - crossings record, every run finishing
+       3.6 V finished on the per-finger netlists, but a wake run at tt
+       stopped at the end of the preset on one output grid and ran on
+       others, and with the merged netlists the macro run at ff, -20 C,
+       3.6 V stops 0.9 ns into a falling clock edge (case C9). Open and
+       listed (design notes 3.16, 4.2)
+     - crossings, mismatch and duty records: one stop in 117 runs
    * - R4
      - After a 1.0 V peak 500 kHz burst, node 1 of the slave holds near
        -2 V for 0.6 to 5.45 us, and stays latched at ss, 85 C, 3.0 V
@@ -227,8 +230,9 @@ capacitor arrays) put back from their extracted netlists.
        group from a cell-level mismatch run (design notes 1.5, 1.12).
        Three attempts are recorded; the row is still listed
      - gain_2m_mismatch row (eight samples at tt), gm_tracking stretch
-       row (gm_mismatch bench), make mismatch (30 samples at tt and
-       ss_cold)
+       row (gm_mismatch bench), mismatch record (make mismatch on commit
+       5dc119c: 30 samples, three sigma -3.504 to -2.422 dB at tt and
+       -3.709 to -2.637 dB at ss_cold; design notes 1.5)
    * - R6
      - Two missing clock edges drive vc down by 29 to 38 %
      - Minor
@@ -268,8 +272,8 @@ capacitor arrays) put back from their extracted netlists.
        detector multiplies the two, so the lock moves with the square of
        the duty error (design notes 3.20). The rows are stated for 40 to
        60 % duty. The sensitivity is not removed and is listed
-     - make duty (macro_duty40 and macro_duty60 benches at tt, ss_cold
-       and ff_hot)
+     - duty record (make duty on commit 6ee7102: gain_2m -3.540 to
+       -2.928 dB at 40 and 60 % over tt, ss_cold and ff_hot)
 
 4 Findings of the revised-plan review
 ====================================
@@ -399,6 +403,27 @@ given in the following table. Each is described in the Dintaf design notes.
        transistor sweeps, and the model's compression needs a fit to a
        small-signal distortion figure of the cell (design notes 7.4)
      - make sweep-thd, on the model and with SWEEP_CELLS=transistor
+   * - C9
+     - With the merged netlists the macro run at ff, -20 C, 3.6 V, bcs
+       stopped with "timestep too small" at 31.75 us, 0.9 ns into a
+       falling clock edge, where the per-finger netlist had run through
+     - Moderate
+     - Open. The same deck runs through with trtol 1 or with KLU; KLU
+       broke the cmfb bench and trtol 1 was not run over every bench, so
+       the options are unchanged (design notes 4.2)
+     - crossings record (make crossings on commit 5dc119c)
+   * - C10
+     - One extracted macro run took 12 to 16 minutes of one thread, 73 %
+       of it in loading the MOS models, 888 of whose 1258 devices were
+       the per-finger devices of the twelve gm_cells
+     - Moderate
+     - The macro configuration simulates gm_cell, cmfb and the clamp
+       from signoff's extraction with the fingers of each device merged
+       (layout/merge_fingers.py), 1.89 times faster on a 4 us cut with
+       the same waveforms to four digits (design notes 4.1)
+     - tests of merge_fingers.py; every row of the macro configuration;
+       crossings and mismatch records, whose nominal runs agree with the
+       per-finger runs within 0.004 dB in gain_2m (seven nominal runs)
 
 6 Figures
 =========

@@ -97,8 +97,9 @@ the clock returns.
 The rows are stated for a clk_ref duty cycle of 40 to 60 %. The duty adds a
 DC part to the reference and to the LO, and the lock moves with the square of
 the duty error, by about -0.25 to -0.3 dB of gain at 2 MHz at the ends of that
-range. The figures at the ends are in the duty record (make duty); at 60 % the last
-record has no figure, since its runs reached the time-out.
+range. The figures at the ends are in the duty record (make duty on commit
+6ee7102): gain_2m -3.540 to -2.928 dB over tt, ss_cold and ff_hot at 40 and
+60 %, inside its row.
 
 The leaf cells and their ports are listed in the following table, with the
 ports that differ from the Dintaf architecture (section 3, Blocks and ports).
