@@ -138,37 +138,41 @@ rejection. Every run uses ngspice with method gear, reltol 1e-3 and trtol 3.
 The rows of the specification and of the project are given in the following
 table with their limits and their figures at each corner. The figures and
 verdicts come from the whole run of .ci/run on a clean clone, commit
-1ebf414, with gm_cell, cmfb, clamp and the capacitor arrays extracted and
-every other block schematic. The table is printed from that run's report by
+ead554d, with gm_cell, cmfb and clamp extracted with the fingers of each
+device merged, the capacitor arrays extracted and every other block
+schematic. The table is printed from that run's report by
 doc/run_figures.py. A cell marked n/a is a corner that the row does not
-name. The macro configuration's verdict in that run is SIGNOFF OPEN, since
-the one row missed (gain_2m_mismatch) stands in the pending list.
+name. The macro configuration's verdict in that run is SIGNOFF FAIL for
+one reason only: gain_2m_mismatch, then still in the pending list, was
+met, and signoff asks for such a pending row to be removed, which the
+following commit did. With the per-finger netlists of commit 1ebf414 the
+same row was missed (three sigma -3.878 to -2.202 dB).
 
 ================  ============  ================  =========  =========  ====  ================
 Row               Limit         tt                ss_cold    ff_hot     Unit  Status
 ================  ============  ================  =========  =========  ====  ================
-function_tt       -3.6 to -2.4  -3.025            n/a        n/a        dB    met
-gain_2m           -3.6 to -2.4  -3.025            -3.233     -2.71      dB    met
-atten             at least 34   38.61             38.79      38.19      dB    met
-thd               at most -38   -51.41            -46.82     -59.35     dBc   met
+function_tt       -3.6 to -2.4  -3.022            n/a        n/a        dB    met
+gain_2m           -3.6 to -2.4  -3.022            -3.232     -2.708     dB    met
+atten             at least 34   38.61             38.78      38.19      dB    met
+thd               at most -38   -51.41            -46.82     -59.36     dBc   met
 thd_level         at least 200  214.5             215.2      213.2      mVpp  met
-thd_stretch       at most -46   -51.41            -46.82     -59.35     dBc   met (stretch)
-psrr              at least 40   45.41             47.22      44.93      dB    met
-psrr_stretch      at least 50   45.41             47.22      44.93      dB    missed (stretch)
-wake              at most 40    5.568             12.43      5.764      us    met
+thd_stretch       at most -46   -51.41            -46.82     -59.36     dBc   met (stretch)
+psrr              at least 40   47.56             48.67      47.71      dB    met
+psrr_stretch      at least 50   47.56             48.67      47.71      dB    missed (stretch)
+wake              at most 40    5.57              12.43      5.769      us    met
 idd               at most 1     0.9884            n/a        n/a        mA    met
-ipd               at most 2     n/a               n/a        0.03422    uA    met
-cmfb_pm           at least 45   54.53             57.33      51.32      deg   met
+ipd               at most 2     n/a               n/a        0.03421    uA    met
+cmfb_pm           at least 45   54.54             57.33      51.32      deg   met
 startup           at most 5     0.4482            0.4724     0.4251     us    met
-model_gain        -0.5 to 0.5   -0.0283           -0.02168   -0.03785   dB    met
+model_gain        -0.5 to 0.5   -0.02853          -0.02185   -0.03815   dB    met
 wake_pulse        at most 40    n/a               12.43      n/a        us    met
 wake_late_clock   at most 40    n/a               11.05      n/a        us    met
-gain_2m_mismatch  -3.6 to -2.4  -3.878 to -2.202  n/a        n/a        dB    missed, pending
+gain_2m_mismatch  -3.6 to -2.4  -3.482 to -2.438  n/a        n/a        dB    met
 overload_recover  at most 2     1.056             1.048      1.163      us    met
-overload_gain     -3.6 to -2.4  -3.024            -3.232     -2.707     dB    met
-clock_pause       at most 5     2.425             0          2.755      us    met
-gm_tracking       at most 0.79  1.26              n/a        n/a        %     missed (stretch)
-model_offset      at most 2     6.172e-06         4.925e-05  5.789e-06  %     met
+overload_gain     -3.6 to -2.4  -3.022            -3.232     -2.709     dB    met
+clock_pause       at most 5     2.437             0          2.754      us    met
+gm_tracking       at most 0.79  1.312             n/a        n/a        %     missed (stretch)
+model_offset      at most 2     6.171e-06         4.925e-05  5.788e-06  %     met
 ================  ============  ================  =========  =========  ====  ================
 
 gain_2m is the locked slave gain at 2.00 MHz relative to 200 kHz, and
@@ -183,11 +187,14 @@ Against the whole run on commit 2f8b615, master node B has one unit
 capacitor less, which moved gain_2m from -2.798 to -3.025 dB at tt and
 from -2.482 to -2.710 dB at ff_hot, and the refdrv timer carries half its
 former current, which brought idd from 1.003 to 0.988 mA (Dintaf design
-notes, sections 1.13 and 1.14). The worst psrr sample fell from 52.69 to
-44.93 dB, so the psrr_stretch row is missed while the psrr row is met. A
-rerun of that sample with the former timer widths gives the same figure,
-and the drop follows a new draw of the mismatch seed after cap_master lost
-two devices (section 3.22 of the notes).
+notes, sections 1.13 and 1.14). Against the run on commit 1ebf414, whose
+netlists had a device for each finger, the merged netlists move the
+nominal figures by at most 0.003 dB in gain_2m and change every mismatch
+draw (Dintaf design notes, section 4.1). The worst psrr sample is sample 1
+at every corner in both runs (44.93 dB on 1ebf414, 47.56 dB here), so the
+psrr_stretch row is missed while the psrr row is met; a rerun of that
+sample with the former timer widths gave the same figure (section 3.22 of
+the notes).
 
 5.2 Mismatch
 ------------
@@ -198,32 +205,39 @@ table, from the same run.
 ================  ======  =======  =====================================================  ================
 Row               Corner  Samples  Figure                                                 Status
 ================  ======  =======  =====================================================  ================
-gain_2m_mismatch  tt      8        -3.88 to -2.20 dB, three sigma about the mean          missed, pending
-psrr              each    8        worst sample 44.93 dB (ff_hot)                         met
-psrr_stretch      each    8        worst sample 44.93 dB (ff_hot), 6 of 24 below 50 dB    missed (stretch)
-gm_tracking       tt      2        sigma(G)/G of 1.11 and 1.26 % over 64 extracted cells  missed (stretch)
+gain_2m_mismatch  tt      8        -3.482 to -2.438 dB, three sigma about the mean        met
+psrr              each    8        worst sample 47.56 dB (tt)                             met
+psrr_stretch      each    8        worst sample 47.56 dB (tt), 3 of 24 below 50 dB        missed (stretch)
+gm_tracking       tt      2        sigma(G)/G of 1.20 and 1.31 % over 64 extracted cells  missed (stretch)
 ================  ======  =======  =====================================================  ================
 
-The eight gain samples spread from -3.56 to -2.62 dB (mean -3.04 dB, sigma
-0.28 dB) while the master locks within -88.78 to -89.35 degrees in every
-sample, so the spread is random tracking error between master and slave
-cells. These sample figures are read from the runs' own output with
-doc/run_figures.py --samples macro tt. The three attempts on it are listed
-in the Dintaf design notes (section 1.5).
+The eight gain samples spread from -3.250 to -2.778 dB (mean -2.960 dB,
+sigma 0.174 dB) while the master locks within -88.88 to -89.38 degrees in
+every sample, so the spread is random tracking error between master and
+slave cells. These sample figures are read from the runs' own output with
+doc/run_figures.py --samples macro tt. make mismatch on commit 5dc119c
+(doc/records/mismatch.txt) ran 30 samples at tt and at ss_cold with the
+same netlists: three sigma about the mean is -3.504 to -2.422 dB at tt and
+-3.709 to -2.637 dB at ss_cold, where the row is not applied and the tail
+passes the -3.6 dB limit by 0.11 dB. With the per-finger netlists of
+commit 1ebf414 the eight tt samples gave sigma 0.28 dB and the row was
+missed; the cell-level spread sigma(G)/G is the same in both netlists, and
+the three attempts on the row are listed in the Dintaf design notes
+(section 1.5).
 
 5.3 Drawn slave alone
 ---------------------
 
 The slave configuration judges the drawn slave by itself, with its tuning
 current set for -3.0 dB at 2.00 MHz. Its row is given in the following
-table from the whole run of .ci/run on a clean clone, commit 1ebf414, with
-gm_cell, cmfb, clamp and cap_slave extracted. The configuration's verdict
-is SIGNOFF PASS.
+table from the whole run of .ci/run on a clean clone, commit ead554d, with
+gm_cell, cmfb, clamp and cap_slave extracted (Magic's netlists, a device
+for each finger). The configuration's verdict is SIGNOFF PASS.
 
 ===============  ===========  ======  =======  ======  ====  ==========
 Row              Limit        tt      ss_cold  ff_hot  Unit  Status
 ===============  ===========  ======  =======  ======  ====  ==========
-atten            at least 34  38.49   38.57    38.29   dB    met
+atten            at least 34  38.49   38.56    38.29   dB    met
 gain_2m_tracked  none         -3.493  -3.687   -3.220  dB    diagnostic
 ===============  ===========  ======  =======  ======  ====  ==========
 
@@ -237,7 +251,11 @@ locked gain is judged by gain_2m on the whole macro.
 
 Each row is measured by one bench, and the view of each bench is given in
 the following table. Extracted means the drawn cells from their extracted
-netlists and every other block as schematic.
+netlists and every other block as schematic. In the macro configuration
+gm_cell, cmfb and the clamp are signoff's extraction with the fingers of
+each device merged (Dintaf design notes, section 4.1); the slave
+configuration's ladder bench takes Magic's netlists as extracted, with a
+device for each finger.
 
 ===========  =============================================  ===============================================================
 Bench        Rows                                           View
@@ -311,10 +329,10 @@ figures are given in the following table.
 ======  ==============  =======  ========  =============================================
 Figure  Limit           Corner   Value     Run
 ======  ==============  =======  ========  =============================================
-idd     at most 1.0 mA  tt       0.988 mA  whole run, commit 1ebf414
-idd     none            ss_cold  0.868 mA  whole run, commit 1ebf414
-idd     none            ff_hot   1.202 mA  whole run, commit 1ebf414
-ipd     at most 2 uA    ff_hot   0.034 uA  whole run, commit 1ebf414
+idd     at most 1.0 mA  tt       0.988 mA  whole run, commit ead554d
+idd     none            ss_cold  0.868 mA  whole run, commit ead554d
+idd     none            ff_hot   1.202 mA  whole run, commit ead554d
+ipd     at most 2 uA    ff_hot   0.034 uA  whole run, commit ead554d
 idd     at most 1.0 mA  tt       1.003 mA  whole run, commit 2f8b615, before the timer change
 ipd     at most 2 uA    ff_hot   0.035 uA  whole run, commit 2f8b615
 ======  ==============  =======  ========  =============================================
@@ -379,10 +397,10 @@ from the run of section 5.1.
 ===============  ==========  ====  =======  ======  =======================================================
 Row              Limit (us)  tt    ss_cold  ff_hot  Condition
 ===============  ==========  ====  =======  ======  =======================================================
-wake             at most 40  5.57  12.43    5.76    pd release with the clock running
+wake             at most 40  5.57  12.43    5.77    pd release with the clock running
 wake_pulse       at most 40  n/a   12.43    n/a     1 us pd pulse from lock, from the second release
 wake_late_clock  at most 40  n/a   11.05    n/a     clock starting 10 us after release, from its first edge
-clock_pause      at most 5   2.43  0        2.75    1.25 us pause held high and held low, from the return
+clock_pause      at most 5   2.44  0        2.75    1.25 us pause held high and held low, from the return
 ===============  ==========  ====  =======  ======  =======================================================
 
 wake_pulse and wake_late_clock are rows at ss_cold only, where the loop
@@ -518,7 +536,7 @@ drawn by benches/sweep_plots.py from the transistor runs named above.
 The drawn leaf cells are made by Magic scripts (make layout), which place
 the kit's device generators and draw the wiring between them. The cells are
 given in the following table with their size from the written GDS on commit
-1ebf414. No top-level layout exists yet, and bias, refdrv, phase_detect and
+ead554d. No top-level layout exists yet, and bias, refdrv, phase_detect and
 tune_vi are not drawn.
 
 ==========  =========  ================  ==========  =================
@@ -535,7 +553,7 @@ gm_cell's input quad is a common-centroid cross-quad with dummies, and the
 capacitor arrays are made of one unit cap_cmim, so that the master and
 slave capacitors track over the process. The checks of the slave
 configuration in the whole run of .ci/run on a clean clone, commit
-1ebf414, are given in the following table.
+ead554d, are given in the following table.
 
 ==========  ============  =============================  ================
 Cell        DRC           LVS                            Extracted wiring
@@ -558,15 +576,15 @@ same run.
 The release is held by the items below, each of which stands in the
 project's pending list.
 
-The gain_2m_mismatch row is missed. Eight extracted samples at tt give
-three sigma about the mean of -3.88 to -2.20 dB in the whole run on commit
-1ebf414, and three attempts are recorded in the Dintaf design notes
-(section 1.5).
+The gain_2m_mismatch row, judged at tt, is met with the merged netlists
+(three sigma -3.482 to -2.438 dB over eight samples, -3.504 to -2.422 dB
+over 30), but at ss_cold 30 samples give three sigma -3.709 to -2.637 dB,
+past the -3.6 dB limit, and the per-finger netlists gave a wider tt spread
+whose cause was not settled (section 5.2).
 
 The psrr_stretch row is missed in mismatch sample 1 at every corner (worst
-44.93 dB at ff_hot against 50 dB) since the refdrv timer currents were
-halved, and the gm_tracking stretch row is missed (1.26 % against 0.79 %).
-The psrr row itself is met.
+47.56 dB at tt against 50 dB), and the gm_tracking stretch row is missed
+(1.31 % against 0.79 %). The psrr row itself is met.
 
 The Verilog-A model overstates the THD of the transistors by about 8.6 dB,
 because its compression is fitted to the large-signal dc transfer only.
@@ -582,9 +600,11 @@ removing the dependence needs a half-period delay or a duty-cycle loop,
 which is not built.
 
 The wake preset lands -34.7 % (ss_cold) and +14.8 % (ff_hot) from the
-locked value in the whole run on commit 1ebf414, and the ss_cold end is
-outside the 30 % of the plan, because the preset current comes from the
-bias current.
+locked value in the whole run on commit ead554d, and -31.7 % and -30.2 %
+at the two hot crossings with wcs passives; these ends are outside the
+30 % of the plan, because the preset is close to a fixed level while the
+locked vc spreads with the capacitor corner.
 
-One extracted macro run takes 12 to 14 minutes of one thread with eight
-runs sharing the machine, over the 5 minute aim.
+One extracted macro run takes about 7 minutes of one thread with eight
+runs sharing the machine, over the 5 minute aim, and .ci/run took 35.8
+minutes on 8 cores, over the 30 minute aim.

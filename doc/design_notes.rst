@@ -644,6 +644,15 @@ of the f04c8aa run give 44.93 to 69.53 dB, mean 56.3 dB, sigma 6.6 dB, so
 a worst of eight near 45 dB is within the spread of the draws. Which devices of sample 1 set its rejection was not found, and no
 change was made.
 
+With the merged netlists of note 4.1 the whole run of .ci/run on commit
+ead554d gives 47.56 dB (tt), 48.67 dB (ss_cold) and 47.71 dB (ff_hot),
+again all from sample 1, with 3 of the 24 samples below 50 dB. The merge
+changes the draws of the master and of everything after it in the
+netlist, but not those of bias and refdrv, which come first. That sample
+1 stays the worst points at bias or refdrv rather than at the slave, and
+so weakens the reading above that the drop on commit 1ebf414 came from
+the slave's new draw; neither was checked by a run.
+
 4 Simulation
 ============
 

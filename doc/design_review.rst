@@ -429,9 +429,9 @@ given in the following table. Each is described in the Dintaf design notes.
 =========
 
 The figures of this section come from one whole run of .ci/run on a clean
-clone at commit 1ebf414, with gm_cell, cmfb, the clamp and the capacitor
-arrays extracted and the other blocks schematic, method gear, reltol 1e-3
-and trtol 3.
+clone at commit ead554d, with gm_cell, cmfb and the clamp extracted with
+the fingers of each device merged, the capacitor arrays extracted and the
+other blocks schematic, method gear, reltol 1e-3 and trtol 3.
 
 6.1 Split of the cutoff error
 -----------------------------
@@ -451,19 +451,19 @@ moves the master by about 0.9 % of its cutoff in a Q = 1 biquad.
      - gain_2m_db
      - atten_db
    * - tt
-     - -89.08
+     - -89.09
      - 1.611
-     - -3.025
+     - -3.022
      - 38.61
    * - ss_cold
      - -89.06
      - 1.990
-     - -3.233
-     - 38.79
+     - -3.232
+     - 38.78
    * - ff_hot
      - -89.19
      - 1.228
-     - -2.710
+     - -2.708
      - 38.19
 
 The master locks within 1 degree of quadrature at every corner, and vc
@@ -477,20 +477,24 @@ and 1.14).
 
 6.2 Regressions of this release
 -------------------------------
-idd (1.022 mA) and ipd (4.99 uA) of the earlier whole run are met (0.988 mA
+idd (1.022 mA) and ipd (4.99 uA) of the earlier whole runs are met (0.988 mA
 at tt, 0.034 uA at ff_hot). The psrr_stretch row, met at 52.69 dB or more
-in the run on commit 2f8b615, is missed at 44.93 dB (ff_hot, mismatch
-sample 1) in the run on commit 1ebf414, while the psrr row of 40 dB is met.
-A rerun of tt sample 1 with the refdrv timer put back to its former
-widths gives 45.35 dB against 45.41 dB, so the timer change is not the
-cause; the two capacitor devices fewer in cap_master move every later
-device, the slave included, to another draw of the seed (design notes
-3.22). It stands in signoff/pending.
+in the run on commit 2f8b615, is missed at 47.56 dB (tt, mismatch sample 1)
+here and was missed at 44.93 dB (ff_hot, sample 1) on commit 1ebf414, while
+the psrr row of 40 dB is met. A rerun of tt sample 1 on 1ebf414's netlist
+with the refdrv timer put back to its former widths gave 45.35 dB against
+45.41 dB, so the timer change is not the cause (design notes 3.22). It
+stands in signoff/pending. gain_2m_mismatch, missed on commit 1ebf414
+with the per-finger netlists (three sigma -3.88 to -2.20 dB), is met here
+(-3.482 to -2.438 dB); the cell-level spread is the same in both netlists,
+and at ss_cold 30 samples still pass the -3.6 dB limit at three sigma
+(design notes 1.5, pending mismatch_ss_cold).
 
 6.3 CI time
 -----------
-.ci/run on a clean clone took 73 minutes on 8 cores, with the
-slave configuration beside the macro's. One extracted macro run takes 12
-to 14 minutes of one thread with eight runs sharing the machine, against
-about 5 minutes on the schematic. The 5 minute aim for one run is missed
-and listed.
+.ci/run on a clean clone took 35.8 minutes on 8 cores, with the slave
+configuration beside the macro's, against 73 minutes on commit 1ebf414
+before the fingers of the extracted MOS cells were merged. One extracted
+macro run takes about 7 minutes of one thread with eight runs sharing the
+machine. The 30 minute aim for CI and the 5 minute aim for one run are
+missed and listed.

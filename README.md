@@ -119,8 +119,9 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 ## 3 Results
 
 The results of the last whole run of .ci/run on a clean clone (commit
-1ebf414) are given in the following table. gm_cell, cmfb, the clamp and the
-capacitor arrays are simulated from their extracted netlists and every other
+ead554d) are given in the following table. gm_cell, cmfb, the clamp and the
+capacitor arrays are simulated from their extracted netlists, the first
+three with the fingers of each device merged (section 1), and every other
 block from its schematic (ngspice, method gear, reltol 1e-3, trtol 3). The
 mismatch rows take fixed-seed samples at the corners named, and psrr gives
 the worst of eight samples at each corner. model_gain and model_offset come
@@ -129,44 +130,50 @@ extracted transistors.
 
 | Row              | Limit             | tt      | ss_cold | ff_hot  | Unit | Bench      | Status            |
 |------------------|-------------------|---------|---------|---------|------|------------|-------------------|
-| function_tt      | -3.6 to -2.4      | -3.025  |         |         | dB   | macro      | met               |
-| gain_2m          | -3.6 to -2.4      | -3.025  | -3.233  | -2.710  | dB   | macro      | met               |
-| atten            | at least 34       | 38.61   | 38.79   | 38.19   | dB   | macro      | met               |
-| thd              | at most -38       | -51.4   | -46.8   | -59.3   | dBc  | thd        | met               |
+| function_tt      | -3.6 to -2.4      | -3.022  |         |         | dB   | macro      | met               |
+| gain_2m          | -3.6 to -2.4      | -3.022  | -3.232  | -2.708  | dB   | macro      | met               |
+| atten            | at least 34       | 38.61   | 38.78   | 38.19   | dB   | macro      | met               |
+| thd              | at most -38       | -51.4   | -46.8   | -59.4   | dBc  | thd        | met               |
 | thd_level        | at least 200      | 214.5   | 215.2   | 213.2   | mVpp | thd        | met               |
-| psrr (worst of 8)| at least 40       | 45.41   | 47.22   | 44.93   | dB   | psrr       | met               |
-| wake             | at most 40        | 5.57    | 12.43   | 5.76    | us   | wake       | met               |
+| psrr (worst of 8)| at least 40       | 47.56   | 48.67   | 47.71   | dB   | psrr       | met               |
+| wake             | at most 40        | 5.57    | 12.43   | 5.77    | us   | wake       | met               |
 | idd              | at most 1.0       | 0.988   |         |         | mA   | wake       | met               |
 | ipd              | at most 2         |         |         | 0.034   | uA   | pd         | met               |
-| cmfb_pm          | at least 45       | 54.53   | 57.33   | 51.32   | deg  | cmfb       | met               |
+| cmfb_pm          | at least 45       | 54.54   | 57.33   | 51.32   | deg  | cmfb       | met               |
 | startup          | at most 5         | 0.448   | 0.472   | 0.425   | us   | startup    | met               |
-| model_gain       | -0.5 to 0.5       | -0.028  | -0.022  | -0.038  | dB   | model      | met               |
+| model_gain       | -0.5 to 0.5       | -0.029  | -0.022  | -0.038  | dB   | model      | met               |
 | model_offset     | at most 2         | 6.2e-6  | 4.9e-5  | 5.8e-6  | %    | model      | met               |
 | wake_pulse       | at most 40        |         | 12.43   |         | us   | wake_pulse | met               |
 | wake_late_clock  | at most 40        |         | 11.05   |         | us   | wake_late  | met               |
-| clock_pause      | at most 5         | 2.43    | 0       | 2.75    | us   | clock_pause| met               |
+| clock_pause      | at most 5         | 2.44    | 0       | 2.75    | us   | clock_pause| met               |
 | overload_recover | at most 2         | 1.06    | 1.05    | 1.16    | us   | overload   | met               |
-| overload_gain    | -3.6 to -2.4      | -3.024  | -3.232  | -2.707  | dB   | overload   | met               |
-| gain_2m_mismatch | -3.6 to -2.4      | -3.88 to -2.20 |  |         | dB   | macro      | missed (3 sigma of 8 samples) |
-| thd_stretch      | at most -46       | -51.4   | -46.8   | -59.3   | dBc  | thd        | met (stretch)     |
-| psrr_stretch     | at least 50       | 45.41   | 47.22   | 44.93   | dB   | psrr       | missed (stretch)  |
-| gm_tracking      | at most 0.79      | 1.26    |         |         | %    | gm_mismatch| missed (stretch)  |
-| slave atten      | at least 34       | 38.49   | 38.57   | 38.29   | dB   | ladder     | met               |
+| overload_gain    | -3.6 to -2.4      | -3.022  | -3.232  | -2.709  | dB   | overload   | met               |
+| gain_2m_mismatch | -3.6 to -2.4      | -3.482 to -2.438 |  |       | dB   | macro      | met (3 sigma of 8 samples) |
+| thd_stretch      | at most -46       | -51.4   | -46.8   | -59.4   | dBc  | thd        | met (stretch)     |
+| psrr_stretch     | at least 50       | 47.56   | 48.67   | 47.71   | dB   | psrr       | missed (stretch)  |
+| gm_tracking      | at most 0.79      | 1.31    |         |         | %    | gm_mismatch| missed (stretch)  |
+| slave atten      | at least 34       | 38.49   | 38.56   | 38.29   | dB   | ladder     | met               |
 
-The tt mismatch samples lock within -88.78 to -89.35 degrees while their
-gain spreads from -3.56 to -2.62 dB, so the spread is master-to-slave
-tracking error. The worst psrr comes from mismatch sample 1 at every corner;
-a rerun of that sample with the former refdrv timer widths gives the same
-figure, and the drop from the earlier run follows a new draw of the seed
-after cap_master lost two devices (Dintaf design notes, section 3.22). The slave configuration passes DRC, LVS and extraction of
-gm_cell (7894 um2), cmfb (3624 um2), clamp (2502 um2), cap_slave
-(19130 um2) and cap_master (8522 um2), and its planted layout fault is
-caught. The macro configuration's planted faults are caught in the same
-run (cmfb_tail by cmfb_pm, triode_side by model_offset).
-.ci/run took 73 minutes on 8 cores. Rows that are not met stand in
-signoff/pending with their figures and reasons. The review table is in the
-Dintaf design review, the failures met on the way in the Dintaf design
-notes, and every figure with its conditions in the Dintaf datasheet.
+The macro configuration ended SIGNOFF FAIL in that run for one reason only:
+gain_2m_mismatch, listed as pending, was met, and signoff asks for a pending
+row under which nothing fails to be removed, which the next commit did. The
+tt mismatch samples lock within -88.88 to -89.38 degrees while their gain
+spreads from -3.250 to -2.778 dB, so the spread is master-to-slave tracking
+error. With the per-finger netlists the same row was missed (three sigma
+-3.88 to -2.20 dB on commit 1ebf414), and at ss_cold, where the row is not
+applied, 30 samples give three sigma -3.709 to -2.637 dB (Dintaf design
+notes, section 1.5; pending mismatch_ss_cold). The worst psrr comes from
+mismatch sample 1 at every corner, with the merged netlists as with the
+per-finger ones (section 3.22 of the notes). The slave configuration passes
+DRC, LVS and extraction of gm_cell (7894 um2), cmfb (3624 um2), clamp
+(2502 um2), cap_slave (19130 um2) and cap_master (8522 um2), its atten row
+is met and its planted layout fault is caught. The macro configuration's
+planted faults are caught in the same run (cmfb_tail by cmfb_pm,
+triode_side by model_offset). .ci/run took 35.8 minutes on 8 cores. Rows
+that are not met stand in signoff/pending with their figures and reasons.
+The review table is in the Dintaf design review, the failures met on the
+way in the Dintaf design notes, and every figure with its conditions in
+the Dintaf datasheet.
 
 ## 4 Use
 
