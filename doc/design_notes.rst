@@ -646,12 +646,12 @@ change was made.
 
 With the merged netlists of note 4.1 the whole run of .ci/run on commit
 ead554d gives 47.56 dB (tt), 48.67 dB (ss_cold) and 47.71 dB (ff_hot),
-again all from sample 1, with 3 of the 24 samples below 50 dB. The merge
-changes the draws of the master and of everything after it in the
-netlist, but not those of bias and refdrv, which come first. That sample
-1 stays the worst points at bias or refdrv rather than at the slave, and
-so weakens the reading above that the drop on commit 1ebf414 came from
-the slave's new draw; neither was checked by a run.
+again all from sample 1, with 3 of the 24 samples below 50 dB. By the same
+reading of the netlist order, the merge changes the draws of the master
+and of everything after it, but not those of bias and refdrv, which come
+first. That sample 1 stays the worst points at bias or refdrv rather than
+at the slave, and so weakens the reading above that the drop on commit
+1ebf414 came from the slave's new draw; neither was checked by a run.
 
 4 Simulation
 ============
