@@ -221,9 +221,12 @@ same netlists: three sigma about the mean is -3.504 to -2.422 dB at tt and
 -3.709 to -2.637 dB at ss_cold, where the row is not applied and the tail
 passes the -3.6 dB limit by 0.11 dB. With the per-finger netlists of
 commit 1ebf414 the eight tt samples gave sigma 0.28 dB and the row was
-missed; the cell-level spread sigma(G)/G is the same in both netlists, and
-the three attempts on the row are listed in the Dintaf design notes
-(section 1.5).
+missed, and 16 per-finger samples (eight rerun by hand) give sigma
+0.250 dB and three sigma -3.758 to -2.259 dB against sigma 0.150 dB for
+the same seeds merged. The cell-level spread sigma(G)/G is the same in
+both netlists, the cause of the difference was not found, and the item
+stays in the pending list; the three attempts on the row are listed in the
+Dintaf design notes (section 1.5).
 
 5.3 Drawn slave alone
 ---------------------
@@ -578,9 +581,9 @@ project's pending list.
 
 The gain_2m_mismatch row, judged at tt, is met with the merged netlists
 (three sigma -3.482 to -2.438 dB over eight samples, -3.504 to -2.422 dB
-over 30), but at ss_cold 30 samples give three sigma -3.709 to -2.637 dB,
-past the -3.6 dB limit, and the per-finger netlists gave a wider tt spread
-whose cause was not settled (section 5.2).
+over 30), but not with Magic's per-finger netlists (-3.758 to -2.259 dB
+over 16 samples), for a reason not found, and at ss_cold 30 merged samples
+give three sigma -3.709 to -2.637 dB, past the -3.6 dB limit (section 5.2).
 
 The psrr_stretch row is missed in mismatch sample 1 at every corner (worst
 47.56 dB at tt against 50 dB), and the gm_tracking stretch row is missed

@@ -104,8 +104,18 @@ Four samples of the gm_mismatch bench give sigma(G)/G of 1.01 to 1.31 %
 merged and 1.11 to 1.26 % per finger (signoff sim runs at tt), so the
 cell-level spread is the same in both netlists. The kit's width and length
 mismatch are absolute per device, so a merged device draws one length
-error where its fingers drew one each; whether the smaller gain spread
-comes from that or from the draws was not settled.
+error where its fingers drew one each. To compare the spreads on more
+samples, tt samples 9 to 16 were run by hand on the decks of make mismatch
+with Magic's per-finger gm_cell, cmfb and clamp put back: with samples 1
+to 8 of the run on 1ebf414 they give, over 16 per-finger samples, mean
+-3.008 dB, sigma 0.250 dB and three sigma -3.758 to -2.259 dB, against
+sigma 0.150 dB for the same 16 seeds merged. The row is therefore met on
+the merged netlists that the macro configuration simulates and missed on
+the per-finger ones. Two sets of 16 samples drawn from one common spread
+give a variance ratio of 2.8 or more about 3 % of the time (F on 15 and 15
+degrees of freedom, one-sided), so the difference is probably real; as the
+cell-level spread is the same, its cause was not found, and the item stays
+listed (gain_2m_spread).
 
 1.6 V_B source out of saturation at ss_hot
 ------------------------------------------

@@ -486,9 +486,10 @@ with the refdrv timer put back to its former widths gave 45.35 dB against
 45.41 dB, so the timer change is not the cause (design notes 3.22). It
 stands in signoff/pending. gain_2m_mismatch, missed on commit 1ebf414
 with the per-finger netlists (three sigma -3.88 to -2.20 dB), is met here
-(-3.482 to -2.438 dB); the cell-level spread is the same in both netlists,
-and at ss_cold 30 samples still pass the -3.6 dB limit at three sigma
-(design notes 1.5, pending mismatch_ss_cold).
+(-3.482 to -2.438 dB), but 16 per-finger samples still miss it (-3.758 to
+-2.259 dB) while one cell's spread is the same in both netlists, and at
+ss_cold 30 merged samples pass the -3.6 dB limit at three sigma (design
+notes 1.5, pending gain_2m_spread).
 
 6.3 CI time
 -----------

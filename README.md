@@ -159,10 +159,12 @@ gain_2m_mismatch, listed as pending, was met, and signoff asks for a pending
 row under which nothing fails to be removed, which the next commit did. The
 tt mismatch samples lock within -88.88 to -89.38 degrees while their gain
 spreads from -3.250 to -2.778 dB, so the spread is master-to-slave tracking
-error. With the per-finger netlists the same row was missed (three sigma
--3.88 to -2.20 dB on commit 1ebf414), and at ss_cold, where the row is not
-applied, 30 samples give three sigma -3.709 to -2.637 dB (Dintaf design
-notes, section 1.5; pending mismatch_ss_cold). The worst psrr comes from
+error. With Magic's per-finger netlists the same row is missed (three
+sigma -3.758 to -2.259 dB over 16 tt samples, against sigma 0.150 dB for
+the same seeds merged, while one cell's spread is the same in both), and
+at ss_cold, where the row is not applied, 30 merged samples give three
+sigma -3.709 to -2.637 dB; the item stays in the pending list as
+gain_2m_spread (Dintaf design notes, section 1.5). The worst psrr comes from
 mismatch sample 1 at every corner, with the merged netlists as with the
 per-finger ones (section 3.22 of the notes). The slave configuration passes
 DRC, LVS and extraction of gm_cell (7894 um2), cmfb (3624 um2), clamp
