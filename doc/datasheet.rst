@@ -145,8 +145,10 @@ doc/run_figures.py. A cell marked n/a is a corner that the row does not
 name. The macro configuration's verdict in that run is SIGNOFF FAIL for
 one reason only: gain_2m_mismatch, then still in the pending list, was
 met, and signoff asks for such a pending row to be removed, which the
-following commit did. With the per-finger netlists of commit 1ebf414 the
-same row was missed (three sigma -3.878 to -2.202 dB).
+following commit did. The whole run on commit f33fbaa gives the same
+figures with the verdict SIGNOFF PASS. With the per-finger netlists of
+commit 1ebf414 the same row was missed (three sigma -3.878 to -2.202 dB),
+and it is missed on them over 16 samples too (section 5.2).
 
 ================  ============  ================  =========  =========  ====  ================
 Row               Limit         tt                ss_cold    ff_hot     Unit  Status

@@ -493,7 +493,8 @@ notes 1.5, pending gain_2m_spread).
 
 6.3 CI time
 -----------
-.ci/run on a clean clone took 35.8 minutes on 8 cores, with the slave
+.ci/run on a clean clone took 35.8 minutes on 8 cores (32.0 minutes on
+commit f33fbaa, both configurations SIGNOFF PASS), with the slave
 configuration beside the macro's, against 73 minutes on commit 1ebf414
 before the fingers of the extracted MOS cells were merged. One extracted
 macro run takes about 7 minutes of one thread with eight runs sharing the

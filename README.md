@@ -157,6 +157,8 @@ extracted transistors.
 The macro configuration ended SIGNOFF FAIL in that run for one reason only:
 gain_2m_mismatch, listed as pending, was met, and signoff asks for a pending
 row under which nothing fails to be removed, which the next commit did. The
+whole run on commit f33fbaa gives the same figures, with both
+configurations at SIGNOFF PASS, in 32.0 minutes. The
 tt mismatch samples lock within -88.88 to -89.38 degrees while their gain
 spreads from -3.250 to -2.778 dB, so the spread is master-to-slave tracking
 error. With Magic's per-finger netlists the same row is missed (three
