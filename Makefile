@@ -115,8 +115,9 @@ build/gm_cell.osdi: model/gm_cell.va
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# One nominal run at the typical corner; the mismatch samples run in CI and make mismatch.
 main: all
-	signoff sim $(CONFIG) macro --corner tt
+	signoff sim $(CONFIG) macro --corner tt --samples 0 -j 1
 
 test: netlists
 	python3 -m pytest -q tests

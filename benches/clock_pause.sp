@@ -54,7 +54,7 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(xdut.vc)
+save v(xdut.vc) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
 run
 
 * Last edge before each pause and first edge after it
@@ -66,7 +66,10 @@ echo "second_return 38.5e-6" >> pause_meta.txt
 set wr_singlescale
 set wr_vecnames
 let vc = v(xdut.vc)
-linearize vc
+let vref = v(xdut.refp) - v(xdut.refn)
+let vlp = v(xdut.lpp) - v(xdut.lpn)
+linearize vc vref vlp
 wrdata pause.txt vc
+wrdata lock.txt vref vlp vc
 .endc
 .end

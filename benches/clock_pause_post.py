@@ -37,6 +37,15 @@ def figures(folder):
     keys = [key for pair in PAUSES for key in pair]
     events = measure.read_keys(folder / "pause_meta.txt", keys)
 
+    # The master is locked before the first pause and back in quadrature at the end,
+    # or the loop has nothing to hold and nothing to return to.
+    lock_time, vref, vlp, lock_vc = measure.read_table(folder / "lock.txt",
+                                                       ("time", "vref", "vlp", "vc"))
+    measure.locked_window(lock_time, vref, vlp, lock_vc, events[PAUSES[0][0]] - BEFORE_S, BEFORE_S)
+    final = measure.record_end(lock_time) - BEFORE_S
+    phase = measure.lock_phase(lock_time, vref, vlp, final, BEFORE_S)
+    measure.check_quadrature(phase, measure.mean_over(lock_time, lock_vc, final, BEFORE_S))
+
     # Each pause is judged up to the start of the next one.
     ends = [events[stop] for stop, _ in PAUSES[1:]] + [measure.record_end(time)]
     results = [pause_figures(time, vc, events[stop], events[back], end)

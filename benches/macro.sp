@@ -2,11 +2,11 @@ Locked slave gain at 2 MHz and stopband attenuation
 * ---------------------------------------------------------------------------
 * macro.sp   Locked gain and attenuation of the whole macro
 * ---------------------------------------------------------------------------
-* The macro wakes from power-down at 1 us with the clock running. Probe
-* tones enter at 20 us, at least three loop time constants after the
-* settling time of the wake bench, and the last 10 us are written for the
-* DFT. The tone list is the one in macro_post.py. Steps of at most 5 ns
-* keep 40 MHz within a few tenths of a dB.
+* The macro wakes from power-down at 1 us with the clock running, and the
+* probe tones run from the release. The run stops 5 us after the lock has
+* settled, and those 5 us (one period of 200 kHz) are written for the DFT.
+* The tone list is the one in macro_post.py. Steps of at most 5 ns keep
+* 40 MHz within a few tenths of a dB.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,7 +22,7 @@ Locked slave gain at 2 MHz and stopband attenuation
 .include spice/tune.sp
 .include spice/dintaf.sp
 
-.param tprobe = 20u
+.param tprobe = 1u
 .param probe = 10m
 .param vcm = 1.45
 
@@ -68,21 +68,75 @@ clp   outp 0 200f
 cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
-* because the operating point of the whole macro does not converge.
-.tran 2.5n 40u 30u 5n uic
+* because the operating point of the whole macro does not converge. 60 us
+* is only a bound; the lock wait below ends the run.
+.tran 2.5n 60u 0 5n uic
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn) v(xdut.vc)
+
+* Lock wait
+* vc is averaged over two reference periods, so that its ripple drops out.
+* The lock has settled once two such means 3 us apart differ by less than
+* 0.2 mV. A run that never settles stops at 50 us, and the post script
+* then finds it unlocked or drifting. The means start at values that fail,
+* because a failed meas keeps its old value, and print nothing.
+let window = 5u
+stop when time > 8u
 run
-set wr_singlescale
-set wr_vecnames
+let settled = 0
+while settled eq 0
+  let t_now = time[length(time) - 1]
+  let t_then = t_now - 4u
+  let t_then_end = t_now - 3u
+  let t_now_start = t_now - 1u
+  let vc_then = -1
+  let vc_now = 1
+  meas tran vc_then avg v(xdut.vc) from=$&t_then to=$&t_then_end > /dev/null
+  meas tran vc_now avg v(xdut.vc) from=$&t_now_start to=$&t_now > /dev/null
+  if abs(vc_now - vc_then) lt 0.2m
+    let settled = 1
+  end
+  if t_now gt 50u
+    let settled = 2
+  end
+  if settled eq 0
+    delete all
+    let t_next = t_now + 1u
+    stop when time > $&t_next
+    resume
+  end
+end
+
+* DFT window
+delete all
+let t_end = t_now + window + 10n
+stop when time > $&t_end
+resume
+
+* Records of the last window and a little more, on the 2.5 ns grid
+let first = floor((t_now - 0.5u) / 2.5n)
+let last = floor((time[length(time) - 1]) / 2.5n) - 1
+set first = "$&first"
+set last = "$&last"
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vref = v(xdut.refp) - v(xdut.refn)
 let vlp = v(xdut.lpp) - v(xdut.lpn)
 let vc = v(xdut.vc)
 linearize vin vout vref vlp vc
+set grid = $curplot
+setplot new
+let time = {$grid}.time[$first, $last]
+let vin = {$grid}.vin[$first, $last]
+let vout = {$grid}.vout[$first, $last]
+let vref = {$grid}.vref[$first, $last]
+let vlp = {$grid}.vlp[$first, $last]
+let vc = {$grid}.vc[$first, $last]
+setscale time
+set wr_singlescale
+set wr_vecnames
 wrdata macro.txt vin vout
 wrdata lock.txt vref vlp vc
 .endc

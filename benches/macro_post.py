@@ -1,9 +1,6 @@
 # ---------------------------------------------------------------------------
 # macro_post.py   Passband gain and stopband attenuation of the slave
 # ---------------------------------------------------------------------------
-import cmath
-import math
-
 import measure
 from measure import MeasureError
 
@@ -14,9 +11,8 @@ CUTOFF_HZ    = 2.0e6
 STOPBAND_HZ  = (7e6, 8e6, 9e6, 10e6, 11e6, 12e6, 14e6, 16e6, 20e6, 25e6, 30e6, 35e6, 40e6)
 TONES_HZ     = (REFERENCE_HZ, CUTOFF_HZ) + STOPBAND_HZ
 
-WINDOW_S     = 10.0e-6
+WINDOW_S     = 5.0e-6
 MIN_PROBE    = 1e-3      # of the largest probe at vin
-MIN_LOCK_V   = 1e-3      # fundamental of the reference and the master output
 
 
 def figures(folder):
@@ -40,25 +36,18 @@ def figures(folder):
     attenuation = {freq: measure.db20(reference / gain[freq]) for freq in STOPBAND_HZ}
     worst = min(STOPBAND_HZ, key=attenuation.get)
 
-    # Master phase at lock, reference square wave to LP output
+    # Master at lock
     time, vref, vlp, vc = measure.read_table(folder / "lock.txt", ("time", "vref", "vlp", "vc"))
     start = measure.record_end(time) - WINDOW_S
-    clock = measure.phasor(time, vref, CUTOFF_HZ, start, WINDOW_S)
-    master = measure.phasor(time, vlp, CUTOFF_HZ, start, WINDOW_S)
-    if abs(clock) < MIN_LOCK_V or abs(master) < MIN_LOCK_V:
-        raise MeasureError("lock.txt: no 2 MHz fundamental on vref or vlp")
-    lag = cmath.phase(master / clock)
+    lag, loop = measure.locked_window(time, vref, vlp, vc, start, WINDOW_S)
     swing = measure.peak_to_peak(time, vref, start, WINDOW_S)
-    loop = measure.mean_over(time, vc, start, WINDOW_S)
-    if not loop > 0:
-        raise MeasureError(f"lock.txt: loop-capacitor voltage of {loop:.6g} V is not positive")
 
     return {
         "gain_2m_db":      measure.db20(gain[CUTOFF_HZ] / reference),
         "atten_db":        attenuation[worst],
         "atten_worst_mhz": worst / 1e6,
         "gain_200k_db":    measure.db20(reference),
-        "lock_phase_deg":  math.degrees(lag),
+        "lock_phase_deg":  lag,
         "ref_mvpk":        0.5e3 * swing,
         "vc_v":            loop,
     }

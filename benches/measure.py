@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # measure.py   Waveform measurements for the bench post scripts
 # ---------------------------------------------------------------------------
+import cmath
 import math
 import os
 import sys
@@ -15,6 +16,11 @@ CYCLE_TOLERANCE = 1e-6      # periods, for a whole-period window
 MIN_ROWS        = 3
 SETTLE_MARGIN   = 1e-6      # s of record needed after settling
 TONE_FLOOR      = 1e-9      # of the largest sample
+REFERENCE_HZ    = 2.0e6
+QUADRATURE      = -90.0     # deg, master LP output against the reference
+LOCK_DEG        = 3.0
+MIN_LOCK_V      = 1e-3      # fundamental of the reference and the master output
+DRIFT_V         = 1e-3      # vc, between the halves of a locked window
 
 
 class MeasureError(ValueError):
@@ -271,6 +277,41 @@ def db20(ratio):
     if not (math.isfinite(ratio) and ratio > 0):
         raise MeasureError(f"ratio {ratio!r} has no decibel value")
     return 20.0 * math.log10(ratio)
+
+
+# ---------------------------------------------------------------------------
+# Master lock
+# ---------------------------------------------------------------------------
+def lock_phase(time, vref, vlp, start, length):
+    """Master LP output against the reference square wave, in degrees."""
+    clock = phasor(time, vref, REFERENCE_HZ, start, length)
+    master = phasor(time, vlp, REFERENCE_HZ, start, length)
+    if abs(clock) < MIN_LOCK_V or abs(master) < MIN_LOCK_V:
+        raise MeasureError("no 2 MHz fundamental on vref or vlp")
+    return math.degrees(cmath.phase(master / clock))
+
+
+def check_quadrature(phase, loop):
+    # A loop parked at a range limit holds vc as still as a lock does, and a dead
+    # master gives no phase at all, so every locked figure needs this.
+    if abs(phase - QUADRATURE) > LOCK_DEG:
+        raise MeasureError(f"master at {phase:.2f} degrees with vc at {loop:.4g} V, "
+                           f"not within {LOCK_DEG:g} degrees of quadrature")
+
+
+def locked_window(time, vref, vlp, vc, start, length):
+    """Lock phase and mean vc over a window in which the master is locked and vc holds still."""
+    loop = mean_over(time, vc, start, length)
+    if not loop > 0:
+        raise MeasureError(f"loop-capacitor voltage of {loop:.6g} V is not positive")
+    phase = lock_phase(time, vref, vlp, start, length)
+    check_quadrature(phase, loop)
+    half = length / 2
+    drift = mean_over(time, vc, start + half, half) - mean_over(time, vc, start, half)
+    if abs(drift) > DRIFT_V:
+        raise MeasureError(f"vc drifts {1e3 * drift:.3g} mV across the locked window "
+                           f"from {1e6 * start:.4g} us")
+    return phase, loop
 
 
 # ---------------------------------------------------------------------------

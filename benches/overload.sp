@@ -5,9 +5,9 @@ Overload recovery and locked gain after an in-band burst
 * The macro wakes at 1 us with the clock running. The burst starts at
 * 16 us, past the slowest wake settling seen (about 13 us at ss_cold), and
 * lasts three whole periods, so it ends on a zero crossing at 22 us. The
-* slave is left alone until 32 us, which is the recovery window of
+* slave is left alone until 26 us, which is the recovery window of
 * overload_post.py, and the probe tones of macro.sp then enter for the
-* gain. Their list is the one in macro_post.py.
+* gain, taken over the last 5 us. Their list is the one in macro_post.py.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -29,7 +29,7 @@ Overload recovery and locked gain after an in-band burst
 .param vcm    = 1.45
 .param tburst = 16u
 .param tquiet = 22u
-.param tprobe = 32u
+.param tprobe = 26u
 .param burst  = 1.0
 .param probe  = 10m
 
@@ -76,7 +76,7 @@ cln   outn 0 200f
 
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
-.tran 2.5n 50u 14u 5n uic
+.tran 2.5n 35u 14u 5n uic
 
 .control
 set num_threads=1
@@ -92,6 +92,6 @@ linearize vin vout node1 node2
 wrdata overload.txt vin vout node1 node2
 echo "burst_start 16e-6" > overload_meta.txt
 echo "burst_end 22e-6" >> overload_meta.txt
-echo "probe_start 32e-6" >> overload_meta.txt
+echo "probe_start 26e-6" >> overload_meta.txt
 .endc
 .end

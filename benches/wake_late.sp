@@ -47,13 +47,50 @@ cln   outn 0 200f
 * The run starts from zero volts with pd high, which defines every node,
 * because the operating point of the whole macro does not converge.
 * The 2 ns output grid places the reference edges within 1 degree for
-* the lock check of the post script.
-.tran 2n 45u 0 10n uic
+* the lock check of the post script. 60 us is only a bound; the lock wait
+* below ends the run.
+.tran 2n 60u 0 10n uic
 
 .control
 set num_threads=1
 save v(xdut.vc) v(xdut.xtune.xvi.hold) i(vdd) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.lpn)
+
+* Lock wait
+* vc is averaged over two reference periods, so that its ripple drops out.
+* The lock has settled once two such means 3 us apart differ by less than
+* 0.2 mV, and the run goes on for the final window of the post script. A
+* run that never settles stops at 55 us, and the post script then finds it
+* unlocked or drifting. The means start at values that fail, because a
+* failed meas keeps its old value, and print nothing.
+stop when time > 18u
 run
+let settled = 0
+while settled eq 0
+  let t_now = time[length(time) - 1]
+  let t_then = t_now - 4u
+  let t_then_end = t_now - 3u
+  let t_now_start = t_now - 1u
+  let vc_then = -1
+  let vc_now = 1
+  meas tran vc_then avg v(xdut.vc) from=$&t_then to=$&t_then_end > /dev/null
+  meas tran vc_now avg v(xdut.vc) from=$&t_now_start to=$&t_now > /dev/null
+  if abs(vc_now - vc_then) lt 0.2m
+    let settled = 1
+  end
+  if t_now gt 55u
+    let settled = 2
+  end
+  if settled eq 0
+    delete all
+    let t_next = t_now + 1u
+    stop when time > $&t_next
+    resume
+  end
+end
+delete all
+let t_end = t_now + 3u
+stop when time > $&t_end
+resume
 
 * End of the preset, the last fall of the hold flag
 let preset_end = -1
@@ -65,13 +102,24 @@ end
 echo "release 11.001e-6" > wake_meta.txt
 echo "preset_end $&preset_end" >> wake_meta.txt
 
-set wr_singlescale
-set wr_vecnames
+* Records from the start, on the 2 ns grid
+let last = floor((time[length(time) - 1]) / 2n) - 1
+set last = "$&last"
 let vc = v(xdut.vc)
 let idd = -i(vdd)
 let vref = v(xdut.refp) - v(xdut.refn)
 let vlp = v(xdut.lpp) - v(xdut.lpn)
 linearize vc idd vref vlp
+set grid = $curplot
+setplot new
+let time = {$grid}.time[0, $last]
+let vc = {$grid}.vc[0, $last]
+let idd = {$grid}.idd[0, $last]
+let vref = {$grid}.vref[0, $last]
+let vlp = {$grid}.vlp[0, $last]
+setscale time
+set wr_singlescale
+set wr_vecnames
 wrdata wake.txt vc idd
 wrdata lock.txt vref vlp
 .endc

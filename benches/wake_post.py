@@ -1,30 +1,19 @@
 # ---------------------------------------------------------------------------
 # wake_post.py   Loop settling and supply current after power-down release
 # ---------------------------------------------------------------------------
-import cmath
-import math
-
 import measure
 from measure import MeasureError
 
 FINAL_S       = 2.0e-6
 BAND          = 0.01
 DRIFT         = 0.1        # of the band, between the halves of the final window
-REFERENCE_HZ  = 2.0e6
-QUADRATURE    = -90.0      # deg, master LP output against the reference
-LOCK_DEG      = 3.0
-MIN_LOCK_V    = 1e-3       # fundamental of the reference and the master output
 
 
 def lock_phase(folder):
     """Master LP output against the reference over the final window, in degrees."""
     time, vref, vlp = measure.read_table(folder / "lock.txt", ("time", "vref", "vlp"))
     start = measure.record_end(time) - FINAL_S
-    clock = measure.phasor(time, vref, REFERENCE_HZ, start, FINAL_S)
-    master = measure.phasor(time, vlp, REFERENCE_HZ, start, FINAL_S)
-    if abs(clock) < MIN_LOCK_V or abs(master) < MIN_LOCK_V:
-        raise MeasureError("lock.txt: no 2 MHz fundamental on vref or vlp")
-    return math.degrees(cmath.phase(master / clock))
+    return measure.lock_phase(time, vref, vlp, start, FINAL_S)
 
 
 def figures(folder):
@@ -36,12 +25,9 @@ def figures(folder):
     if not final > 0:
         raise MeasureError(f"wake.txt: final vc of {final:.6g} V is not positive")
 
-    # A loop parked at a range limit holds vc still as well as a lock does, so a settling
-    # time counts only with the master in quadrature.
+    # A settling time counts only with the master in quadrature.
     phase = lock_phase(folder)
-    if abs(phase - QUADRATURE) > LOCK_DEG:
-        raise MeasureError(f"master ends at {phase:.2f} degrees with vc at {final:.4g} V, "
-                           f"not within {LOCK_DEG:g} degrees of quadrature")
+    measure.check_quadrature(phase, final)
 
     # A record cut short takes its final value from a moving vc and reports early settling.
     # vc must therefore hold still across the final window.

@@ -92,14 +92,18 @@ C {lab_pin.sym} 920 370 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 880 400 0 0 {name=l52 lab=core_p}
 C {lab_pin.sym} 920 430 0 1 {name=l53 lab=start}
 C {lab_pin.sym} 920 400 0 1 {name=l54 lab=vdd}
-T {senses core current} 960 390 0 0 0.15 0.15 {}
+T {on once core_p falls} 960 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M23 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 490 0 1 {name=l55 lab=start}
 C {lab_pin.sym} 880 520 0 0 {name=l56 lab=pd_int}
 C {lab_pin.sym} 920 550 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 920 520 0 1 {name=l58 lab=vss}
 T {clears start} 960 510 0 0 0.15 0.15 {}
-T {start is cleared in power-down, so M20 kicks core_n at release\nuntil M22 sees core current and lifts start to vdd. Nothing pulls\nstart down again, so the kick draws no static current.} 660 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 460 0 0 {name=C21 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 430 0 1 {name=l251 lab=start}
+C {lab_pin.sym} 1100 490 0 1 {name=l252 lab=vss}
+T {0.12 pF, power-on} 1140 450 0 0 0.15 0.15 {}
+T {start is cleared in power-down, so M20 kicks core_n at release\nuntil M22 sees core current and lifts start to vdd. Nothing pulls\nstart down again, so the kick draws no static current. With pd low\nduring a supply ramp nothing clears start, so C21 holds it near vss\nagainst the gate coupling of M20 and M59 to vdd.} 660 600 0 0 0.2 0.2 {}
 T {------------------------------\nPower-down clamps\n------------------------------} 1200 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M30 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l59 lab=core_n}

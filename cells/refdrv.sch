@@ -9,6 +9,7 @@ refdrv.sch   Clock gate, LO drivers, reference and clock flag
 -----------------------------------------------------------------------} 0 -260 0 0 0.4 0.4 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=clk_ref}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=pd_b}
+C {ipin.sym} 0 60 0 0 {name=p14 lab=ready}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=vcm}
 C {ipin.sym} 0 120 0 0 {name=p4 lab=vbn}
 C {ipin.sym} 0 160 0 0 {name=p5 lab=vbp}
@@ -495,10 +496,10 @@ C {lab_pin.sym} 1860 2800 0 1 {name=l393 lab=vss}
 T {3.0 pF, mean of both ramps} 1930 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 2770 0 0 {name=M69 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 2800 0 1 {name=l394 lab=mean}
-C {lab_pin.sym} 2100 2770 0 0 {name=l395 lab=pd_b}
+C {lab_pin.sym} 2100 2770 0 0 {name=l395 lab=ready}
 C {lab_pin.sym} 2140 2740 0 1 {name=l396 lab=vdd}
 C {lab_pin.sym} 2140 2770 0 1 {name=l397 lab=vdd}
-T {starts high} 2060 2820 0 0 0.2 0.2 {}
+T {high until ready} 2060 2820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2770 0 0 {name=M70 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 2800 0 1 {name=l398 lab=tail_a}
 C {lab_pin.sym} 2360 2770 0 0 {name=l399 lab=vbp}
@@ -772,4 +773,6 @@ a and b whatever the bias current, the capacitance and the clock period. A ramp
 that passes the mean marks a missing edge about a quarter period late, and then
 lo and lo_b are both held high, which balances the quad of phase_detect and
 zeroes the reference. The mean is held while stalled. The first edge that
-returns resets the late ramp and releases lo at once.} 2480 600 0 0 0.25 0.25 {}
+returns resets the late ramp and releases lo at once. The mean is held at
+vdd until ready, because a supply ramp with pd low would otherwise leave it
+below the ramps, stalled for good with its samplers open.} 2480 600 0 0 0.25 0.25 {}

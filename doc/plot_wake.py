@@ -206,7 +206,7 @@ def draw(record, figures, title, target):
     centres, phases = phase_track(record["time"], record["vref"], record["vlp"], record["release"])
     panel(canvas, PANELS[1], (centres * 1e6, phases), x_range, (-180.0, 0.0), "phase",
           "master LP output against the reference at 2 MHz (deg)",
-          [("level", wake_post.QUADRATURE), ("time", release_us)], (-180, -135, -90, -45, 0))
+          [("level", measure.QUADRATURE), ("time", release_us)], (-180, -135, -90, -45, 0))
 
     canvas.text("time (us)", (LEFT + RIGHT) / 2, PANELS[1][0] - 2 * TEXT - 4.0, "centre")
     canvas.text(title, LEFT, HEIGHT - TEXT - 1.0, size=TEXT * 1.1)

@@ -13,7 +13,7 @@ xwclk   clk_ref vss cparasitic C=20f
 
 * Bias and reference clock
 xbias   pd pd_b ready vcm vbn vbp vdd vss bias
-xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss refdrv
+xref    clk_ref pd_b ready vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss refdrv
 
 * Tuning loop
 xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd vss master

@@ -23,8 +23,14 @@ def dip(time, stop, back, depth):
     return -depth * np.where(time < back, falling, returning) * (time >= stop)
 
 
-def write_pause(folder, wrdata, first=0.10, second=0.20, length=38e-6, meta=META):
+def write_pause(folder, wrdata, first=0.10, second=0.20, length=38e-6, meta=META,
+                lag_deg=-90.3):
     time = 10e-9 * np.arange(round(length / 10e-9) + 1)
+    omega = 2 * np.pi * 2e6
+    vref = 0.15 * np.sign(np.round(np.sin(omega * time), 9))
+    vlp = 0.17 * np.sin(omega * time + np.radians(lag_deg))
+    wrdata(folder / "lock.txt", ("time", "vref", "vlp", "vc"), time, vref, vlp,
+           np.full_like(time, VC_V))
     vc = VC_V * (1 + dip(time, 24.0e-6, 25.25e-6, first) + dip(time, 31.25e-6, 32.5e-6, second))
     vc += 1e-4 * np.cos(2 * np.pi * 2e6 * time)
     if meta is not None:
@@ -53,6 +59,8 @@ def test_held_loop_recovers_at_once(tmp_path, wrdata, run_post, figures):
     {"meta": META.replace("32.5e-6", "31.0e-6")},
     {"meta": META + "first_stop 24.0e-6\n"},
     {"length": 33e-6},
+    {"lag_deg": -97.0},
+    {"lag_deg": 0.0},
 ])
 def test_rejects_bad_record(tmp_path, wrdata, run_post, options):
     write_pause(tmp_path, wrdata, **options)

@@ -85,7 +85,7 @@ def test_overload_gain(tmp_path, wrdata, run_post, figures, gain_2m_db):
     {"back_us": (1.2, 0.4, 9.5)},              # node 3 returns just before the probes
     {"burst_v": 0.5},
     {"meta": {"burst_end": 40e-6}},
-    {"meta": {"probe_start": 45e-6}},
+    {"meta": {"probe_start": 46e-6}},
 ])
 def test_overload_rejects_bad_record(tmp_path, wrdata, run_post, options):
     write_overload(tmp_path, wrdata, **options)

@@ -7,12 +7,17 @@ import numpy as np
 import pytest
 
 import macro_post
+import psrr_post
 
 STEP = 1e-9
 
 
 def grid(length, step=STEP):
     return step * np.arange(round(length / step) + 1)
+
+
+def read_back(path):
+    return np.loadtxt(path, skiprows=1, unpack=True)
 
 
 def fails(result):
@@ -48,7 +53,7 @@ def write_lock(folder, wrdata, lag_deg=-91.5, length=12e-6, step=STEP, vc=1.35):
     time = grid(length, step)
     omega = 2 * np.pi * macro_post.CUTOFF_HZ
     # Edges fall on samples, where sign() gives the mid level.
-    vref = 0.15 * np.sign(np.sin(omega * time))
+    vref = 0.15 * np.sign(np.round(np.sin(omega * time), 9))
     vlp = 0.17 * np.sin(omega * time + np.radians(lag_deg)) + 0.01 * np.sin(3 * omega * time)
     loop = vc + 2e-3 * np.cos(2 * omega * time)
     return wrdata(folder / "lock.txt", ("time", "vref", "vlp", "vc"), time, vref, vlp, loop)
@@ -118,7 +123,7 @@ def test_macro_rejects_bad_file(tmp_path, wrdata, run_post, fault):
 
 
 @pytest.mark.parametrize("options", [
-    {"length": 8e-6},
+    {"length": 4e-6},
     {"step": 3e-9},
     {"skip": (25e6,)},
 ])
@@ -127,12 +132,29 @@ def test_macro_rejects_bad_record(tmp_path, wrdata, run_post, options):
     assert fails(run_post("macro_post.py", tmp_path))
 
 
-@pytest.mark.parametrize("lag_deg", [-88.25, -93.0])
+@pytest.mark.parametrize("lag_deg", [-88.25, -92.5])
 def test_macro_lock_phase(tmp_path, wrdata, run_post, figures, lag_deg):
     write_macro(tmp_path, wrdata, lag_deg=lag_deg)
     result = figures(run_post("macro_post.py", tmp_path))
     # The square wave's fundamental keeps the phase of its edges.
     assert result["lock_phase_deg"] == pytest.approx(lag_deg, abs=0.05)
+
+
+@pytest.mark.parametrize("lag_deg", [-95.0, -84.0, -150.0])
+def test_macro_rejects_unlocked_master(tmp_path, wrdata, run_post, lag_deg):
+    write_macro(tmp_path, wrdata, lag_deg=lag_deg)
+    result = run_post("macro_post.py", tmp_path)
+    assert fails(result)
+    assert "quadrature" in result.stderr
+
+
+def test_macro_rejects_moving_loop(tmp_path, wrdata, run_post):
+    write_macro(tmp_path, wrdata)
+    time, vref, vlp, vc = read_back(tmp_path / "lock.txt")
+    wrdata(tmp_path / "lock.txt", ("time", "vref", "vlp", "vc"), time, vref, vlp, vc + 1e3 * time)
+    result = run_post("macro_post.py", tmp_path)
+    assert fails(result)
+    assert "drifts" in result.stderr
 
 
 def test_macro_rejects_bad_lock_file(tmp_path, wrdata, run_post):
@@ -156,8 +178,9 @@ def test_macro_rejects_missing_input(tmp_path, run_post):
 # ---------------------------------------------------------------------------
 # thd
 # ---------------------------------------------------------------------------
-def write_thd(folder, wrdata, amplitude=0.1, length=12e-6, step=10e-9):
+def write_thd(folder, wrdata, amplitude=0.1, length=12e-6, step=10e-9, lag_deg=-90.4):
     time = grid(length, step)
+    write_lock(folder, wrdata, lag_deg, length, step)
     omega = 2 * np.pi * 500e3
     vout = (amplitude * np.sin(omega * time) + 1e-3 * np.cos(2 * omega * time)
             + 0.5e-3 * np.cos(3 * omega * time + 1.0) + 2e-3 * np.cos(2 * np.pi * 2e6 * 5 * time))
@@ -170,13 +193,15 @@ def test_thd_figures(tmp_path, wrdata, run_post, figures):
     expected = 10 * math.log10((1e-3 ** 2 + 0.5e-3 ** 2) / 0.1 ** 2)
     assert result["thd_dbc"] == pytest.approx(expected, abs=1e-3)
     assert result["vout_mvpp"] == pytest.approx(200.0, abs=1e-3)
+    assert result["lock_phase_deg"] == pytest.approx(-90.4, abs=0.05)
 
 
 @pytest.mark.parametrize("options", [
-    {"length": 9e-6},
+    {"length": 3e-6},
     {"step": 3e-9},
     {"step": 200e-9},
     {"amplitude": 0.0},
+    {"lag_deg": -100.0},
 ])
 def test_thd_rejects_bad_record(tmp_path, wrdata, run_post, options):
     write_thd(tmp_path, wrdata, **options)
@@ -190,29 +215,59 @@ def test_thd_rejects_missing_file(tmp_path, run_post):
 # ---------------------------------------------------------------------------
 # psrr
 # ---------------------------------------------------------------------------
-def write_psrr(folder, wrdata, ripple=0.05, length=12e-6):
+def write_psrr(folder, wrdata, ripple=0.05, length=12e-6, probe=10e-3, gain=1.0, offset=0.0,
+               lag_deg=-89.7):
+    """1 MHz ripple reaching vout 40 dB down, the 2 MHz reference spur and the probe."""
     time = grid(length, 10e-9)
+    write_lock(folder, wrdata, lag_deg, length, 10e-9)
     omega = 2 * np.pi * 1e6
-    vdd = 3.3 + ripple * np.cos(omega * time)
-    vout = 0.5e-3 * np.sin(omega * time - 0.2) + 0.02 * np.cos(2 * omega * time)
-    return wrdata(folder / "psrr.txt", ("time", "vdd", "vout"), time, vdd, vout)
+    probe_omega = 2 * np.pi * psrr_post.PROBE_HZ
+    vsupply = 3.3 + ripple * np.cos(omega * time)
+    vin = probe * np.sin(probe_omega * time)
+    vout = (offset + 0.5e-3 * np.sin(omega * time - 0.2) + 0.02 * np.cos(2 * omega * time)
+            + gain * probe * np.sin(probe_omega * time - 0.3))
+    return wrdata(folder / "psrr.txt", ("time", "vsupply", "vin", "vout"), time, vsupply, vin, vout)
 
 
 def test_psrr_figures(tmp_path, wrdata, run_post, figures):
     write_psrr(tmp_path, wrdata)
     result = figures(run_post("psrr_post.py", tmp_path))
-    assert result == {"rejection_db": pytest.approx(40.0, abs=1e-3)}
+    assert result["rejection_db"] == pytest.approx(40.0, abs=1e-3)
+    assert result["probe_gain_db"] == pytest.approx(0.0, abs=1e-3)
+    assert result["lock_phase_deg"] == pytest.approx(-89.7, abs=0.05)
+    assert result["vc_v"] == pytest.approx(1.35, abs=1e-6)
 
 
-@pytest.mark.parametrize("options", [{"ripple": 0.0}, {"length": 9e-6}])
+@pytest.mark.parametrize("options", [
+    {"ripple": 0.0},
+    {"length": 3e-6},
+    {"probe": 0.0},
+    {"gain": 0.5},
+    {"gain": 1.6},
+    {"lag_deg": -120.0},
+])
 def test_psrr_rejects_bad_record(tmp_path, wrdata, run_post, options):
     write_psrr(tmp_path, wrdata, **options)
     assert fails(run_post("psrr_post.py", tmp_path))
 
 
+def test_psrr_rejects_dead_filter(tmp_path, wrdata, run_post):
+    # A latched output at -2.9 V carrying 2 uV of the reference once gave 264 dB.
+    path = write_psrr(tmp_path, wrdata, gain=0.0, offset=-2.9)
+    time, vsupply, vin, vout = read_back(path)
+    vout = -2.9 + 2e-6 * np.cos(2 * np.pi * 2e6 * time)
+    wrdata(path, ("time", "vsupply", "vin", "vout"), time, vsupply, vin, vout)
+    result = run_post("psrr_post.py", tmp_path)
+    assert fails(result)
+    assert "probe" in result.stderr
+
+
 def test_psrr_rejects_garbled_file(tmp_path, wrdata, run_post):
     path = write_psrr(tmp_path, wrdata)
-    _garble(path, 300, " 2.99000000e-06  3.3  -nan")
+    _garble(path, 300, " 2.99000000e-06  3.3  1.0e-03  -nan")
+    assert fails(run_post("psrr_post.py", tmp_path))
+    write_psrr(tmp_path, wrdata)
+    (tmp_path / "lock.txt").unlink()
     assert fails(run_post("psrr_post.py", tmp_path))
 
 
