@@ -62,7 +62,7 @@ build/gds/%.gds: layout/%.tcl
 $(CAP_CELLS:%=build/gds/%.gds): layout/cap_units.tcl
 
 # Magic leaves EXTBlock off its rppd, so it is added to the written GDS.
-$(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/analog_rows.tcl layout/extblock.py
+$(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
