@@ -102,9 +102,10 @@ array set track {
 # MIr MFb MIb, so that each follower stands between vbp units and the
 # replica takes the middle. MNo and MTe are split into halves to keep the
 # row symmetric.
+set tail 4
 foreach s {-1 1} k {1 2} h {a b} {
-    device MNo$k sg13_hv_nmos 1 4 1 1 [expr {$s * 21.09}] $rowa
-    device MTe$k sg13_hv_nmos 2 4 1 1 [expr {$s * 12.77}] $rowa
+    device MNo$k sg13_hv_nmos 1 4     1 1 [expr {$s * 21.09}] $rowa
+    device MTe$k sg13_hv_nmos 2 $tail 1 1 [expr {$s * 12.77}] $rowa
     device MEa$k sg13_hv_nmos 1 2 1 0 [expr {$s * 6.27}]  $rowa
     device MEb$k sg13_hv_nmos 1 2 1 0 [expr {$s * 2.09}]  $rowa
 
@@ -136,8 +137,8 @@ foreach s {-1 1} {
     rect via1 [expr {$s * 21.09 - 0.2}] 6.51 [expr {$s * 21.09 + 0.2}] 6.91
     stub [expr {$s * 21.09}] 6.31 $track(vss)
 
-    stub [expr {$s * 10.58}] $rowa $track(te)
-    stub [expr {$s * 14.96}] $rowa $track(vss)
+    stub [expr {$s * (12.77 - ($tail + 0.38) / 2)}] $rowa $track(te)
+    stub [expr {$s * (12.77 + ($tail + 0.38) / 2)}] $rowa $track(vss)
     rect metal2 [expr {$s * 12.77 - 0.1}] 6.63 [expr {$s * 12.77 + 0.1}] 6.78
     stub [expr {$s * 12.77}] 6.48 $track(vbn)
     rect via1 [expr {$s * 13.87 - 0.2}] 6.01 [expr {$s * 13.87 + 0.2}] 6.41
@@ -222,11 +223,11 @@ foreach {name x1 x2} {
     vdd2 3.9  18.57   out  0.44 15.95   fs  13.88 32.03
 } {
     foreach s {-1 1} {
-        rect metal4 [expr {$s * $x1 - 0.2}] [expr {$track($name) - 0.2}] [expr {$s * $x2 + 0.2}] [expr {$track($name) + 0.2}]
+        rect metal4 [expr {$s * ($x1 - 0.2)}] [expr {$track($name) - 0.2}] [expr {$s * ($x2 + 0.2)}] [expr {$track($name) + 0.2}]
     }
 }
 foreach {name x} {
-    sc  28.11  vbn 12.77  sr 2.09  vss 23.28  te 10.58
+    sc  28.11  vbn 12.77  sr 2.09  vss 23.28  te 12.77
     cmc 21.09  vdd1 19.76 ready 0.2 vcm 0.69  vbp 22.89
     vdd3 24.08 vss3 16.5
 } {
