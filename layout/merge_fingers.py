@@ -11,9 +11,13 @@
 # Every wire capacitor and every other line is kept as Magic wrote it.
 #
 # The kit's hv MOS takes w as the total width and ng as the finger count,
-# uses the given as/ad/ps/pd as they are, and draws a device's mismatch over
-# its whole area, so the merged device carries the same statistics as its
-# fingers drawn one by one.
+# and uses the given as/ad/ps/pd as they are. Its threshold and mobility
+# mismatch scale with one over the root of the whole area, so a merged
+# device draws them as its fingers did together. Its width and length
+# errors are absolute, 3 nm per device instead. A merged device of n
+# fingers therefore draws a length error sqrt(n) times and a relative
+# width error 1/sqrt(n) times that of its fingers drawn one by one
+# (make merge-stats compares the two netlists' spread of G).
 #
 # Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 import re

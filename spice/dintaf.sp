@@ -11,15 +11,24 @@
 xwpd    pd      vss cparasitic C=20f
 xwclk   clk_ref vss cparasitic C=20f
 
+* Supply straps
+* Estimated TopMetal1 straps, 10 um wide at 20 mohm per square, from the vdd
+* pin to each section. G moves 0.69 % per mV of vdd between the tuning
+* diode and a cell's mirror, so the drops of the master and the slave must
+* stay within 0.3 mV of the tuning section's.
+rvtune  vdd vdd_tune   0.3
+rvmast  vdd vdd_master 0.3
+rvslave vdd vdd_slave  0.6
+
 * Bias and reference clock
-xbias   pd pd_b ready vcm vbn vbp vdd vss bias
-xref    clk_ref pd_b ready vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss refdrv
+xbias   pd pd_b ready vcm vbn vbp vdd_tune vss bias
+xref    clk_ref pd_b ready vcm vbn vbp lo lo_b refp refn clk_ok stall vdd_tune vss refdrv
 
 * Tuning loop
-xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd vss master
-xtune   lo lo_b lpp lpn pd_b ready clk_ok stall vc vtune vbn vbp vdd vss tune
+xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd_master vss master
+xtune   lo lo_b lpp lpn pd_b ready clk_ok stall vc vtune vbn vbp vdd_tune vss tune
 
 * Signal path
-xslave  inp inn outp outn vcm vtune ready vbn vbp vdd vss slave
+xslave  inp inn outp outn vcm vtune ready vbn vbp vdd_slave vss slave
 
 .ends dintaf
