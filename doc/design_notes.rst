@@ -327,6 +327,24 @@ its 0.2 V limit. In the first rewrite the output sources returned the
 cell current into the generated vcm node, which then read 1.77 V. A
 unity buffer now isolates vcm.
 
+2.7 Start-up kick dead on a supply ramp
+---------------------------------------
+With pd held low while the supply ramped, nothing defined the start node,
+which coupled up to 2.33 V with the supply. The kick PMOS M20 then had
+0.67 V of drive and stayed off, and the core started from leakage 31 to
+43 us after the supply at -20 C. The startup bench had not shown it,
+because it releases pd at full supply. A 0.12 pF cap_cmim (9 um by 9 um)
+from start to vss now holds the node low through the ramp, so the kick
+fires, and M22 lets go of it once the core runs. The startup_ramp bench
+ramps the supply in 5 ns, 10 us and 1 ms with pd low. With the former
+bias it failed at ss_cold with the 5 ns ramp; with the capacitor it gives
+at most 0.587 us over the three ramps and corners (signoff sim of
+startup_ramp at tt, ss_cold and ff_hot, bias from its schematic). The
+pd-release startup row moves from about 0.45 us to 0.54 to 0.65 us, and
+ready now rises 0.43 to 0.84 us after pd, earlier than the 1.26 us at tt
+before. Why the ready timer moves with the kick was not examined, and
+the wake and power_on rows, which follow ready, are met.
+
 3 Tuning loop
 =============
 
@@ -663,6 +681,41 @@ first. That sample 1 stays the worst points at bias or refdrv rather than
 at the slave, and so weakens the reading above that the drop on commit
 1ebf414 came from the slave's new draw; neither was checked by a run.
 
+3.23 Power-on deadlock of the missing-edge timer
+------------------------------------------------
+With pd held low while the supply ramped, the mean capacitor of refdrv's
+missing-edge timer started at 0 V. Both timer comparators then flagged a
+stall, lo and lo_b were held high, the timer never ran and the mean was
+never sampled. A 10 us supply ramp left vc at the preset (1.346 V against
+1.611 V locked at tt) 40 us later, and the filter 17 to 35 % off its
+cutoff. The mean is now held at vdd until ready rises: refdrv takes
+ready as a port and the gate of M69 moves from pd_b to ready, so the
+timer starts from a defined state after every power-on and every pd
+release. The power_on bench ramps the supply in 10 us with pd low and the
+clock running and is judged by the lock check of the wake post script.
+With the former refdrv it ends with "the preset never ends"; with the
+mended one it settles 1.81 us after the ramp at tt with the master at
+-89.0 degrees (signoff sim of power_on at tt, gm_cell, cmfb and the
+clamp extracted).
+
+3.24 Supply drop between the tuning diode and the cells
+-------------------------------------------------------
+G moves 0.69 % per mV of vdd between the tune_vi diode and a cell's
+mirror, about 0.09 dB of gain_2m per mV, so the supply drop between the
+tuning section and the master or the slave must stay under 0.3 mV. The top
+cell now feeds the bias, refdrv and tune sections, the master and the
+slave each through an estimated TopMetal1 strap from the vdd pin, at
+20 mohm per square. With straps of 0.3, 0.3 and 0.6 ohm (10 um wide) a
+transient of the macro bench's netlist at tt, cut to 8 us, gives mean
+drops of 0.030 mV (tuning), 0.091 mV (master) and 0.350 mV (slave) over
+6 to 8 us, so the slave's drop exceeded the tuning section's by 0.32 mV,
+just past the budget. The slave's strap is therefore 20 um wide
+(0.3 ohm), which makes 0.18 mV from the same 0.58 mA, 0.15 mV above the
+tuning section's, about 0.013 dB of gain_2m. The macro bench at tt gave
+gain_2m -3.029 dB and atten 38.61 dB with the 0.6 ohm slave strap against
+-3.023 dB and 38.61 dB without straps (signoff sim of macro at tt, no
+mismatch); the 0.3 ohm strap was run in the whole run of .ci/run only.
+
 4 Simulation
 ============
 
@@ -710,9 +763,14 @@ of device load, and gave vc 1.38020 V against 1.38034 V and the master's LP
 output -165.14 mV against -165.18 mV at 4 us. The whole macro bench gives
 gain_2m within 0.004 dB of the per-finger netlist at tt, ss_cold and five
 crossings (make mismatch and make crossings on commit 5dc119c against the
-same runs on f04c8aa, stopped after their nominal runs). Each merged device draws its
-mismatch once over its whole area, as in the schematic, so the mismatch
-samples of every row are new draws of the same seeds. The slave's own
+same runs on f04c8aa, stopped after their nominal runs). A merged device
+draws its threshold and mobility mismatch once over its whole area, as in
+the schematic, and the sum of its fingers' draws has the same spread.
+The kit's width and length errors are absolute, 3 nm a device, so a merged
+device of n fingers draws a length error sqrt(n) times and a relative
+width error 1/sqrt(n) times those of its fingers together. The device
+count also changes the order in which the seeded draws are taken, so the
+mismatch samples of every row are new draws of the same seeds. The slave's own
 configuration keeps Magic's netlist as signoff extracts it.
 
 4.2 Timestep too small at rising clock edges

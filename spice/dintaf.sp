@@ -12,13 +12,14 @@ xwpd    pd      vss cparasitic C=20f
 xwclk   clk_ref vss cparasitic C=20f
 
 * Supply straps
-* Estimated TopMetal1 straps, 10 um wide at 20 mohm per square, from the vdd
-* pin to each section. G moves 0.69 % per mV of vdd between the tuning
-* diode and a cell's mirror, so the drops of the master and the slave must
-* stay within 0.3 mV of the tuning section's.
+* Estimated TopMetal1 straps at 20 mohm per square from the vdd pin to each
+* section, 10 um wide (tuning, master) and 20 um wide (slave). G moves
+* 0.69 % per mV of vdd between the tuning diode and a cell's mirror, so the
+* drops of the master and the slave must stay within 0.3 mV of the tuning
+* section's. The slave's 0.58 mA makes 0.18 mV.
 rvtune  vdd vdd_tune   0.3
 rvmast  vdd vdd_master 0.3
-rvslave vdd vdd_slave  0.6
+rvslave vdd vdd_slave  0.3
 
 * Bias and reference clock
 xbias   pd pd_b ready vcm vbn vbp vdd_tune vss bias
