@@ -76,7 +76,7 @@ The top cell dintaf has the following pins.
 
 | Pin     | Direction | Description                                                     |
 |---------|-----------|-----------------------------------------------------------------|
-| inp     | input     | positive signal input, common mode at vcm (about 1.45 V)       |
+| inp     | input     | positive signal input, common mode 1.45 V through 1 kohm per side |
 | inn     | input     | negative signal input                                            |
 | outp    | output    | positive filter output, rated for 200 fF load                    |
 | outn    | output    | negative filter output, rated for 200 fF load                    |
@@ -84,6 +84,12 @@ The top cell dintaf has the following pins.
 | pd      | input     | power-down, active high                                          |
 | vdd     | supply    | 3.0 to 3.6 V                                                     |
 | vss     | supply    | ground                                                           |
+
+The inputs and outputs sit at vcm, the common mode that the bias block
+generates inside the macro (1.40 to 1.55 V over the corners and the
+crossings). vcm is not a pin, so the driving stage sets its own output
+common mode near 1.45 V, and the output common mode is held at vcm by the
+slave's cmfb.
 
 The wake-up time is counted from the later of the pd release and the first
 clk_ref edge. tune_vi holds the loop capacitor at its preset voltage while
@@ -185,8 +191,20 @@ Two commands do all the set-up.
 
 | Command      | What it does                                                                 |
 |--------------|-------------------------------------------------------------------------------|
-| `make main`  | builds the netlists and the drawn cells, and runs the locked macro bench at the typical corner, printing its figures |
+| `make main`  | builds the netlists and the drawn cells, and runs the locked macro bench once at the typical corner with no mismatch, printing its rows (about MAIN_TIME of one thread) |
 | `make check` | builds the netlists and the drawn cells, runs pytest, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending (this is what .ci/run calls) |
+
+The macro bench prints these figures.
+
+| Figure         | Meaning                                                                          |
+|----------------|----------------------------------------------------------------------------------|
+| gain_2m_db     | slave gain at 2.00 MHz relative to its gain at 200 kHz, after lock              |
+| atten_db       | least attenuation of the 13 stopband tones from 7 to 40 MHz, relative to 200 kHz |
+| atten_worst_mhz| tone at which that attenuation is least                                          |
+| gain_200k_db   | slave gain at 200 kHz, outputs against inputs (0 dB nominal)                     |
+| lock_phase_deg | master's lowpass output against the reference at 2.00 MHz, -90 at exact lock    |
+| ref_mvpk       | half the peak-to-peak of the reference refp - refn that refdrv feeds the master, in mV |
+| vc_v           | mean loop-capacitor voltage over the last 5 us, which sets the tuning current    |
 
 The two configurations are given in the following table.
 
@@ -194,6 +212,20 @@ The two configurations are given in the following table.
 |----------------------|--------|---------------------------------------------------------------------------|
 | signoff/dintaf.toml  | models | every row of the macro, with every drawn cell extracted                   |
 | signoff/slave.toml   | analog | DRC and LVS of the drawn cells, and the ladder bench on the drawn slave   |
+
+Each row simulates the views given in the following table.
+
+| Cells                                   | View in the macro configuration                     | View in the slave configuration |
+|-----------------------------------------|-----------------------------------------------------|---------------------------------|
+| gm_cell, cmfb, clamp                    | extracted by signoff, fingers merged (build/merged/) | extracted by signoff            |
+| cap_array                               | extracted by signoff                                | extracted by signoff            |
+| bias, refdrv, phase_detect, tune_vi     | schematic with estimated wire loads                 | not used                        |
+
+signoff names a row of the macro configuration "met on the schematic"
+because bias, refdrv, phase_detect and tune_vi enter it as schematics. The
+drawn cells inside the same run are the extracted netlists of the table.
+`-D netlists=extracted` runs Magic's per-finger netlists of gm_cell, cmfb
+and the clamp instead of the merged ones.
 
 Other targets are given in the following table.
 
@@ -207,6 +239,7 @@ Other targets are given in the following table.
 | `make headroom`                 | cell headroom at ss_cold and at the crossed corners                |
 | `make crossings`                | the block benches, macro, wake and overload at the crossed corners of crossings/crossings.toml, recorded in doc/records/crossings.txt |
 | `make mismatch`                 | 30 fixed-seed samples of the macro bench at tt and ss_cold, recorded in doc/records/mismatch.txt |
+| `make merge-stats`              | sigma(G) of 64 gm_cells on the merged and on the per-finger netlist at tt (MERGE_SAMPLES, default 8), recorded in doc/records/merge_stats.txt |
 | `make duty`                     | the macro bench with clk_ref at 40 % and 60 % duty, recorded in doc/records/duty.txt (DUTY_CORNERS, default tt,ss_cold,ff_hot) |
 | `make model`                    | the Verilog-A model of gm_cell compiled by OpenVAF into build/gm_cell.osdi (part of `make all`) |
 | `make noise`                    | the .noise estimate of the slave at tt, ss_cold and ff_hot, tuning held where the master is in quadrature, recorded in doc/records/noise.txt |
@@ -216,14 +249,15 @@ Other targets are given in the following table.
 
 The project needs these tools on the path: ngspice, xschem, Magic, Netgen,
 KLayout, OpenVAF, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk),
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of
-this machine.
-signoff judges every row of signoff/dintaf.limits.toml and
-signoff/slave.limits.toml, and its last line gives the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending. The measurement scripts need only numpy. The model fit
-(model/fit.py), the sweeps and their tests need scipy, which .ci/run
-installs at 1.17.1.
+Python 3 with numpy, scipy and pytest, and `signoff`. signoff is the
+sign-off command of this machine, installed under /opt/signoff with
+/usr/local/bin/signoff on the path, and is not part of the project; a
+machine without it cannot sign the macro off. It judges every row of
+signoff/dintaf.limits.toml and signoff/slave.limits.toml, and its last line
+gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure stands in signoff/pending. The measurement scripts need only
+numpy. The model fit (model/fit.py), the sweeps and their tests need scipy,
+which .ci/run installs at 1.17.1.
 
 The macro has no synthesised logic. The kit's standard cells are 1.2 V core
 cells and the macro has one 3.0 to 3.6 V rail, so the clock gate, the ready
