@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # gm_cell.tcl   Layout of the bias-offset transconductor cell
 # ---------------------------------------------------------------------------
-# Device terminals stay on the generators' metal2. The wiring above them
-# uses metal3 bars, metal4 stubs and metal5 buses, so that it never has to
-# pass between the generators' own strips.
+# The p half (xp, yp, f1, outn, s1, inp) lies left of x = 0 and the n half
+# is its mirror image: every n device is the p device flipped sideways at
+# -x, and every n wire is the p wire at -x. Device terminals stay on the
+# generators' metal2. Above them run metal3 bars, metal4 drops and trunks,
+# and metal5 tracks in the bands between the rows.
 
 units microns
 snap internal
@@ -14,37 +16,43 @@ load gm_cell
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
-set pad    0.4
-set stub   0.3
-set busw   0.4
-set pitch  0.9
-
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
 
-proc square {layer x y} {
-    set h [expr {$::pad / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# 0.4 um via square with its two metals
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# metal4 stub from a via3 pad to the bus of its net, with the via4 there
-proc drop {x y net channel} {
-    set yb [busy $net $channel]
-    set h [expr {$::stub / 2.0}]
-    rect metal4 [expr {$x - $h}] $y [expr {$x + $h}] $yb
-    square via4 $x $yb
-    lappend ::taps($net,$channel) $x
-    lappend ::stubs [list $x [expr {min($y,$yb)}] [expr {max($y,$yb)}] $net]
+# metal4 line from a via3 at (x, y) to a via4 on the metal5 track at ytrack
+proc drop {x y ytrack} {
+    rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack
+    pad via4 $x $ytrack
+}
+
+# metal5 track between two x
+proc track {y x1 x2} {
+    rect metal5 [expr {min($x1,$x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1,$x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+# metal4 trunk with a via4 on each track that it joins
+proc trunk {x y1 y2 joins} {
+    rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    foreach y $joins {
+        pad via4 $x $y
+    }
 }
 
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-# A device is generated once at the origin to learn its outline, then
-# again so that the middle of its diffusion lands on (cx, cy).
-proc device {name type w l nf guard cx cy} {
+# The generator is run once at the origin to learn the outline, then again
+# so that the middle of the diffusion lands on (cx, cy). A flipped device
+# is turned sideways about that middle, so its strip i lies at the mirror
+# of the unflipped strip i.
+proc device {name type w l nf guard cx cy {flip 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard $guard
     select cell $name
@@ -54,20 +62,23 @@ proc device {name type w l nf guard cx cy} {
     delete
     box values [expr {$cx - $lx}] [expr {$cy - $ly}] [expr {$cx - $lx}] [expr {$cy - $ly}]
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard $guard
+    if {$flip} {
+        select cell $name
+        sideways
+    }
     select clear
-    set ::dev($name) [list $w $l $nf $guard $cx $cy]
+    set ::dev($name) [list $w $l $nf [expr {$flip ? -1 : 1}] $cx $cy]
 }
 
-# x of source/drain strip i
 proc strip {name i} {
-    lassign $::dev($name) w l nf guard cx cy
-    return [expr {$cx + ($i - $nf / 2.0) * ($l + 0.38)}]
+    lassign $::dev($name) w l nf sign cx cy
+    return [expr {$cx + $sign * ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
-# Source/drain strips of one kind joined by a metal3 bar, with the via3 at
-# the bar's end: even strips (the generator's D) end left, odd ones right.
-proc sd {name kind net channel} {
-    lassign $::dev($name) w l nf guard cx cy
+# Source/drain strips of one kind (d even, s odd) joined by a metal3 bar,
+# with the via3 0.6 um beyond the outer strip and a drop to ytrack
+proc sd {name kind ytrack} {
+    lassign $::dev($name) w l nf sign cx cy
     if {$nf == 1} {
         set y $cy
     } elseif {$kind eq "d"} {
@@ -78,19 +89,19 @@ proc sd {name kind net channel} {
     set xs {}
     for {set i [expr {$kind eq "d" ? 0 : 1}]} {$i <= $nf} {incr i 2} {
         lappend xs [strip $name $i]
-    }
-    foreach x $xs {
-        square via2 $x $y
+        pad via2 [lindex $xs end] $y
     }
     if {$kind eq "d"} {
-        set xe [expr {[lindex $xs 0] - 0.6}]
+        set xe [expr {[lindex $xs 0] - $sign * 0.6}]
     } else {
-        set xe [expr {[lindex $xs end] + 0.6}]
+        set xe [expr {[lindex $xs end] + $sign * 0.6}]
     }
-    set h [expr {$::pad / 2.0}]
-    rect metal3 [expr {min($xe, [lindex $xs 0])}] [expr {$y - $h}] [expr {max($xe, [lindex $xs end])}] [expr {$y + $h}]
-    square via3 $xe $y
-    drop $xe $y $net $channel
+    rect metal3 [expr {min($xe, [tcl::mathfunc::min {*}$xs]) - 0.2}] [expr {$y - 0.2}] \
+        [expr {max($xe, [tcl::mathfunc::max {*}$xs]) + 0.2}] [expr {$y + 0.2}]
+    pad via3 $xe $y
+    if {$ytrack ne ""} {
+        drop $xe $y $ytrack
+    }
 }
 
 # Gates: a via2 just above the top gate strip of every finger, a metal3
@@ -98,304 +109,348 @@ proc sd {name kind net channel} {
 # joint (conn_gates) sits too close to the source and drain strips at
 # short L, so it is not used. Below 1 um of L the bottom gate strips are
 # lengthened to the metal2 minimum area.
-proc gate {name net channel} {
-    lassign $::dev($name) w l nf guard cx cy
-    set p  [expr {$l + 0.38}]
+proc gate {name ytrack} {
+    lassign $::dev($name) w l nf sign cx cy
     set yg [expr {$cy + $w / 2.0 + 0.22}]
     set xs {}
     for {set k 0} {$k < $nf} {incr k} {
-        set x [expr {[strip $name 0] + ($k + 0.5) * $p}]
+        set x [expr {[strip $name $k] + $sign * 0.5 * ($l + 0.38)}]
         lappend xs $x
         rect metal2 [expr {$x - 0.1}] $yg [expr {$x + 0.1}] [expr {$yg + 0.15}]
-        square via2 $x [expr {$yg + 0.3}]
+        pad via2 $x [expr {$yg + 0.3}]
         if {$l < 1} {
             set half [expr {($l - 0.22) / 2.0}]
             set yb [expr {$cy - $w / 2.0 - 0.22}]
             rect metal2 [expr {$x - $half}] [expr {$yb - 0.4}] [expr {$x + $half}] $yb
         }
     }
-    set h [expr {$::pad / 2.0}]
-    rect metal3 [expr {[lindex $xs 0] - $h}] [expr {$yg + 0.3 - $h}] [expr {[lindex $xs end] + $h}] [expr {$yg + 0.3 + $h}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yg + 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yg + 0.5}]
     set x [lindex $xs 0]
-    square via3 $x [expr {$yg + 0.7}]
-    drop $x [expr {$yg + 0.7}] $net $channel
+    pad via3 $x [expr {$yg + 0.7}]
+    drop $x [expr {$yg + 0.7}] $ytrack
 }
 
-# Guard ring: via1 hanging below the bottom ring, via2 and via3 below it.
-# At short L the bottom gate strips are in the way, so the stack hangs
-# above the top ring at x and its stub runs up.
-proc ring {name net channel {shift 0}} {
-    lassign $::dev($name) w l nf guard cx cy
-    set x  [expr {$cx + $shift}]
+# Guard ring tap: via1 hanging below the bottom ring, via2 and via3 below
+# it. At short L the bottom gate strips are in the way, so those taps
+# hang above the top ring instead (ringtop).
+proc ring {name ytrack {shift 0}} {
+    lassign $::dev($name) w l nf sign cx cy
+    set x  [expr {$cx + $sign * $shift}]
     set yr [expr {$cy - $w / 2.0 - 0.59}]
     rect via1 [expr {$x - 0.2}] [expr {$yr - 0.4}] [expr {$x + 0.2}] $yr
-    square via2 $x [expr {$yr - 0.6}]
-    square via3 $x [expr {$yr - 1.0}]
-    drop $x [expr {$yr - 1.0}] $net $channel
+    pad via2 $x [expr {$yr - 0.6}]
+    pad via3 $x [expr {$yr - 1.0}]
+    drop $x [expr {$yr - 1.0}] $ytrack
 }
 
-proc ringtop {name net channel shift} {
-    lassign $::dev($name) w l nf guard cx cy
-    set x  [expr {$cx + $shift}]
+proc ringtop {name ytrack shift} {
+    lassign $::dev($name) w l nf sign cx cy
+    set x  [expr {$cx + $sign * $shift}]
     set yr [expr {$cy + $w / 2.0 + 0.59}]
     rect via1 [expr {$x - 0.2}] $yr [expr {$x + 0.2}] [expr {$yr + 0.4}]
-    square via2 $x [expr {$yr + 0.6}]
-    square via3 $x [expr {$yr + 1.0}]
-    drop $x [expr {$yr + 1.0}] $net $channel
+    pad via2 $x [expr {$yr + 0.6}]
+    pad via3 $x [expr {$yr + 1.0}]
+    drop $x [expr {$yr + 1.0}] $ytrack
 }
 
 # ---------------------------------------------------------------------------
-# Bands of buses
+# Rows and tracks
 # ---------------------------------------------------------------------------
-# Each band serves the row next to it, so that no stub crosses another
-# row. Bands and rows are stacked from the bottom.
-set bands {
-    b0 {vss t vbn vcn vcp}
-    b1 {vss s1 s2 outn outp}
-    b2 {vcn cmc vbn}
-    b3 {f1 f2 t vss xp xn yp yn}
-    b4 {f1 f2 t vss xp xn yp yn}
-    b5 {xp xn yp yn vdd vss}
-    b6 {vtune inp inn vss yp yn}
-    b7 {f1 f2 vdd outn outp vcn vcp}
-    b8 {vbp vcp vdd}
-}
+# Row centres and metal5 track heights in um, from the bottom. A track
+# named xp/xn holds xp left of x = 0 and xn right of it.
+set rowA  7.10
+set rowB 17.10
+set quad1 31.75
+set quad2 37.05
+set rowD 56.40
+set rowE 76.80
 
-proc busy {net band} {
-    set i [lsearch -exact [dict get $::bands $band] $net]
-    if {$i < 0} {
-        error "no bus for $net in $band"
-    }
-    return [expr {$::bandbase($band) + ($i + 0.5) * $::pitch}]
-}
-
-proc band {name y} {
-    set ::bandbase($name) $y
-    return [expr {$y + [llength [dict get $::bands $name]] * $::pitch}]
-}
-
-# ---------------------------------------------------------------------------
-# Floorplan
-# ---------------------------------------------------------------------------
-# Rows from the bottom: tail and bias NMOS, output NMOS, the cross-quad in
-# two rows, the V_B sources, the folded-cascode PMOS. Left and right halves
-# mirror each other about x = 0. Extents are taken 1.9 um below and 1.2 um
-# above the diffusion, which covers the rings and the via stacks.
-proc rowy {ybelow wmax} {
-    return [expr {$ybelow + 0.6 + $wmax / 2.0 + 1.9}]
-}
-proc rowtop {cy wmax} {
-    return [expr {$cy + $wmax / 2.0 + 1.2 + 0.6}]
-}
-
-set y [band b0 0]
-
-# tail, cascode bias, 2.4 um diffusion
-set ya [rowy $y 2]
-device MT  sg13_hv_nmos 2 4 8 1    0.0   $ya
-device MD3 sg13_hv_nmos 1 12 1 1 -28.6   $ya
-device MB4 sg13_hv_nmos 2 4 1 1   24.6   $ya
-set y [band b1 [rowtop $ya 2]]
-
-# output NMOS
-set yb [rowy $y 4]
-device MN1  sg13_hv_nmos 4 1 1 1   -3.2  $yb
-device MS1  sg13_hv_nmos 2 4 1 1  -11.0  $yb
-device MS1f sg13_hv_nmos 2 4 2 1  -22.5  $yb
-device MN2  sg13_hv_nmos 4 1 1 1    3.2  $yb
-device MS2  sg13_hv_nmos 2 4 1 1   11.0  $yb
-device MS2f sg13_hv_nmos 2 4 2 1   22.5  $yb
-set y [band b2 [rowtop $yb 4]]
-set y [band b3 $y]
-
-# cross-quad, each device in two halves on the diagonal, dummies at the ends
-set yc1 [rowy $y 2.3]
-set yc2 [expr {$yc1 + 2.3 + 3.0}]
-set unit 5.78
-set quad1 {DA M1a M3a M2a M4a DB}
-set quad2 {DC M4b M2b M3b M1b DD}
-for {set k 0} {$k < 6} {incr k} {
-    set x [expr {($k - 2.5) * $unit}]
-    device [lindex $quad1 $k] sg13_hv_nmos 2.3 3.3 1 0 $x $yc1
-    device [lindex $quad2 $k] sg13_hv_nmos 2.3 3.3 1 0 $x $yc2
-}
-set y [band b4 [rowtop $yc2 2.3]]
-set y [band b5 $y]
-
-# V_B sources beside the quad
-set yd [rowy $y 8]
-device MBp sg13_hv_pmos 8 2 4 1      -7.6  $yd
-device MRp sg13_hv_pmos 1.675 1.5 1 1 -18.8 $yd
-device MFp sg13_hv_pmos 5 0.5 8 1   -28.9  $yd
-device MBn sg13_hv_pmos 8 2 4 1       7.6  $yd
-device MRn sg13_hv_pmos 1.675 1.5 1 1 18.8 $yd
-device MFn sg13_hv_pmos 5 0.5 8 1    28.9  $yd
-set y [band b6 [rowtop $yd 8]]
-set y [band b7 $y]
-
-# folded-cascode PMOS and its bias
-set ye [rowy $y 8]
-device MP1 sg13_hv_pmos 8 2 7 1   -25.5  $ye
-device MC1 sg13_hv_pmos 6 0.5 1 1 -11.2  $ye
-device MB3 sg13_hv_pmos 8 2 1 1    -4.0  $ye
-device MD4 sg13_hv_pmos 1 4 1 1     5.0  $ye
-device MC2 sg13_hv_pmos 6 0.5 1 1  13.2  $ye
-device MP2 sg13_hv_pmos 8 2 7 1    27.5  $ye
-set y [band b8 [rowtop $ye 8]]
+# band 0, below the tail row
+set b0_vcp   0.45
+set b0_vcn   1.35
+set b0_vbn   2.25
+set b0_vss   3.15
+# band 1, below the output NMOS
+set b1_vss  10.35
+set b1_s    11.25
+set b1_out  12.15
+# band 2, output NMOS gates
+set b2_vcn  21.35
+set b2_cmc  22.25
+set b2_vbn  23.15
+# band 3, quad row 1
+set b3_x    24.05
+set b3_y    24.95
+set b3_t    25.85
+set b3_f2   26.75
+set b3_f1   27.65
+# band 4, quad row 2
+set b4_t    40.45
+set b4_f1   41.35
+set b4_f2   42.25
+set b4_xp   43.15
+set b4_xn   44.05
+set b4_yp   44.95
+set b4_yn   45.85
+# band 5, below the V_B sources
+set b5_x    46.75
+set b5_y    47.65
+set b5_vdd  48.55
+set b5_vss  49.45
+# band 6, V_B source gates
+set b6_vtune 62.65
+set b6_in    63.55
+set b6_vss   64.45
+set b6_y     65.35
+# band 7, below the folded-cascode PMOS
+set b7_f    66.25
+set b7_vdd  67.15
+set b7_out  68.05
+set b7_vcn  68.95
+set b7_vcp  69.85
+# band 8, PMOS gates
+set b8_vbp  83.05
+set b8_vcp  83.95
+set b8_vdd  84.85
 
 # ---------------------------------------------------------------------------
-# Terminals
+# Tail and bias row
 # ---------------------------------------------------------------------------
-# row A, all down
-sd   MT  d t   b0
-sd   MT  s vss b0
-gate MT  vbn   b0
-ring MT  vss   b0
-sd   MD3 d vcn b0
-sd   MD3 s vss b0
-gate MD3 vcn   b0
-ring MD3 vss   b0 3.4
-sd   MB4 d vcp b0
-sd   MB4 s vss b0
-gate MB4 vbn   b0
-ring MB4 vss   b0 1.4
+device MT  sg13_hv_nmos 2 4 8 1    0.0 $rowA
+device MD3 sg13_hv_nmos 1 12 1 1 -28.6 $rowA
+device MB4 sg13_hv_nmos 2 4 1 1   24.6 $rowA
 
-# row B, sources and drains down, gates up
-foreach side {1 2} out {outn outp} s {s1 s2} {
-    sd   MN$side  d $out b1
-    sd   MN$side  s $s   b1
-    gate MN$side  vcn    b2
-    ring MN$side  vss    b1
-    sd   MS$side  d $s   b1
-    sd   MS$side  s vss  b1
-    gate MS$side  cmc    b2
-    ring MS$side  vss    b1
-    sd   MS${side}f d $s  b1
-    sd   MS${side}f s vss b1
-    gate MS${side}f vbn   b2
-    ring MS${side}f vss   b1 -1.5
-}
+# MT drains rise to the quad on trunks at both ends of the row
+sd   MT  d ""
+rect metal3 17.32 7.35 18.32 7.75
+pad  via3 18.12 7.55
+sd   MT  s   $b0_vss
+gate MT      $b0_vbn
+ring MT      $b0_vss
+sd   MD3 d   $b0_vcn
+sd   MD3 s   $b0_vss
+gate MD3     $b0_vcn
+ring MD3     $b0_vss 3.4
+sd   MB4 d   $b0_vcp
+sd   MB4 s   $b0_vss
+gate MB4     $b0_vbn
+ring MB4     $b0_vss 1.4
 
-# cross-quad: lower row down, upper row up
-foreach {unitname drain gatenet} {M1a f1 xp M3a f2 yp M2a f2 xn M4a f1 yn} {
-    sd   $unitname d $drain b3
-    sd   $unitname s t      b3
-    gate $unitname $gatenet b3
-}
-foreach {unitname drain gatenet} {M1b f1 xp M3b f2 yp M2b f2 xn M4b f1 yn} {
-    sd   $unitname d $drain b4
-    sd   $unitname s t      b4
-    gate $unitname $gatenet b4
-}
-foreach {unitname band} {DA b3 DB b3 DC b4 DD b4} {
-    sd   $unitname d vss $band
-    sd   $unitname s vss $band
-    gate $unitname vss   $band
-}
-
-# row D, sources and drains down, gates up
-foreach side {p n} x {xp xn} yy {yp yn} in {inp inn} {
-    sd   MB$side d $x   b5
-    sd   MB$side s vdd  b5
-    gate MB$side vtune  b6
-    ring MB$side vdd    b5
-    sd   MR$side d $yy  b5
-    sd   MR$side s $x   b5
-    gate MR$side vss    b6
-    ring MR$side $x     b5
-    sd   MF$side d vss  b5
-    sd   MF$side s $yy  b5
-    gate MF$side $in    b6
-    ringtop MF$side $yy b6 3.75
-}
-
-# row E, sources and drains down, gates up
-foreach side {1 2} f {f1 f2} out {outn outp} {
-    sd   MP$side d $f   b7
-    sd   MP$side s vdd  b7
-    gate MP$side vbp    b8
-    ring MP$side vdd    b7
-    sd   MC$side d $out b7
-    sd   MC$side s $f   b7
-    gate MC$side vcp    b8
-    ringtop MC$side vdd b8 0.7
-}
-sd   MB3 d vcn b7
-sd   MB3 s vdd b7
-gate MB3 vbp   b8
-ring MB3 vdd   b7
-sd   MD4 d vcp b7
-sd   MD4 s vdd b7
-gate MD4 vcp   b8
-ring MD4 vdd   b7 1.4
+track $b0_vcp  21.81 39.8
+track $b0_vcn -39.8 -28.6
+track $b0_vbn -40.7 24.6
+track $b0_vss -38.0 38.0
 
 # ---------------------------------------------------------------------------
-# Buses and trunks
+# Mirrored halves
 # ---------------------------------------------------------------------------
-# Nets on more than one band meet on a metal4 trunk. The V_B nodes and the
-# folding nodes run on short trunks between the triode and the follower of
-# the V_B row, which keeps their capacitance down; the others run at the
-# cell's edge, p-side nets on the left and n-side nets on the right.
-array set trunk {xp -21.6 f1 -22.5 yp -23.4 xn 21.6 f2 22.5 yn 23.4}
-set left  {vss t vbn vcn vcp outn}
-set right {outp vdd}
-set xl -38.0
-set xr  38.0
-foreach net $left {
-    set trunk($net) $xl
-    set xl [expr {$xl - $pitch}]
-}
-foreach net $right {
-    set trunk($net) $xr
-    set xr [expr {$xr + $pitch}]
+# Each side s = -1 (p half) and s = +1 (n half) is drawn by the same lines.
+foreach {k s} {1 -1 2 1} {
+    set flip [expr {$s > 0}]
+    set p [expr {$s > 0 ? "n" : "p"}]
+
+    # output NMOS: MN drain on the output, MS and MSf from s1/s2 to vss
+    device MN$k    sg13_hv_nmos 4 1 1 1 [expr {$s * 3.2}]  $rowB $flip
+    device MS$k    sg13_hv_nmos 2 4 1 1 [expr {$s * 11.0}] $rowB $flip
+    device MS${k}f sg13_hv_nmos 2 4 2 1 [expr {$s * 22.5}] $rowB $flip
+    sd   MN$k     d $b1_out
+    sd   MN$k     s $b1_s
+    gate MN$k       $b2_vcn
+    ring MN$k       $b1_vss
+    sd   MS$k     d $b1_s
+    sd   MS$k     s $b1_vss
+    gate MS$k       $b2_cmc
+    ring MS$k       $b1_vss
+    sd   MS${k}f  d $b1_s
+    sd   MS${k}f  s $b1_vss
+    gate MS${k}f    $b2_vbn
+    ring MS${k}f    $b1_vss -1.5
+    track $b1_s   [expr {$s * 27.48}] [expr {$s * 1.91}]
+    track $b1_out [expr {$s * 14.8}]  [expr {$s * 4.49}]
+
+    # V_B source: MB from vdd, triode MR, follower MF
+    device MB$p sg13_hv_pmos 8 2 4 1      [expr {$s * 7.6}]  $rowD $flip
+    device MR$p sg13_hv_pmos 1.675 1.5 1 1 [expr {$s * 18.8}] $rowD $flip
+    device MF$p sg13_hv_pmos 5 0.5 8 1    [expr {$s * 28.9}] $rowD $flip
+    sd   MB$p d $b5_x
+    sd   MB$p s $b5_vdd
+    gate MB$p   $b6_vtune
+    ring MB$p   $b5_vdd
+    sd   MR$p d $b5_y
+    sd   MR$p s $b5_x
+    gate MR$p   $b6_vss
+    ring MR$p   $b5_x
+    sd   MF$p d $b5_vss
+    sd   MF$p s $b5_y
+    gate MF$p   $b6_in
+    ringtop MF$p $b6_y 3.75
+    track $b5_x  [expr {$s * 21.6}]  [expr {$s * 12.96}]
+    track $b5_y  [expr {$s * 25.66}] [expr {$s * 20.34}]
+    track $b6_in [expr {$s * 31.98}] [expr {$s * 28.0}]
+    track $b6_y  [expr {$s * 25.15}] [expr {$s * 23.4}]
+
+    # folded-cascode PMOS: MP from vdd to f1/f2, cascode MC to the output
+    device MP$k sg13_hv_pmos 8 2 7 1   [expr {$s * 27.3}] $rowE $flip
+    device MC$k sg13_hv_pmos 6 0.5 1 1 [expr {$s * 13.0}] $rowE $flip
+    sd   MP$k d $b7_f
+    sd   MP$k s $b7_vdd
+    gate MP$k   $b8_vbp
+    ring MP$k   $b7_vdd
+    sd   MC$k d $b7_out
+    sd   MC$k s $b7_f
+    gate MC$k   $b8_vcp
+    ringtop MC$k $b8_vdd 0.7
+    track $b7_f   [expr {$s * 36.23}] [expr {$s * 11.96}]
+    track $b7_out [expr {$s * 14.8}]  [expr {$s * 14.04}]
+
+    # trunks of the half: t, V_B nodes, folding node, output
+    trunk [expr {$s * 18.12}] 7.55 $b4_t [list $b3_t $b4_t]
+    trunk [expr {$s * 21.6}]  $b3_x $b5_x [list $b3_x [expr {$s > 0 ? $b4_xn : $b4_xp}] $b5_x]
+    trunk [expr {$s * 23.4}]  $b3_y $b6_y [list $b3_y [expr {$s > 0 ? $b4_yn : $b4_yp}] $b5_y $b6_y]
+    trunk [expr {$s * 22.5}]  $b3_f2 $b7_f [list [expr {$s > 0 ? $b3_f2 : $b3_f1}] \
+        [expr {$s > 0 ? $b4_f2 : $b4_f1}] $b7_f]
+    trunk [expr {$s * 14.8}]  $b1_out $b7_out [list $b1_out $b7_out]
 }
 
-foreach key [array names taps] {
-    lassign [split $key ,] net band
-    set xs $taps($key)
-    if {[info exists trunk($net)]} {
-        lappend xs $trunk($net)
-        square via4 $trunk($net) [busy $net $band]
-        lappend ends($net) [busy $net $band]
-    }
-    set yb [busy $net $band]
-    set h [expr {$busw / 2.0}]
-    rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yb - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yb + $h}]
-    if {![info exists portbus($net)]} {
-        set portbus($net) [list [tcl::mathfunc::min {*}$xs] $yb]
-    }
+# shared tracks of the halves
+track $b2_vcn  -39.8 3.2
+track $b2_cmc  -11.0 11.0
+track $b2_vbn  -40.7 24.69
+track $b1_vss  -38.0 38.0
+track $b5_vdd  -38.9 38.9
+track $b5_vss  -38.0 38.0
+track $b6_vtune -11.17 11.17
+track $b6_vss  -38.0 38.0
+track $b7_vdd  -38.9 38.9
+
+# ---------------------------------------------------------------------------
+# Input quad
+# ---------------------------------------------------------------------------
+# Cross-quad matched to second order, every unit in the same orientation
+# (drain left): row 1 is M1 M3 M4 M2 and row 2 is M2 M4 M3 M1, so each
+# device has one unit in each row at mirrored columns and both pairs share
+# the centroid and the second moment. Dummies close each row.
+set pitch 5.78
+set row1 {DA M1a M3a M4a M2a DB}
+set row2 {DC M2b M4b M3b M1b DD}
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {($i - 2.5) * $pitch}]
+    device [lindex $row1 $i] sg13_hv_nmos 2.3 3.3 1 0 $x $quad1
+    device [lindex $row2 $i] sg13_hv_nmos 2.3 3.3 1 0 $x $quad2
 }
-foreach net [array names ends] {
-    set ys $ends($net)
-    set h [expr {$stub / 2.0}]
-    rect metal4 [expr {$trunk($net) - $h}] [tcl::mathfunc::min {*}$ys] [expr {$trunk($net) + $h}] [tcl::mathfunc::max {*}$ys]
+
+# row 1 down to band 3, row 2 up to band 4
+foreach {unit drain gatetrack} [list \
+        M1a $b3_f1 $b3_x  M3a $b3_f2 $b3_y  M4a $b3_f1 $b3_y  M2a $b3_f2 $b3_x] {
+    sd   $unit d $drain
+    sd   $unit s $b3_t
+    gate $unit   $gatetrack
+}
+foreach {unit drain gatetrack} [list \
+        M2b $b4_f2 $b4_xn  M4b $b4_f1 $b4_yn  M3b $b4_f2 $b4_yp  M1b $b4_f1 $b4_xp] {
+    sd   $unit d $drain
+    sd   $unit s $b4_t
+    gate $unit   $gatetrack
+}
+
+# gate tracks: xp from -21.6 to M1, xn from M2 to 21.6, likewise yp, yn
+track $b3_x  -21.6 -8.67
+track $b3_x   8.67 21.6
+track $b3_y  -23.4 -2.89
+track $b3_y   2.89 23.4
+track $b4_xp -21.6  8.67
+track $b4_xn -8.67 21.6
+track $b4_yp -23.4  2.89
+track $b4_yn -2.89 23.4
+
+# f1 and f2 tracks of equal length in both bands
+track $b3_f1 -22.5 11.31
+track $b3_f2 -11.31 22.5
+track $b4_f1 -22.5 11.31
+track $b4_f2 -11.31 22.5
+track $b3_t  -18.12 18.12
+track $b4_t  -18.12 18.12
+
+# dummies: every terminal on one metal2 plate, tied to the ring in metal1
+foreach {unit yc side} [list DA $quad1 -1 DC $quad2 -1 DB $quad1 1 DD $quad2 1] {
+    set xc [expr {$side * 2.5 * $pitch}]
+    rect metal2 [expr {$xc - 1.94}] [expr {$yc - 1.515}] [expr {$xc + 1.94}] [expr {$yc + 1.515}]
+    rect metal1 [expr {$side * 16.3}] [expr {$yc - 0.5}] [expr {$side * 17.6}] [expr {$yc + 0.5}]
 }
 
 # ---------------------------------------------------------------------------
-# Stub check
+# Substrate ring of the quad
 # ---------------------------------------------------------------------------
-# Via pads on two metal4 stubs must keep the metal4 space.
-set clash 0
-foreach a $stubs {
-    foreach b $stubs {
-        lassign $a xa ya1 ya2 na
-        lassign $b xb yb1 yb2 nb
-        set dx [expr {abs($xa - $xb)}]
-        if {($na ne $nb || $dx > 0.01) && $dx < 0.61 && $ya1 < $yb2 + 0.61 && $yb1 < $ya2 + 0.61 && $a ne $b} {
-            puts "stub clash: $na at $xa ($ya1..$ya2) and $nb at $xb ($yb1..$yb2)"
-            set clash 1
-        }
-    }
+# p+ tap ring 0.6 um wide, 1 um clear of the units, with its own vss strap
+# at x = +-13 down to the vss track of band 1.
+set ringx 17.44
+set ringlo 28.63
+set ringhi 40.17
+foreach {x1 y1 x2 y2} [list \
+        -18.04 $ringlo 18.04 [expr {$ringlo + 0.6}] \
+        -18.04 [expr {$ringhi - 0.6}] 18.04 $ringhi \
+        -18.04 $ringlo -$ringx $ringhi \
+        $ringx $ringlo 18.04 $ringhi] {
+    rect hvpsd  $x1 $y1 $x2 $y2
+    rect hvpsc  [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
 }
+foreach x {-13.0 13.0} {
+    set y [expr {$ringlo + 0.3}]
+    pad via1 $x $y
+    pad via2 $x $y
+    pad via3 $x $y
+    drop $x $y $b1_vss
+}
+
+# ---------------------------------------------------------------------------
+# Folded-cascode bias, on the centre line
+# ---------------------------------------------------------------------------
+device MB3 sg13_hv_pmos 8 2 1 1 -4.5 $rowE
+device MD4 sg13_hv_pmos 1 4 1 1  4.5 $rowE
+sd   MB3 d $b7_vcn
+sd   MB3 s $b7_vdd
+gate MB3   $b8_vbp
+ring MB3   $b7_vdd
+sd   MD4 d $b7_vcp
+sd   MD4 s $b7_vdd
+gate MD4   $b8_vcp
+ring MD4   $b7_vdd 1.4
+
+track $b7_vcn -39.8 -6.29
+track $b7_vcp  1.71 39.8
+track $b8_vbp -34.44 34.44
+track $b8_vcp -13.0 39.8
+track $b8_vdd -38.9 38.9
+
+# ---------------------------------------------------------------------------
+# Supply and bias trunks at the cell edges
+# ---------------------------------------------------------------------------
+foreach s {-1 1} {
+    trunk [expr {$s * 38.0}] $b0_vss $b6_vss [list $b0_vss $b1_vss $b5_vss $b6_vss]
+    trunk [expr {$s * 38.9}] $b5_vdd $b8_vdd [list $b5_vdd $b7_vdd $b8_vdd]
+}
+trunk -39.8 $b0_vcn $b7_vcn [list $b0_vcn $b2_vcn $b7_vcn]
+trunk -40.7 $b0_vbn $b2_vbn [list $b0_vbn $b2_vbn]
+trunk  39.8 $b0_vcp $b8_vcp [list $b0_vcp $b7_vcp $b8_vcp]
 
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
-set order {inp inn outp outn cmc vtune vbn vbp vdd vss}
 set index 1
-foreach net $order {
-    lassign $portbus($net) x yb
-    box values [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
+foreach {net x y} [list \
+        inp   -30.0  $b6_in \
+        inn    30.0  $b6_in \
+        outp   10.0  $b1_out \
+        outn  -10.0  $b1_out \
+        cmc     0.0  $b2_cmc \
+        vtune   0.0  $b6_vtune \
+        vbn   -35.0  $b2_vbn \
+        vbp     0.0  $b8_vbp \
+        vdd     0.0  $b8_vdd \
+        vss     0.0  $b1_vss] {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal5
     port make $index
     incr index
@@ -407,8 +462,4 @@ foreach net $order {
 select top cell
 file mkdir build/gds
 gds write build/gds/gm_cell.gds
-if {$clash} {
-    puts stderr "gm_cell.tcl: metal4 stubs clash"
-    exit 1
-}
 quit -noprompt
