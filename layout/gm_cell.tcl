@@ -246,9 +246,12 @@ track $b0_vss -38.0 38.0
 # Mirrored halves
 # ---------------------------------------------------------------------------
 # Each side s = -1 (p half) and s = +1 (n half) is drawn by the same lines.
-foreach {k s} {1 -1 2 1} {
+foreach {k half s} {1 p -1 2 n 1} {
     set flip [expr {$s > 0}]
-    set p [expr {$s > 0 ? "n" : "p"}]
+    set b4_x [set b4_x$half]
+    set b4_y [set b4_y$half]
+    set b3_f [set b3_f$k]
+    set b4_f [set b4_f$k]
 
     # output NMOS: MN drain on the output, MS and MSf from s1/s2 to vss
     device MN$k    sg13_hv_nmos 4 1 1 1 [expr {$s * 3.2}]  $rowB $flip
@@ -270,21 +273,21 @@ foreach {k s} {1 -1 2 1} {
     track $b1_out [expr {$s * 14.8}]  [expr {$s * 4.49}]
 
     # V_B source: MB from vdd, triode MR, follower MF
-    device MB$p sg13_hv_pmos 8 2 4 1      [expr {$s * 7.6}]  $rowD $flip
-    device MR$p sg13_hv_pmos 1.675 1.5 1 1 [expr {$s * 18.8}] $rowD $flip
-    device MF$p sg13_hv_pmos 5 0.5 8 1    [expr {$s * 28.9}] $rowD $flip
-    sd   MB$p d $b5_x
-    sd   MB$p s $b5_vdd
-    gate MB$p   $b6_vtune
-    ring MB$p   $b5_vdd
-    sd   MR$p d $b5_y
-    sd   MR$p s $b5_x
-    gate MR$p   $b6_vss
-    ring MR$p   $b5_x
-    sd   MF$p d $b5_vss
-    sd   MF$p s $b5_y
-    gate MF$p   $b6_in
-    ringtop MF$p $b6_y 3.75
+    device MB$half sg13_hv_pmos 8 2 4 1      [expr {$s * 7.6}]  $rowD $flip
+    device MR$half sg13_hv_pmos 1.675 1.5 1 1 [expr {$s * 18.8}] $rowD $flip
+    device MF$half sg13_hv_pmos 5 0.5 8 1    [expr {$s * 28.9}] $rowD $flip
+    sd   MB$half d $b5_x
+    sd   MB$half s $b5_vdd
+    gate MB$half   $b6_vtune
+    ring MB$half   $b5_vdd
+    sd   MR$half d $b5_y
+    sd   MR$half s $b5_x
+    gate MR$half   $b6_vss
+    ring MR$half   $b5_x
+    sd   MF$half d $b5_vss
+    sd   MF$half s $b5_y
+    gate MF$half   $b6_in
+    ringtop MF$half $b6_y 3.75
     track $b5_x  [expr {$s * 21.6}]  [expr {$s * 12.96}]
     track $b5_y  [expr {$s * 25.66}] [expr {$s * 20.34}]
     track $b6_in [expr {$s * 31.98}] [expr {$s * 28.0}]
@@ -306,10 +309,9 @@ foreach {k s} {1 -1 2 1} {
 
     # trunks of the half: t, V_B nodes, folding node, output
     trunk [expr {$s * 18.12}] 7.55 $b4_t [list $b3_t $b4_t]
-    trunk [expr {$s * 21.6}]  $b3_x $b5_x [list $b3_x [expr {$s > 0 ? $b4_xn : $b4_xp}] $b5_x]
-    trunk [expr {$s * 23.4}]  $b3_y $b6_y [list $b3_y [expr {$s > 0 ? $b4_yn : $b4_yp}] $b5_y $b6_y]
-    trunk [expr {$s * 22.5}]  $b3_f2 $b7_f [list [expr {$s > 0 ? $b3_f2 : $b3_f1}] \
-        [expr {$s > 0 ? $b4_f2 : $b4_f1}] $b7_f]
+    trunk [expr {$s * 21.6}]  $b3_x $b5_x [list $b3_x $b4_x $b5_x]
+    trunk [expr {$s * 23.4}]  $b3_y $b6_y [list $b3_y $b4_y $b5_y $b6_y]
+    trunk [expr {$s * 22.5}]  $b3_f2 $b7_f [list $b3_f $b4_f $b7_f]
     trunk [expr {$s * 14.8}]  $b1_out $b7_out [list $b1_out $b7_out]
 }
 
