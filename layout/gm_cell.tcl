@@ -1,11 +1,10 @@
 # ---------------------------------------------------------------------------
 # gm_cell.tcl   Layout of the bias-offset transconductor cell
 # ---------------------------------------------------------------------------
-# The p half (xp, yp, f1, outn, s1, inp) lies left of x = 0 and the n half
-# is its mirror image: every n device is the p device flipped sideways at
-# -x, and every n wire is the p wire at -x. Device terminals stay on the
-# generators' metal2. Above them run metal3 bars, metal4 drops and trunks,
-# and metal5 tracks in the bands between the rows.
+# The n half is the mirror image of the p half about x = 0. Each n device
+# is its p device turned sideways, and each n wire is drawn by the same
+# line with x negated. Terminals stay on the generators' metal2, under
+# metal3 bars, metal4 drops and trunks, and metal5 tracks.
 
 units microns
 snap internal
@@ -104,10 +103,10 @@ proc sd {name kind ytrack} {
     }
 }
 
-# Gates: a via2 just above the top gate strip of every finger, a metal3
-# bar over them and the via3 above finger 0. The generator's own gate
-# joint (conn_gates) sits too close to the source and drain strips at
-# short L, so it is not used. Below 1 um of L the bottom gate strips are
+# Each finger gets a via2 just above its top gate strip, under one metal3
+# bar with the via3 above finger 0. The generator's own gate joint
+# (conn_gates) sits too close to the source and drain strips at short L,
+# so it is not used. Below 1 um of L the bottom gate strips are
 # lengthened to the metal2 minimum area.
 proc gate {name ytrack} {
     lassign $::dev($name) w l nf sign cx cy
@@ -131,9 +130,9 @@ proc gate {name ytrack} {
     drop $x [expr {$yg + 0.7}] $ytrack
 }
 
-# Guard ring tap: via1 hanging below the bottom ring, via2 and via3 below
-# it. At short L the bottom gate strips are in the way, so those taps
-# hang above the top ring instead (ringtop).
+# A guard ring is tapped by a via1 hanging below its bottom side, with
+# via2 and via3 below that. At short L the bottom gate strips are in the
+# way, so those taps hang above the top ring instead (ringtop).
 proc ring {name ytrack {shift 0}} {
     lassign $::dev($name) w l nf sign cx cy
     set x  [expr {$cx + $sign * $shift}]
@@ -185,14 +184,15 @@ set b3_y    24.95
 set b3_t    25.85
 set b3_f2   26.75
 set b3_f1   27.65
-# band 4, quad row 2
-set b4_t    40.45
-set b4_f1   41.35
-set b4_f2   42.25
-set b4_xp   43.15
-set b4_xn   44.05
-set b4_yp   44.95
-set b4_yn   45.85
+# band 4, quad row 2. t takes the top track, because that track couples
+# most to vdd in band 5, and t is common to both halves.
+set b4_xp   40.45
+set b4_xn   41.35
+set b4_yp   42.25
+set b4_yn   43.15
+set b4_f1   44.05
+set b4_f2   44.95
+set b4_t    45.85
 # band 5, below the V_B sources
 set b5_x    46.75
 set b5_y    47.65
@@ -253,7 +253,7 @@ foreach {k half s} {1 p -1 2 n 1} {
     set b3_f [set b3_f$k]
     set b4_f [set b4_f$k]
 
-    # output NMOS: MN drain on the output, MS and MSf from s1/s2 to vss
+    # output NMOS
     device MN$k    sg13_hv_nmos 4 1 1 1 [expr {$s * 3.2}]  $rowB $flip
     device MS$k    sg13_hv_nmos 2 4 1 1 [expr {$s * 11.0}] $rowB $flip
     device MS${k}f sg13_hv_nmos 2 4 2 1 [expr {$s * 22.5}] $rowB $flip
@@ -272,7 +272,7 @@ foreach {k half s} {1 p -1 2 n 1} {
     track $b1_s   [expr {$s * 27.48}] [expr {$s * 1.91}]
     track $b1_out [expr {$s * 14.8}]  [expr {$s * 4.49}]
 
-    # V_B source: MB from vdd, triode MR, follower MF
+    # V_B source
     device MB$half sg13_hv_pmos 8 2 4 1      [expr {$s * 7.6}]  $rowD $flip
     device MR$half sg13_hv_pmos 1.675 1.5 1 1 [expr {$s * 18.8}] $rowD $flip
     device MF$half sg13_hv_pmos 5 0.5 8 1    [expr {$s * 28.9}] $rowD $flip
@@ -293,7 +293,7 @@ foreach {k half s} {1 p -1 2 n 1} {
     track $b6_in [expr {$s * 31.98}] [expr {$s * 28.0}]
     track $b6_y  [expr {$s * 25.15}] [expr {$s * 23.4}]
 
-    # folded-cascode PMOS: MP from vdd to f1/f2, cascode MC to the output
+    # folded-cascode PMOS
     device MP$k sg13_hv_pmos 8 2 7 1   [expr {$s * 27.3}] $rowE $flip
     device MC$k sg13_hv_pmos 6 0.5 1 1 [expr {$s * 13.0}] $rowE $flip
     sd   MP$k d $b7_f
@@ -307,7 +307,7 @@ foreach {k half s} {1 p -1 2 n 1} {
     track $b7_f   [expr {$s * 36.23}] [expr {$s * 11.96}]
     track $b7_out [expr {$s * 14.8}]  [expr {$s * 14.04}]
 
-    # trunks of the half: t, V_B nodes, folding node, output
+    # trunks of the half
     trunk [expr {$s * 18.12}] 7.55 $b4_t [list $b3_t $b4_t]
     trunk [expr {$s * 21.6}]  $b3_x $b5_x [list $b3_x $b4_x $b5_x]
     trunk [expr {$s * 23.4}]  $b3_y $b6_y [list $b3_y $b4_y $b5_y $b6_y]
@@ -329,10 +329,10 @@ track $b7_vdd  -38.9 38.9
 # ---------------------------------------------------------------------------
 # Input quad
 # ---------------------------------------------------------------------------
-# Cross-quad matched to second order, every unit in the same orientation
-# (drain left): row 1 is M1 M3 M4 M2 and row 2 is M2 M4 M3 M1, so each
-# device has one unit in each row at mirrored columns and both pairs share
-# the centroid and the second moment. Dummies close each row.
+# Cross-quad, every unit in the same orientation (drain left). Row 1 is
+# M1 M3 M4 M2 and row 2 is M2 M4 M3 M1, so each device has one unit in
+# each row at mirrored columns, and the two devices of a pair share the
+# centroid and the second moments along both axes. Dummies close each row.
 set pitch 5.78
 set row1 {DA M1a M3a M4a M2a DB}
 set row2 {DC M2b M4b M3b M1b DD}
@@ -356,7 +356,7 @@ foreach {unit drain gatetrack} [list \
     gate $unit   $gatetrack
 }
 
-# gate tracks: xp from -21.6 to M1, xn from M2 to 21.6, likewise yp, yn
+# gate tracks from each trunk to its unit
 track $b3_x  -21.6 -8.67
 track $b3_x   8.67 21.6
 track $b3_y  -23.4 -2.89
@@ -374,7 +374,8 @@ track $b4_f2 -11.31 22.5
 track $b3_t  -18.12 18.12
 track $b4_t  -18.12 18.12
 
-# dummies: every terminal on one metal2 plate, tied to the ring in metal1
+# Each dummy has every terminal on one metal2 plate, tied to the ring in
+# metal1, so that it needs no drop of its own.
 foreach {unit yc side} [list DA $quad1 -1 DC $quad2 -1 DB $quad1 1 DD $quad2 1] {
     set xc [expr {$side * 2.5 * $pitch}]
     rect metal2 [expr {$xc - 1.94}] [expr {$yc - 1.515}] [expr {$xc + 1.94}] [expr {$yc + 1.515}]
