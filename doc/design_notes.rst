@@ -835,6 +835,19 @@ build draws the layout. With it the cmfb bench at tt gives a phase
 margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
 sim on a patched copy, cmfb extracted).
 
+5.9 Supply coupling of the top track in the upper quad band
+-----------------------------------------------------------
+Above the quad, each of xp, xn, yp, yn, f1 and f2 has a track of its own
+beside t. In the first mirrored gm_cell (commit e871738) yn lay on the
+band's top track and coupled 1.10 fF to vdd against 0.89 fF for yp. A
+second order, with the gate tracks lower and the folding nodes on top,
+equalised yp and yn but gave f2 10.20 fF to vdd against 9.54 fF for f1.
+The top track is the one nearest band 5 and its vdd track, and it takes
+0.4 to 0.6 fF more to vdd than the others, whichever net it carries. It
+now carries t, which is common to both halves, and the vdd coupling of
+each p and n pair is equal within 0.12 fF (layout/wire_caps.py on the
+extraction of commit 0268637).
+
 6 Model
 =======
 
