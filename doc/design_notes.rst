@@ -663,6 +663,18 @@ first. That sample 1 stays the worst points at bias or refdrv rather than
 at the slave, and so weakens the reading above that the drop on commit
 1ebf414 came from the slave's new draw; neither was checked by a run.
 
+The mirrored gm_cell lists its 25 merged devices in another order than the
+former one. It gives 56.44 dB in tt sample 1 and 53.57 dB in sample 2,
+against 47.56 and 53.20 dB for the former cell (signoff sim of the psrr
+bench at tt, commits bbfb7e3 and 72ba1a6). A scratch copy of the mirrored
+run with its device lines put back in the former order gives 46.68 and
+52.62 dB, and the runs without mismatch give 66.50 dB against 65.55 dB.
+The rise of sample 1 therefore follows the new draws and not the mirrored
+wiring. The device count is unchanged, so if every device takes the same
+number of draws only the gm_cells' own draws moved, and the low rejection
+of sample 1 comes at least in part from gm_cell mismatch rather than from
+bias or refdrv. No change was made for it.
+
 4 Simulation
 ============
 
