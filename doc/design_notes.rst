@@ -681,6 +681,18 @@ first. That sample 1 stays the worst points at bias or refdrv rather than
 at the slave, and so weakens the reading above that the drop on commit
 1ebf414 came from the slave's new draw; neither was checked by a run.
 
+The mirrored gm_cell lists its 25 merged devices in another order than the
+former one. It gives 56.44 dB in tt sample 1 and 53.57 dB in sample 2,
+against 47.56 and 53.20 dB for the former cell (signoff sim of the psrr
+bench at tt, commits bbfb7e3 and 72ba1a6). A scratch copy of the mirrored
+run with its device lines put back in the former order gives 46.68 and
+52.62 dB, and the runs without mismatch give 66.50 dB against 65.55 dB.
+The rise of sample 1 therefore follows the new draws and not the mirrored
+wiring. The device count is unchanged, so if every device takes the same
+number of draws only the gm_cells' own draws moved, and the low rejection
+of sample 1 comes at least in part from gm_cell mismatch rather than from
+bias or refdrv. No change was made for it.
+
 3.23 Power-on deadlock of the missing-edge timer
 ------------------------------------------------
 With pd held low while the supply ramped, the mean capacitor of refdrv's
@@ -892,6 +904,19 @@ figure. The patch now changes the layout script too, and the fault's
 build draws the layout. With it the cmfb bench at tt gives a phase
 margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
 sim on a patched copy, cmfb extracted).
+
+5.9 Supply coupling of the top track in the upper quad band
+-----------------------------------------------------------
+Above the quad, each of xp, xn, yp, yn, f1 and f2 has a track of its own
+beside t. In the first mirrored gm_cell (commit e871738) yn lay on the
+band's top track and coupled 1.10 fF to vdd against 0.89 fF for yp. A
+second order, with the gate tracks lower and the folding nodes on top,
+equalised yp and yn but gave f2 10.20 fF to vdd against 9.54 fF for f1.
+The top track is the one nearest band 5 and its vdd track, and it takes
+0.4 to 0.6 fF more to vdd than the others, whichever net it carries. It
+now carries t, which is common to both halves, and the vdd coupling of
+each p and n pair is equal within 0.12 fF (layout/wire_caps.py on the
+extraction of commit 0268637).
 
 6 Model
 =======
