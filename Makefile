@@ -6,9 +6,9 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-CELLS      := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_slave cap_master
+CELLS      := gm_cell cmfb bias refdrv phase_detect tune_vi clamp cap_array
 NETLISTS   := $(CELLS:%=build/netlists/%.spice)
-CAP_CELLS  := cap_slave cap_master
+CAP_CELLS  := cap_array
 RES_CELLS  := cmfb clamp
 DRAWN      := gm_cell $(RES_CELLS) $(CAP_CELLS)
 GDS        := $(DRAWN:%=build/gds/%.gds)
@@ -58,8 +58,6 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
 	@test -s $@
-
-$(CAP_CELLS:%=build/gds/%.gds): layout/cap_units.tcl
 
 # Magic leaves EXTBlock off its rppd, so it is added to the written GDS.
 $(RES_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/analog_rows.tcl layout/extblock.py

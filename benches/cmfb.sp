@@ -14,8 +14,7 @@ Common-mode loop phase margin of every integrating node
 .lib cornerCAP.lib cap_typ
 .include build/netlists/gm_cell.spice
 .include build/netlists/cmfb.spice
-.include build/netlists/cap_slave.spice
-.include build/netlists/cap_master.spice
+.include build/netlists/cap_array.spice
 
 * ---------------------------------------------------------------------------
 * Supply and bias
@@ -46,7 +45,7 @@ xrl   n3p n3n n3n n3p c3 vtune vbn vbp vdd 0 gm_cell
 xcm1  n1p n1n vcm o1 vdd vbn vbp vdd 0 cmfb
 xcm2  n2p n2n vcm o2 vdd vbn vbp vdd 0 cmfb
 xcm3  n3p n3n vcm o3 vdd vbn vbp vdd 0 cmfb
-xcs   n1p n1n n2p n2n n3p n3n 0 cap_slave
+xcap  n1p n1n n2p n2n n3p n3n ap an bp bn 0 cap_array
 cl3p  n3p 0 200f
 cl3n  n3n 0 200f
 
@@ -59,7 +58,6 @@ xmfb  bp bn an ap c4 vtune vbn vbp vdd 0 gm_cell
 xmlp  ap an bp bn c5 vtune vbn vbp vdd 0 gm_cell
 xcm4  ap an vcm o4 vdd vbn vbp vdd 0 cmfb
 xcm5  bp bn vcm o5 vdd vbn vbp vdd 0 cmfb
-xcm   ap an bp bn 0 cap_master
 
 * ---------------------------------------------------------------------------
 * Loop breaks

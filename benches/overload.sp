@@ -15,8 +15,7 @@ Overload recovery and locked gain after an in-band burst
 .include build/netlists/gm_cell.spice
 .include build/netlists/cmfb.spice
 .include build/netlists/clamp.spice
-.include build/netlists/cap_slave.spice
-.include build/netlists/cap_master.spice
+.include build/netlists/cap_array.spice
 .include build/netlists/bias.spice
 .include build/netlists/refdrv.spice
 .include build/netlists/phase_detect.spice
@@ -80,14 +79,14 @@ cln   outn 0 200f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xslave.n1p) v(xdut.xslave.n1n) v(xdut.xslave.n2p) v(xdut.xslave.n2n)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n)
 run
 set wr_singlescale
 set wr_vecnames
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-let node1 = v(xdut.xslave.n1p) - v(xdut.xslave.n1n)
-let node2 = v(xdut.xslave.n2p) - v(xdut.xslave.n2n)
+let node1 = v(xdut.n1p) - v(xdut.n1n)
+let node2 = v(xdut.n2p) - v(xdut.n2n)
 linearize vin vout node1 node2
 wrdata overload.txt vin vout node1 node2
 echo "burst_start 16e-6" > overload_meta.txt

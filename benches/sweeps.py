@@ -71,9 +71,13 @@ rsp   sp inp 1k
 rsn   sn inn 1k
 
 * Slave, ready high so that every cmfb equaliser is off
-xslave inp inn outp outn vcm vtune vdd vbn vbp vdd 0 slave
+xslave inp inn outp outn n1p n1n n2p n2n vcm vtune vdd vbn vbp vdd 0 slave
 clp   outp 0 200f
 cln   outn 0 200f
+
+* The capacitor array holds the master's nodes too, which stay unconnected
+* when the master is left out.
+xcap  n1p n1n n2p n2n outp outn ap an lpp lpn 0 cap_array
 @MASTER_PART@
 """
 
@@ -83,7 +87,7 @@ vrp   rp 0 dc {vcm} ac 0.5
 vrn   rn 0 dc {vcm} ac -0.5
 rrp   rp refp 1k
 rrn   rn refn 1k
-xmaster refp refn lpp lpn vcm vtune vdd vbn vbp vdd 0 master
+xmaster refp refn lpp lpn ap an vcm vtune vdd vbn vbp vdd 0 master
 """
 
 AC_DRIVE = """\

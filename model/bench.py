@@ -138,7 +138,7 @@ vsp   sp    0     dc {{vcm}} ac 0.5
 vsn   sn    0     dc {{vcm}} ac -0.5
 rsp   sp    inp   1k
 rsn   sn    inn   1k
-xslave inp inn outp outn vcm vtune vdd vbn vbp vdd 0 slave
+xslave inp inn outp outn n1p n1n n2p n2n vcm vtune vdd vbn vbp vdd 0 slave
 clp   outp  0     200f
 cln   outn  0     200f
 
@@ -146,7 +146,8 @@ vrp   rp    0     dc {{vcm}} ac 0.5
 vrn   rn    0     dc {{vcm}} ac -0.5
 rrp   rp    refp  1k
 rrn   rn    refn  1k
-xmaster refp refn lpp lpn vcm vtune vdd vbn vbp vdd 0 master
+xmaster refp refn lpp lpn ap an vcm vtune vdd vbn vbp vdd 0 master
+xcap  n1p n1n n2p n2n outp outn ap an lpp lpn 0 cap_array
 
 .control
 set wr_singlescale

@@ -16,10 +16,13 @@ xbias   pd pd_b ready vcm vbn vbp vdd vss bias
 xref    clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss refdrv
 
 * Tuning loop
-xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd vss master
+xmaster refp refn lpp lpn ap an vcm vtune ready vbn vbp vdd vss master
 xtune   lo lo_b lpp lpn pd_b ready clk_ok stall vc vtune vbn vbp vdd vss tune
 
 * Signal path
-xslave  inp inn outp outn vcm vtune ready vbn vbp vdd vss slave
+xslave  inp inn outp outn n1p n1n n2p n2n vcm vtune ready vbn vbp vdd vss slave
+
+* Integrating capacitors of slave and master
+xcap    n1p n1n n2p n2n outp outn ap an lpp lpn vss cap_array
 
 .ends dintaf

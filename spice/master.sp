@@ -4,7 +4,7 @@
 * The LP output lags the input by 90 degrees when G/C matches the slave's
 * 2.00 MHz cutoff. Node A integrates the input, node B is the LP output.
 
-.subckt master refp refn lpp lpn vcm vtune ready vbn vbp vdd vss
+.subckt master refp refn lpp lpn ap an vcm vtune ready vbn vbp vdd vss
 
 * Node A
 xin   refp refn ap an cma vtune vbn vbp vdd vss gm_cell
@@ -22,8 +22,5 @@ xcmb  lpp lpn vcm cmb ready vbn vbp vdd vss cmfb
 * Matching loads for the slave's clamps. They stay off at the reference swing.
 xclpa ap an vbn vbp vdd vss clamp
 xclpb lpp lpn vbn vbp vdd vss clamp
-
-* Integrating capacitors
-xcap  ap an lpp lpn vss cap_master
 
 .ends master

@@ -4,7 +4,7 @@
 * Node 1 and node 3 are the shunt capacitors of the doubly terminated
 * prototype, node 2 the inductor current. Every cell is the same gm_cell.
 
-.subckt slave inp inn outp outn vcm vtune ready vbn vbp vdd vss
+.subckt slave inp inn outp outn n1p n1n n2p n2n vcm vtune ready vbn vbp vdd vss
 
 * Input, 2G for 0 dB passband gain
 xin1  inp inn n1p n1n cm1 vtune vbn vbp vdd vss gm_cell
@@ -31,8 +31,5 @@ xcm3  outp outn vcm cm3 ready vbn vbp vdd vss cmfb
 xclp1 n1p n1n vbn vbp vdd vss clamp
 xclp2 n2p n2n vbn vbp vdd vss clamp
 xclp3 outp outn vbn vbp vdd vss clamp
-
-* Integrating and bridge capacitors
-xcap  n1p n1n n2p n2n outp outn vss cap_slave
 
 .ends slave
