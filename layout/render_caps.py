@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT    = Path(__file__).resolve().parents[1]
-CELLS   = ("cap_slave", "cap_master")
+CELLS   = ("cap_array",)
 WIDTH   = 900
 CAPTION = (255, 0)
 
