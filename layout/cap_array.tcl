@@ -183,6 +183,7 @@ for {set pair 0} {$pair < $height / 2} {incr pair} {
     erase metal5
 }
 
+# Bridge units and their links to node 3
 set ties {}
 for {set row 0} {$row < $height} {incr row} {
     for {set column 0} {$column < $width} {incr column} {
@@ -194,7 +195,6 @@ for {set row 0} {$row < $height} {incr row} {
         set yb      $y($row)
         set partner $y([expr {$row + $side}])
         set edge    [expr {$partner - $side * $plate_half}]
-
         set near    [expr {$yb + $side * $plate_half}]
 
         draw metal5 $x $yb [expr {2 * $plate_half + 1.2}] [expr {2 * $plate_half + 1.2}] erase
@@ -213,8 +213,8 @@ for {set row 0} {$row < $height} {incr row} {
 # Top plates
 # ---------------------------------------------------------------------------
 # A unit on the lower row of a pair reaches up to its track, one on the upper
-# row down. A dummy ties its top plate to the plane just past its capacitor,
-# on the same side.
+# row down. A dummy ties its top plate to a Metal5 pad just past its
+# capacitor, on the same side.
 set drops {}
 for {set row -1} {$row <= $height} {incr row} {
     set direction [expr {$row % 2 == 0 ? 1 : -1}]
