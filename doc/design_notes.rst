@@ -267,9 +267,9 @@ The whole run on commit 2f8b615, the first with cmfb and the clamp
 extracted, gave gain_2m -2.798 dB (tt), -3.007 dB (ss_cold) and
 -2.482 dB (ff_hot), about 0.2 dB above the earlier runs, and ff_hot came
 within 0.08 dB of the row. Master node B now has 36 units in place of 37
-(note 1.10), and cap_master has columns of eight units, because a column
-of one unit left its top plate off the strap (LVS) with a TopMetal1
-notch (DRC). The macro bench then gives -3.025 dB at tt (its signoff
+(note 1.10), and cap_master then had columns of eight units, because a
+column of one unit left its top plate off the strap (LVS) with a TopMetal1
+notch (DRC). Both arrays are now one cell, cap_array (note 5.9). The macro bench then gives -3.025 dB at tt (its signoff
 deck run by hand), and -3.232 dB at ss_cold and -2.710 dB at ff_hot
 (signoff sim with the halved bias diodes of note 1.13, which leave the
 gain at tt at -3.024 dB).
@@ -663,6 +663,11 @@ first. That sample 1 stays the worst points at bias or refdrv rather than
 at the slave, and so weakens the reading above that the drop on commit
 1ebf414 came from the slave's new draw; neither was checked by a run.
 
+With cap_array (note 5.9) the flattened macro lists the master's cells
+without capacitors, then tune, the slave and the array last. By the same
+reading the master keeps its draws, while tune, the slave and the
+capacitors take new ones. No mismatch run has been made on this order.
+
 4 Simulation
 ============
 
@@ -834,6 +839,49 @@ figure. The patch now changes the layout script too, and the fault's
 build draws the layout. With it the cmfb bench at tt gives a phase
 margin of 39.86 degrees on node 1 against the row's 45 degrees (signoff
 sim on a patched copy, cmfb extracted).
+
+5.9 Wiring capacitance of the first common-centroid array
+---------------------------------------------------------
+The first drawing of cap_array gave each row of units its own channel,
+with a TopMetal2 track for every net of the row running the full width
+over the Metal5 plane, and the p and n tracks of different nodes side by
+side. It extracted 2476 fF of wiring against 413 fF for cap_slave and
+cap_master, with up to 96 fF between ap and bp and 23 fF between ap and
+n3p, and the macro bench at tt gave gain_2m -5.091 dB, atten 35.78 dB and
+vc 1.890 V (signoff sim, --samples 0, against -3.022 dB, 38.61 dB and
+1.611 V before). Rows now work in pairs around one channel, so that a
+node has tracks in two channels only, each channel holds the tracks of
+one node (the master's a and b with a free slot between them), the
+channels carry no Metal5, the
+units are generated with 30 % contact coverage and the tracks lie 10 um
+apart. The array then extracts 1141 fF and the same bench gives -2.777 dB
+and 39.94 dB at tt with vc 1.703 V, and -2.462 dB at ff_hot, 0.062 dB
+inside the row (commit b8b9268). The remaining shift of about 0.25 dB
+comes from the master nodes, which carry about 1.3 % more of their own
+capacitance in wiring than the slave nodes. The counts are unchanged, so
+this is not centred. A scratch copy with master node B at 35 units a side
+gave -3.007 dB at tt and -2.689 dB at ff_hot (Capacitor array layout,
+section 5).
+
+5.10 Master tracks unequal between p and n
+------------------------------------------
+A version that swapped the order of the master's tracks in the upper
+channel, to cancel the coupling across the free slot, gave 19 fF more
+from bn to vss than from bp. The upper channel is now the exact image of
+the lower one, with p and n exchanged, and both sides of every node
+extract the same to within 0.1 fF. The coupling across the 20 um slot is
+under 0.6 fF.
+
+5.11 Array rules met on the way
+-------------------------------
+Three rules failed on trial versions of the array. TV1.d (TopMetal1
+enclosure of TopVia1, 0.42 um) failed at the bridges' links, so the
+TopVia1 on each tab is now 4.47 um from the unit centre and the link
+keeps 1.66 um from the unit's own contact. MIM.e (TopMetal1 space to MIM,
+0.6 um) failed at 476 places with the first track 1.5 um from the
+capacitors, so it is now 2.5 um away. TM2.a (TopMetal2 width, 2.0 um)
+failed where a track ended on a 1.9 um TopVia2 pad, so tracks now end
+1.0 um past the centre of the last stub.
 
 6 Model
 =======
