@@ -31,11 +31,12 @@ transistors on the 3.0 to 3.6 V rail inside the analog blocks, so the logic
 checks, the OpenROAD flow and the logic fault of the specification do not
 apply.
 
-The slave's core is drawn. gm_cell, cmfb, the node clamp and the two
-capacitor arrays (cap_slave and cap_master) are simulated from their
-extracted netlists, in the master as in the slave. bias, refdrv,
-phase_detect and tune_vi are schematics with junction areas and estimated
-wire loads. Every figure below names its view and the run that made it.
+The slave's core is drawn. gm_cell, cmfb, the node clamp and the
+capacitor array (cap_array, which holds the capacitors of the slave and
+of the master) are simulated from their extracted netlists, in the master
+as in the slave. bias, refdrv, phase_detect and tune_vi are schematics
+with junction areas and estimated wire loads. Every figure below names
+its view and the run that made it.
 
 2 Block diagram
 ===============
@@ -235,15 +236,18 @@ Dintaf design notes (section 1.5).
 
 The slave configuration judges the drawn slave by itself, with its tuning
 current set for -3.0 dB at 2.00 MHz. Its row is given in the following
-table from the whole run of .ci/run on a clean clone, commit ead554d, with
-gm_cell, cmfb, clamp and cap_slave extracted (Magic's netlists, a device
-for each finger). The configuration's verdict is SIGNOFF PASS.
+table from signoff run signoff/slave.toml on commit 02df3b0, with
+gm_cell, cmfb, clamp and cap_array extracted (Magic's netlists, a device
+for each finger). The configuration's verdict is SIGNOFF PASS. The whole
+run of .ci/run on commit ead554d, with the earlier separate arrays, gave
+atten 38.49, 38.56 and 38.29 dB and gain_2m_tracked -3.493, -3.687 and
+-3.220 dB.
 
 ===============  ===========  ======  =======  ======  ====  ==========
 Row              Limit        tt      ss_cold  ff_hot  Unit  Status
 ===============  ===========  ======  =======  ======  ====  ==========
-atten            at least 34  38.49   38.56    38.29   dB    met
-gain_2m_tracked  none         -3.493  -3.687   -3.220  dB    diagnostic
+atten            at least 34  39.85   39.81    39.78   dB    met
+gain_2m_tracked  none         -3.238  -3.480   -2.974  dB    diagnostic
 ===============  ===========  ======  =======  ======  ====  ==========
 
 gain_2m_tracked is the slave gain at 2.00 MHz at the tuning current for
@@ -550,25 +554,26 @@ Cell        Instances  Size (um)         Area (um2)  Picture
 gm_cell     12         81.80 by 96.50    7894        doc/gm_cell.png
 cmfb        5          69.02 by 52.50    3624        doc/cmfb.png
 clamp       5          62.52 by 40.02    2502        doc/clamp.png
-cap_slave   1          212.77 by 89.91   19130       doc/cap_slave.png
-cap_master  1          138.27 by 61.63   8522        doc/cap_master.png
+cap_array   1          425.62 by 346.27  147379      doc/cap_array.png
 ==========  =========  ================  ==========  =================
 
 gm_cell's input quad is a common-centroid cross-quad with dummies, and the
-capacitor arrays are made of one unit cap_cmim, so that the master and
-slave capacitors track over the process. The checks of the slave
-configuration in the whole run of .ci/run on a clean clone, commit
-ead554d, are given in the following table.
+capacitor array is made of one unit cap_cmim in a common-centroid pattern
+with a dummy ring, so that the master and slave capacitors track over the
+process. Its pattern, the places of the second bank and its wiring are
+described in the Dintaf capacitor array layout. The checks of the slave
+configuration in signoff run signoff/slave.toml on commit 02df3b0 are
+given in the following table. gm_cell, cmfb and clamp give the same
+figures as in the whole run of .ci/run on commit ead554d.
 
-==========  ============  =============================  ================
-Cell        DRC           LVS                            Extracted wiring
-==========  ============  =============================  ================
-gm_cell     no violation  25 devices and 10 ports match  470.4 fF
-cmfb        no violation  16 devices and 9 ports match   223.0 fF
-clamp       no violation  10 devices and 6 ports match   165.5 fF
-cap_slave   no violation  322 devices and 7 ports match  285.3 fF
-cap_master  no violation  146 devices and 5 ports match  127.8 fF
-==========  ============  =============================  ================
+==========  ============  ==============================  ================
+Cell        DRC           LVS                             Extracted wiring
+==========  ============  ==============================  ================
+gm_cell     no violation  25 devices and 10 ports match   470.4 fF
+cmfb        no violation  16 devices and 9 ports match    223.0 fF
+clamp       no violation  10 devices and 6 ports match    165.5 fF
+cap_array   no violation  468 devices and 11 ports match  1141.0 fF
+==========  ============  ==============================  ================
 
 DRC runs the kit deck without the antenna and density rules, and the
 extraction takes capacitance only. The planted layout fault (quad_gate, one
@@ -613,3 +618,12 @@ locked vc spreads with the capacitor corner.
 One extracted macro run takes about 7 minutes of one thread with eight
 runs sharing the machine, over the 5 minute aim, and .ci/run took 35.8
 minutes on 8 cores, over the 30 minute aim.
+
+One more item is not in the pending list, because no whole run has judged
+it yet. The figures of sections 5 to 10 come from runs with the two separate
+capacitor arrays. With cap_array the macro bench gives gain_2m -2.777 dB
+at tt and -2.462 dB at ff_hot (signoff sim on commit b8b9268, one run
+each), about 0.25 dB above the earlier runs, because the master nodes
+carry relatively more wiring than the slave nodes (Dintaf capacitor array
+layout, section 5). The gain is not centred again, and the macro
+configuration has not had a whole run on the merged array.

@@ -261,9 +261,8 @@ capacitor arrays) put back from their extracted netlists.
    * - R9
      - The cmfb bench kept its own copy of the node capacitors
      - Minor
-     - The node capacitors are the array leaves cap_slave and
-       cap_master, which slave.sp, master.sp and the cmfb bench all
-       instantiate
+     - The node capacitors are the array leaf cap_array, which the
+       macro, the ladder bench and the cmfb bench all instantiate
      - cmfb_pm row (cmfb bench)
    * - R10
      - At 40/60 duty the master locks at -91.0 degrees, -0.30 dB at tt

@@ -20,10 +20,10 @@ without gain boosting drives each integrating node.
 
 The slave's core is drawn: gm_cell with its V_B sources and a common-centroid
 input quad, cmfb, the node clamp, and the integrating capacitors of the slave
-and the master as arrays of one unit cap_cmim. Both sign-off configurations
-simulate these cells from their extracted netlists, in the master as in the
-slave. The macro configuration takes gm_cell, cmfb and the clamp from
-signoff's extraction (`signoff extract`, which writes nothing for a layout
+and the master as one common-centroid array of one unit cap_cmim
+(cap_array). Both sign-off configurations simulate these cells from their
+extracted netlists, in the master as in the slave. The macro configuration
+takes gm_cell, cmfb and the clamp from signoff's extraction (`signoff extract`, which writes nothing for a layout
 that does not match its schematic) with the fingers of each MOS device
 merged into one by layout/merge_fingers.py (`make merged`), which halves the
 time of a macro transient; every wire capacitor is kept. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
@@ -113,8 +113,7 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 | phase_detect | lo lo_b rfp rfn iout vbn vbp vdd vss                             |                                                       |
 | tune_vi      | iin vc pd_b ready clk_ok stall vtune vbn vbp vdd vss             | clk_ok, stall and vbp added                           |
 | clamp        | np nn vbn vbp vdd vss                                            | new, differential clamp on every integrating node     |
-| cap_slave    | n1p n1n n2p n2n n3p n3n vss                                      | new, slave node and bridge capacitors (drawn)         |
-| cap_master   | ap an bp bn vss                                                  | new, master node capacitors (drawn)                   |
+| cap_array    | n1p n1n n2p n2n n3p n3n ap an bp bn vss                          | new, slave and master node capacitors (drawn)         |
 
 ## 3 Results
 
@@ -168,16 +167,25 @@ at ss_cold, where the row is not applied, 30 merged samples give three
 sigma -3.709 to -2.637 dB; the item stays in the pending list as
 gain_2m_spread (Dintaf design notes, section 1.5). The worst psrr comes from
 mismatch sample 1 at every corner, with the merged netlists as with the
-per-finger ones (section 3.22 of the notes). The slave configuration passes
+per-finger ones (section 3.22 of the notes). The slave configuration passed
 DRC, LVS and extraction of gm_cell (7894 um2), cmfb (3624 um2), clamp
-(2502 um2), cap_slave (19130 um2) and cap_master (8522 um2), its atten row
-is met and its planted layout fault is caught. The macro configuration's
+(2502 um2) and the two capacitor arrays of that commit, its atten row was
+met and its planted layout fault was caught. The macro configuration's
 planted faults are caught in the same run (cmfb_tail by cmfb_pm,
 triode_side by model_offset). .ci/run took 35.8 minutes on 8 cores. Rows
 that are not met stand in signoff/pending with their figures and reasons.
 The review table is in the Dintaf design review, the failures met on the
 way in the Dintaf design notes, and every figure with its conditions in
 the Dintaf datasheet.
+
+Since that run the two arrays are one common-centroid cell, cap_array
+(147379 um2, Dintaf capacitor array layout). On commit 02df3b0 the slave
+configuration ends SIGNOFF PASS (atten 39.78 dB at worst, ff_hot), and on
+the same layout (commit b8b9268) the macro bench gives gain_2m -2.777 dB
+at tt and -2.462 dB at ff_hot with atten 39.94 and 39.60 dB (signoff sim,
+one run each). The array's wiring
+raises the gain by about 0.25 dB, which is not centred, and the macro
+configuration has not had a whole run on it.
 
 ## 4 Use
 
