@@ -26,10 +26,13 @@ xbias   pd pd_b ready vcm vbn vbp vdd_tune vss bias
 xref    clk_ref pd_b ready vcm vbn vbp lo lo_b refp refn clk_ok stall vdd_tune vss refdrv
 
 * Tuning loop
-xmaster refp refn lpp lpn vcm vtune ready vbn vbp vdd_master vss master
+xmaster refp refn lpp lpn ap an vcm vtune ready vbn vbp vdd_master vss master
 xtune   lo lo_b lpp lpn pd_b ready clk_ok stall vc vtune vbn vbp vdd_tune vss tune
 
 * Signal path
-xslave  inp inn outp outn vcm vtune ready vbn vbp vdd_slave vss slave
+xslave  inp inn outp outn n1p n1n n2p n2n vcm vtune ready vbn vbp vdd_slave vss slave
+
+* Integrating capacitors of slave and master
+xcap    n1p n1n n2p n2n outp outn ap an lpp lpn vss cap_array
 
 .ends dintaf
