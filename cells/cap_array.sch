@@ -72,10 +72,10 @@ C {lab_pin.sym} 920 150 0 0 {name=l20 lab=vss}
 T {37 units} 760 150 0 0 0.2 0.2 {}
 
 T {Master node B} 700 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=CBP[35:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=CBP[34:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l21 lab=bp}
 C {lab_pin.sym} 720 350 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 920 320 0 0 {name=CBN[35:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 320 0 0 {name=CBN[34:0] model=cap_cmim w=4.77e-6 l=4.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l23 lab=bn}
 C {lab_pin.sym} 920 350 0 0 {name=l24 lab=vss}
-T {36 units} 760 350 0 0 0.2 0.2 {}
+T {35 units} 760 350 0 0 0.2 0.2 {}

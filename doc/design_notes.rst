@@ -928,9 +928,9 @@ apart. The array then extracts 1141 fF and the same bench gives -2.777 dB
 and 39.94 dB at tt with vc 1.703 V, and -2.462 dB at ff_hot, 0.062 dB
 inside the row (commit b8b9268). The remaining shift of about 0.25 dB
 comes from the master nodes, which carry about 1.3 % more of their own
-capacitance in wiring than the slave nodes. The counts are unchanged, so
-this is not centred. A scratch copy with master node B at 35 units a side
-gave -3.007 dB at tt and -2.689 dB at ff_hot (Capacitor array layout,
+capacitance in wiring than the slave nodes. Master node B now has 35
+units a side, which gives -3.005 dB and 39.59 dB at tt with vc 1.662 V
+(signoff sim of macro at tt, no mismatch; Capacitor array layout,
 section 5).
 
 5.10 Master tracks unequal between p and n

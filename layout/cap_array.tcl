@@ -21,7 +21,7 @@ set pattern {
     {-- 2p 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2n 2p 2p 2n 2n 2p 2p 2p 2n 2n 2n 2n 2n 2n 2p 2n 2p 2p 2p 2p --}
     {-- 2p 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n -- 2n 2p 2p 2n 2n 2p 2p 2p 2n 2n 2n 2n 2n 2n 2p 2n 2p 2p 2p 2p --}
     {-- -- -- -- an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap ap an ap ap ap an an an an -- -- --}
-    {-- -- -- -- bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn -- -- -- --}
+    {-- -- -- -- bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn -- bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn -- -- -- --}
     {-- -- -- -- 3n 3p 3p 3P 3n 3P 3n 3N 3p 3N 3p 3P 3n 3P 3n 3N 3n 3N 3N 3n 3N 3p 3P 3p 3P 3n 3N 3n 3N 3p 3N 3n 3P 3p 3P -- -- -- -- --}
     {-- -- -- -- 3N 3p 3p 3P 3n 3P 3n 3N 3p 3N 3p 3P 3n 3P 3n 3N 3n 3N 3N 3n 3N 3p 3P 3p 3P 3n 3N 3n 3N 3p 3N 3n 3P 3p 3P -- -- -- -- --}
     {1n 1p 1p 1P 1n 1P 1n 1N 1p 1N 1p 1P 1n 1P 1n 1N 1p 1N 1p 1P xn XN XN xn 1P 1n 1N 1p 1N 1n 1P 1n 1P 1n 1N 1n 1N 1p 1N 1p 1P 1p 1P --}
@@ -30,7 +30,7 @@ set pattern {
     {-- 1N 1n 1N 1n 1P 1n 1P 1p 1P 1p 1N 1p 1N 1p 1P 1n 1P 1p 1N xp XP XP xp 1N 1n 1P 1n 1P 1p 1N 1p 1N 1n 1P 1n 1P 1p 1N 1p 1N 1n 1n 1p}
     {-- -- -- -- -- 3N 3n 3N 3p 3P 3n 3P 3p 3P 3p 3N 3n 3N 3n 3P 3p 3P 3P 3p 3P 3p 3N 3p 3N 3n 3P 3n 3P 3p 3N 3p 3N 3n 3n 3P -- -- -- --}
     {-- -- -- -- -- 3N 3n 3N 3p 3P 3n 3P 3p 3P 3p 3N 3n 3N 3n 3P 3p 3P 3P 3p 3P 3p 3N 3p 3N 3n 3P 3n 3P 3p 3N 3p 3N 3n 3n 3p -- -- -- --}
-    {-- -- -- -- bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp -- -- -- --}
+    {-- -- -- -- bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn -- bp bp bn bn bp bp bn bn bp bp bn bn bp bp bn bn bp -- -- -- --}
     {-- -- -- ap ap ap ap an an an ap an an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap an an ap ap -- -- -- --}
     {-- 2n 2n 2n 2n 2p 2n 2p 2p 2p 2p 2p 2p 2n 2n 2n 2p 2p 2n 2n 2p -- 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2n --}
     {-- 2n 2n 2n 2n 2p 2n 2p 2p 2p 2p 2p 2p 2n 2n 2n 2p 2p 2n 2n 2p 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2p 2n 2n 2p 2n --}
