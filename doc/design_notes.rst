@@ -833,6 +833,23 @@ every run would cost about 1.3 times the time and has not been run over
 the corners, crossings and samples, so the options are unchanged and the
 case stays listed.
 
+4.3 Benches stopped on the settled lock
+---------------------------------------
+The macro, thd and psrr benches ran a fixed 40 to 60 us and measured a
+late window, and one extracted macro run took about 7 minutes of one
+thread in make mismatch. Their probes now start at 1 us, and ngspice
+checks every microsecond from 8 us whether the 1 us means of vc 3 us
+apart differ by less than 0.2 mV. The run then goes on for one DFT window
+of whole periods of every tone and of the reference (5 us for macro, 4 us
+for thd and psrr), and stops at 50 us at the latest. The post scripts
+judge the lock over that window and fail a run whose master is not in
+quadrature or whose vc drifts by more than 1 mV across it. The wake
+benches end 3 us after their settling, checked first 7 us after their
+event. At tt the macro bench gives gain_2m -3.0228 dB and atten 38.611 dB
+against -3.023 dB and 38.61 dB from the fixed deck, and ends at about
+24 us in 236 s of one thread against 364 s (signoff sim of macro at tt,
+before the array and the straps).
+
 5 Layout
 ========
 
