@@ -62,8 +62,12 @@ C {sg13g2_pr/cap_cmim.sym} 1960 0 0 0 {name=C38 model=cap_cmim w=3.7e-6 l=3.7e-6
 C {lab_pin.sym} 1960 -30 0 1 {name=l254 lab=clk_n}
 C {lab_pin.sym} 1960 30 0 1 {name=l255 lab=vss}
 T {20 fF, linear load} 1900 50 0 0 0.2 0.2 {}
-T {Without C38 clk_n carried almost only MOS gate charge, and ngspice
-stopped with "timestep too small" as clk_n left a rail.} 1900 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2220 0 0 0 {name=C39 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l256 lab=clk}
+C {lab_pin.sym} 2220 30 0 1 {name=l257 lab=vss}
+T {20 fF, linear load} 2160 50 0 0 0.2 0.2 {}
+T {Without C38 and C39, clk_n and clk carried almost only MOS gate charge,
+and ngspice stopped with "timestep too small" as either left a rail.} 1900 80 0 0 0.15 0.15 {}
 T {Overlap latch} 300 170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 260 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 1 {name=l25 lab=phase_p}
