@@ -596,8 +596,10 @@ because its compression is fitted to the large-signal dc transfer only.
 Section 9 therefore takes its linearity figures from the transistor sweeps.
 
 One run of the 117 of make crossings, make mismatch and make duty stopped
-with "timestep too small" (the macro bench at ff_cold), and no single cause
-was found. The options of the configuration are unchanged.
+with "timestep too small" (the macro bench at ff_cold). The stop came from
+the internal clock nodes of refdrv, which now carry 20 fF capacitors, and
+the same run then reaches its end. The three records are not yet rerun on
+that design.
 
 The lock depends on the clock duty cycle: gain_2m holds at 40 and 60 % at
 the three corners, with 0.06 dB to its limit at ss_cold and 40 %, and

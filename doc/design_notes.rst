@@ -758,6 +758,113 @@ every run would cost about 1.3 times the time and has not been run over
 the corners, crossings and samples, so the options are unchanged and the
 case stays listed.
 
+On commit ca7e03d the macro bench at ff_cold no longer stops (signoff sim
+crossings/crossings.toml macro --corner ff_cold --samples 0 -j 1). It
+ended on the settled lock at 25 us with gain_2m -2.870 dB, atten 38.71 dB
+and the master at -89.42 degrees. Because that run ends before 31.75 us,
+the deck of commit 72ba1a6, which runs to 40 us with the probe from 20 us,
+was run by hand with the same header and netlists. It also ran to the end
+(-2.870 dB, 38.71 dB). The same deck with the bias and refdrv netlists of
+commit 5dc119c stopped at 31.7509 us naming node pd, exactly as recorded,
+so the design changes since then (C21 in bias, the gate of M69 in refdrv)
+had only moved the step sequence away from the event.
+
+A scratch block deck stops far more often and was used to find the cause.
+It holds bias, refdrv and phase_detect with the clock and pd pins driven
+as in the macro bench, 50 fF on refp and refn, and the detector inputs at
+vcm, and runs 60 us at tt with the mismatch models, method gear, reltol
+1e-3 and the default trtol of 7. It stopped in five of eight seeds (1, 2,
+3, 4 and 6), each 0.9 to 1.2 ns into a falling clock edge, as the macro
+did. In seed 1 the last accepted step was 603 ps long and ended where
+clk_n had just left vss (0.30 V). With ngspice's debug output set, the
+attempts that followed returned NaN, which the convergence test reports
+at node pd only because pd is the first unknown it checks. In the ngspice
+source the OSDI devices take their bias from the last Newton solution,
+which a rejected step leaves in place, so once an attempt gives a value
+that is not finite no shorter step recovers and the step falls to its
+minimum.
+
+The block deck was then changed one part at a time, always at trtol 7.
+The following table gives the runs that stopped, over seeds taken from the
+five that stopped before.
+
+====================================  =============  =======
+Change to the block deck              Seeds          Stopped
+====================================  =============  =======
+None                                  1 to 8         5
+Gates of XM13 and XM14 swapped        1, 2, 3, 4, 6  5
+100 fF on latch_q                     1, 2           1
+Clock edges of 5 ns in place of 2 ns  1, 2           2
+Clock pin driven without its 200 ohm  1, 2, 3, 4, 6  2
+KLU solver                            1, 2, 3        3
+1 pF on vbp and on vbn in refdrv      1, 2           2
+clk_n and clk loads raised to 20 fF   1, 2, 3, 4, 6  0
+clk_n load raised to 20 fF            1, 2, 3        0
+====================================  =============  =======
+
+latch_q therefore marks the event without causing it. clk_n, the output of
+the clock NAND, drives the gates of M5, M6, M11, M13, M51 and M56 (5 um2
+of thick-oxide gate) and had only the 2 fF wire estimate as linear load,
+so its charge is almost all MOS gate charge, whose capacitance changes
+several times as those gates cross threshold. The reading is that a long
+step starting as clk_n leaves a rail is linearized on the wrong
+capacitance and its Newton iterates run away. ngspice does not report the
+iterates, so this is not shown directly, but a linear load on clk_n was
+the only change that removed the stops in the seeds run.
+
+A 20 fF MIM capacitor on clk_n alone (C38, 3.7 um square) left one stop in
+tt seeds 1 to 16 and one in ff_cold seeds 1 to 8. In both the last
+accepted point had clk_n halfway through its fall and clk, the inverter
+output after it, just leaving vss. clk drives the gates of M7, M9, M53 and
+M58 (3.4 um2) and had 5 fF of wire estimate, so it is the same kind of
+node. refdrv now carries C38 on clk_n and C39, of the same size, on clk,
+and the options are unchanged.
+
+The following table counts the stops without the two capacitors (commit
+ca7e03d), with C38 alone and with both (commit 673b5ec). The block decks,
+the macro decks at trtol 7 and the 40 us decks are scratch runs with
+signoff's header for the corner, and the macro deck at trtol 7 is the
+macro bench's own deck with trtol left at its default.
+
+=============================================  ==========  =======  =======  ========
+Run                                            Seeds       Without  C38      C38, C39
+=============================================  ==========  =======  =======  ========
+Block deck, trtol 7, tt                        1 to 16     10       1        0
+Block deck, trtol 7, ff_cold                   1 to 8      7        1        0
+Macro deck, trtol 7, tt                        nominal, 1  2        not run  0
+Macro deck, trtol 7, tt                        2, 3        1        not run  not run
+Deck of 72ba1a6, ff_cold, netlists of 5dc119c  nominal     1        0        0
+Deck of 72ba1a6, ff_cold, own netlists         nominal     0        0        0
+=============================================  ==========  =======  =======  ========
+
+The figures of the rows on refdrv's benches are given in the following
+table, at tt from signoff sim signoff/dintaf.toml BENCH --corner tt
+--samples 0 -j 1 on each commit, and at ff_cold from the 40 us deck of
+72ba1a6.
+
+==================  ===========  ==========  ==========
+Figure              Bench        Without     C38, C39
+==================  ===========  ==========  ==========
+gain_2m             macro        -3.020 dB   -3.024 dB
+atten               macro        38.61 dB    38.60 dB
+Lock phase          macro        -89.09 deg  -89.03 deg
+settle_us           wake         3.091 us    3.089 us
+idd                 wake         0.9885 mA   0.9873 mA
+settle_us           power_on     1.806 us    1.803 us
+recover_us          clock_pause  2.440 us    2.432 us
+ipd                 pd           0.02126 uA  0.02117 uA
+gain_2m at ff_cold  40 us deck   -2.870 dB   -2.871 dB
+atten at ff_cold    40 us deck   38.71 dB    38.71 dB
+==================  ===========  ==========  ==========
+
+At tt gain_2m and atten move by less than 0.01 dB, the lock phase by up
+to 0.19 degrees and idd by 1.2 uA. The runs show the stop rate falling
+from more than half of the block decks to none of the 24 run, at the
+kit's default trtol and so with longer steps than the configuration
+takes. They do not show that
+no stop is left, so the configuration keeps trtol 3, and make crossings,
+make mismatch and make duty are still to be rerun on this design.
+
 5 Layout
 ========
 

@@ -210,8 +210,9 @@ capacitor arrays) put back from their extracted netlists.
        3.6 V finished on the per-finger netlists, but a wake run at tt
        stopped at the end of the preset on one output grid and ran on
        others, and with the merged netlists the macro run at ff, -20 C,
-       3.6 V stops 0.9 ns into a falling clock edge (case C9). Open and
-       listed (design notes 3.16, 4.2)
+       3.6 V stopped 0.9 ns into a falling clock edge (case C9), after
+       which C38 and C39 were added on refdrv's clk_n and clk (design
+       notes 3.16, 4.2)
      - crossings, mismatch and duty records: one stop in 117 runs
    * - R4
      - After a 1.0 V peak 500 kHz burst, node 1 of the slave holds near
@@ -408,10 +409,13 @@ given in the following table. Each is described in the Dintaf design notes.
        stopped with "timestep too small" at 31.75 us, 0.9 ns into a
        falling clock edge, where the per-finger netlist had run through
      - Moderate
-     - Open. The same deck runs through with trtol 1 or with KLU; KLU
-       broke the cmfb bench and trtol 1 was not run over every bench, so
-       the options are unchanged (design notes 4.2)
-     - crossings record (make crossings on commit 5dc119c)
+     - 20 fF MIM capacitors (C38, C39) load refdrv's clk_n and clk,
+       whose loads were almost all MOS gate charge. The recorded stop
+       and block decks that stopped in 17 of 24 seeds at trtol 7 now run to the
+       end, with the options unchanged. The crossings, mismatch and duty
+       records are not rerun yet (design notes 4.2)
+     - 40 us macro decks at ff_cold and the block deck of design notes
+       4.2, macro bench at tt
    * - C10
      - One extracted macro run took 12 to 16 minutes of one thread, 73 %
        of it in loading the MOS models, 888 of whose 1258 devices were
