@@ -428,7 +428,137 @@ given in the following table. Each is described in the Dintaf design notes.
        crossings and mismatch records, whose nominal runs agree with the
        per-finger runs within 0.004 dB in gain_2m (seven nominal runs)
 
-6 Figures
+6 Findings of the drawn-core review
+===================================
+
+The drawn core, the benches and the model were read once more against the
+specification. The findings and their handling are given in the following
+table. D3 (the model's linearity) and D6 (the cutoff's margin over the
+corners and mismatch) are open. D3 stands in signoff/pending as
+model_thd, and the mismatch part of D6 as gain_2m_spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make main`` ran the macro bench with its eight mismatch samples
+       and printed nothing for half an hour
+     - Minor
+     - ``make main`` runs the macro bench once at tt with no mismatch and
+       prints its rows. The README gives its time and the meaning of each
+       figure
+     - ``make main`` (MAIN_TIME_REVIEW)
+   * - D2
+     - CI took 32 to 34 minutes and one extracted macro transient about
+       7 minutes of one thread, against 30 and 5 minutes
+     - Moderate
+     - The macro-length benches start their probes at 1 us and stop once
+       the 1 us means of vc 3 us apart differ by less than 0.2 mV (bound
+       50 us), with DFT windows of whole periods (5 us macro, 4 us thd
+       and psrr). The wake benches end 3 us after their settling (design
+       notes 4.3)
+     - CI_TIME_REVIEW
+   * - D4
+     - The merged and per-finger netlists gave sigma 0.150 and 0.250 dB
+       of gain_2m over 16 tt samples, while one cell's spread was the same
+     - Moderate
+     - ``make merge-stats`` compares sigma(G) of 64 cells on both
+       netlists. merge_fingers.py states how the kit's absolute width and
+       length draws differ for a merged device. More per-finger macro
+       samples were not run, and gain_2m_spread stays listed
+     - merge-stats record: ratio 0.959 (95 % interval 0.878 to 1.046)
+       over 8 and 8 tt samples of the redrawn gm_cell
+   * - D5
+     - The macro bench at ff, -20 C, 3.6 V, bcs stopped with "timestep
+       too small" 0.9 ns into a falling clock edge
+     - Moderate
+     - C38 and C39, 20 fF MIM capacitors, load refdrv's clk_n and clk,
+       whose loads were almost all MOS gate charge. Block decks that
+       stopped in 17 of 24 seeds at trtol 7 run to the end, and the
+       options are unchanged (design notes 4.2)
+     - crossings record (make crossings on the mended design), every
+       run of .ci/run
+   * - D7
+     - The input quad was common-centroid to first order only
+     - Moderate
+     - Rows M1 M3 M4 M2 / M2 M4 M3 M1 in one orientation, dummies at the
+       row ends, so each pair shares its centroid and its second moments
+       (gm_cell layout, section 3)
+     - LVS of gm_cell (slave configuration), quad_gate fault
+   * - D8
+     - The quad had no substrate ring; the nearest tap was 14 um away
+     - Moderate
+     - A p+ ring round the quad and its dummies with two vss straps of
+       its own (gm_cell layout, section 4)
+     - DRC and LVS of gm_cell (slave configuration)
+   * - D9
+     - The halves of gm_cell were copied, not mirrored: outp 14.56 fF
+       against outn 18.80 fF, outp to vdd 4.50 fF against 2.73 fF
+     - Moderate
+     - The n half is the mirror of the p half, trunks at mirrored x.
+       outp and outn extract 10.87 and 11.02 fF, 1.48 fF each to vdd
+       (gm_cell layout, section 5). psrr at tt moved with the new draws,
+       not with the wiring (design notes 3.22)
+     - layout/wire_caps.py on the extraction; psrr bench at tt
+   * - D10
+     - The capacitor arrays were solid blocks per node with no common
+       centroid and no dummy ring, the master in a separate cell
+     - Serious
+     - One cell cap_array with the slave's nodes, the bridge and the
+       master's nodes interleaved, p and n together, the bridge in the
+       middle rows, a ring of dummies and places for a second bank
+       (Capacitor array layout). Master node B has 35 units a side to
+       take up the array's wiring (design notes 5.9)
+     - DRC and LVS of cap_array and the ladder bench (slave
+       configuration); gain_2m at every corner (macro bench)
+   * - D11
+     - layout/analog_rows.tcl was a generator library shared by cmfb,
+       the clamp and copies in gm_cell
+     - Minor
+     - Each drawn cell has its own placement and wiring script; the
+       library is gone
+     - ``make layout``, DRC and LVS of every drawn cell
+   * - D12
+     - With pd low on a supply ramp the missing-edge timer deadlocked
+       and the loop never locked
+     - Serious
+     - refdrv holds its mean at vdd until ready (design notes 3.23)
+     - power_on row at every corner; the former refdrv fails the bench
+   * - D13
+     - The bias start-up kick did not fire on a supply ramp at -20 C
+     - Serious
+     - 0.12 pF from the start node to vss (design notes 2.7)
+     - startup_ramp row (5 ns, 10 us and 1 ms ramps) at every corner
+   * - D14
+     - The tuning mirror is referenced to vdd across the macro, 0.09 dB
+       of gain_2m per mV of drop, with no grid resistance in any bench
+     - Moderate
+     - Estimated straps to the tuning, master and slave sections in the
+       top cell; the slave's drop is 0.15 mV above the tuning section's
+       (design notes 3.24)
+     - every macro-level row
+   * - D15
+     - idd held for the nominal part only
+     - Moderate
+     - Not changed. Eight tt samples give 0.945 to 1.032 mA, two of them
+       over the 1.0 mA row, which is stated at the typical corner; listed
+       as idd_mismatch
+     - wake bench at tt with eight samples
+   * - D16
+     - psrr_post.py passed a dead filter, and the macro and clock_pause
+       posts did not check the lock
+     - Serious
+     - A 750 kHz in-band probe whose gain is checked, and the lock check
+       of the macro post in every post of a macro-length bench
+     - tests of the posts with dead and unlocked records
+
+7 Figures
 =========
 
 The figures of this section come from one whole run of .ci/run on a clean
@@ -436,7 +566,7 @@ clone at commit ead554d, with gm_cell, cmfb and the clamp extracted with
 the fingers of each device merged, the capacitor arrays extracted and the
 other blocks schematic, method gear, reltol 1e-3 and trtol 3.
 
-6.1 Split of the cutoff error
+7.1 Split of the cutoff error
 -----------------------------
 The macro bench prints the master's lock phase (the LP output against
 the reference at 2.00 MHz, -90 degrees at exact lock) and the final
@@ -478,7 +608,7 @@ Dintaf architecture (section 5) allots to corner errors. The master
 capacitors are centred at tt on the extracted cells (design notes 1.11
 and 1.14).
 
-6.2 Regressions of this release
+7.2 Regressions of this release
 -------------------------------
 idd (1.022 mA) and ipd (4.99 uA) of the earlier whole runs are met (0.988 mA
 at tt, 0.034 uA at ff_hot). The psrr_stretch row, met at 52.69 dB or more
@@ -494,7 +624,7 @@ with the per-finger netlists (three sigma -3.88 to -2.20 dB), is met here
 ss_cold 30 merged samples pass the -3.6 dB limit at three sigma (design
 notes 1.5, pending gain_2m_spread).
 
-6.3 CI time
+7.3 CI time
 -----------
 .ci/run on a clean clone took 35.8 minutes on 8 cores (32.0 minutes on
 commit f33fbaa, both configurations SIGNOFF PASS), with the slave
