@@ -957,6 +957,23 @@ against -3.023 dB and 38.61 dB from the fixed deck, and ends at about
 24 us in 236 s of one thread against 364 s (signoff sim of macro at tt,
 before the array and the straps).
 
+4.4 Whole runs before the redrawn core
+--------------------------------------
+The whole run of .ci/run on a clean clone at commit ead554d, with the
+separate capacitor arrays and the former gm_cell, cmfb and clamp, ended
+SIGNOFF FAIL in the macro configuration for one reason only:
+gain_2m_mismatch, then listed as pending, was met, and signoff asks for a
+pending row under which nothing fails to be removed. The whole run on
+commit f33fbaa gave the same figures with both configurations at SIGNOFF
+PASS in 32.0 minutes (35.8 minutes at ead554d, on 8 cores). Its tt
+mismatch samples locked within -88.88 to -89.38 degrees while their gain
+spread from -3.250 to -2.778 dB, so the spread is master-to-slave tracking
+error (note 1.5). The worst psrr came from mismatch sample 1 at every
+corner (note 3.22). The slave configuration passed DRC, LVS and extraction
+of gm_cell (7894 um2), cmfb (3624 um2), the clamp (2502 um2) and the two
+arrays, and the planted faults were caught (quad_gate by LVS, cmfb_tail by
+cmfb_pm, triode_side by model_offset).
+
 5 Layout
 ========
 
