@@ -18,29 +18,7 @@ follower with a triode MOS below it that carries the mirrored tuning current,
 offset the gates, so that in square law I_out = 2 K V_B V_id. A folded cascode
 without gain boosting drives each integrating node.
 
-The slave's core is drawn: gm_cell with its V_B sources and a common-centroid
-input quad, cmfb, the node clamp, and the integrating capacitors of the slave
-and the master as one common-centroid array of one unit cap_cmim
-(cap_array). Both sign-off configurations simulate these cells from their
-extracted netlists, in the master as in the slave. The macro configuration
-takes gm_cell, cmfb and the clamp from signoff's extraction (`signoff extract`, which writes nothing for a layout
-that does not match its schematic) with the fingers of each MOS device
-merged into one by layout/merge_fingers.py (`make merged`), which halves the
-time of a macro transient; every wire capacitor is kept. The other blocks (bias, refdrv, phase_detect, tune_vi) are schematics
-with junction areas and estimated wire loads.
-
-A Verilog-A model of gm_cell (model/gm_cell.va, compiled by OpenVAF) has the
-cell's ports. Its output current is 2 K V_B V_id at low frequency, with V_B
-set by the mirrored tuning current, and its offset gates lag the input
-through the V_B source, which gives the cell's excess phase. It also has a
-folded-cascode pole, tanh compression, output conductance and input and
-output capacitance, and its output common mode is held by the real cmfb. At
-each corner the model bench sweeps one extracted gm_cell, fits the model
-(model/fit.py), locks the slave and master on both views by a search for
-master quadrature at 2.00 MHz and prints the model's gain error. The long
-sweeps run on the model, with transistor check points.
-
-The datasheet of the macro is doc/datasheet.rst.
+The Dintaf datasheet, in doc/, gives every figure with its conditions.
 
 ## 1 Block diagram
 
@@ -70,7 +48,11 @@ The blocks of the macro and their main signals are shown below.
               +----------+
 ```
 
-## 2 Ports
+## 2 Results
+
+@@RESULTS@@
+
+## 3 Ports
 
 The top cell dintaf has the following pins.
 
@@ -115,83 +97,11 @@ ports that differ from the Dintaf architecture (section 3, Blocks and ports).
 | gm_cell      | inp inn outp outn cmc vtune vbn vbp vdd vss                      |                                                       |
 | cmfb         | outp outn vcm cmc ready vbn vbp vdd vss                          | ready and vbp added (node equaliser, PMOS followers)  |
 | bias         | pd pd_b ready vcm vbn vbp vdd vss                                | one vbn and one vbp line in place of ibias[]          |
-| refdrv       | clk_ref pd_b vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss  | vcm, vbp, clk_ok and stall added                      |
+| refdrv       | clk_ref pd_b ready vcm vbn vbp lo lo_b refp refn clk_ok stall vdd vss | ready, vcm, vbp, clk_ok and stall added          |
 | phase_detect | lo lo_b rfp rfn iout vbn vbp vdd vss                             |                                                       |
 | tune_vi      | iin vc pd_b ready clk_ok stall vtune vbn vbp vdd vss             | clk_ok, stall and vbp added                           |
 | clamp        | np nn vbn vbp vdd vss                                            | new, differential clamp on every integrating node     |
 | cap_array    | n1p n1n n2p n2n n3p n3n ap an bp bn vss                          | new, slave and master node capacitors (drawn)         |
-
-## 3 Results
-
-The results of the last whole run of .ci/run on a clean clone (commit
-ead554d) are given in the following table. gm_cell, cmfb, the clamp and the
-capacitor arrays are simulated from their extracted netlists, the first
-three with the fingers of each device merged (section 1), and every other
-block from its schematic (ngspice, method gear, reltol 1e-3, trtol 3). The
-mismatch rows take fixed-seed samples at the corners named, and psrr gives
-the worst of eight samples at each corner. model_gain and model_offset come
-from the model bench, which compares the Verilog-A model with the same
-extracted transistors.
-
-| Row              | Limit             | tt      | ss_cold | ff_hot  | Unit | Bench      | Status            |
-|------------------|-------------------|---------|---------|---------|------|------------|-------------------|
-| function_tt      | -3.6 to -2.4      | -3.022  |         |         | dB   | macro      | met               |
-| gain_2m          | -3.6 to -2.4      | -3.022  | -3.232  | -2.708  | dB   | macro      | met               |
-| atten            | at least 34       | 38.61   | 38.78   | 38.19   | dB   | macro      | met               |
-| thd              | at most -38       | -51.4   | -46.8   | -59.4   | dBc  | thd        | met               |
-| thd_level        | at least 200      | 214.5   | 215.2   | 213.2   | mVpp | thd        | met               |
-| psrr (worst of 8)| at least 40       | 47.56   | 48.67   | 47.71   | dB   | psrr       | met               |
-| wake             | at most 40        | 5.57    | 12.43   | 5.77    | us   | wake       | met               |
-| idd              | at most 1.0       | 0.988   |         |         | mA   | wake       | met               |
-| ipd              | at most 2         |         |         | 0.034   | uA   | pd         | met               |
-| cmfb_pm          | at least 45       | 54.54   | 57.33   | 51.32   | deg  | cmfb       | met               |
-| startup          | at most 5         | 0.448   | 0.472   | 0.425   | us   | startup    | met               |
-| model_gain       | -0.5 to 0.5       | -0.029  | -0.022  | -0.038  | dB   | model      | met               |
-| model_offset     | at most 2         | 6.2e-6  | 4.9e-5  | 5.8e-6  | %    | model      | met               |
-| wake_pulse       | at most 40        |         | 12.43   |         | us   | wake_pulse | met               |
-| wake_late_clock  | at most 40        |         | 11.05   |         | us   | wake_late  | met               |
-| clock_pause      | at most 5         | 2.44    | 0       | 2.75    | us   | clock_pause| met               |
-| overload_recover | at most 2         | 1.06    | 1.05    | 1.16    | us   | overload   | met               |
-| overload_gain    | -3.6 to -2.4      | -3.022  | -3.232  | -2.709  | dB   | overload   | met               |
-| gain_2m_mismatch | -3.6 to -2.4      | -3.482 to -2.438 |  |       | dB   | macro      | met (3 sigma of 8 samples) |
-| thd_stretch      | at most -46       | -51.4   | -46.8   | -59.4   | dBc  | thd        | met (stretch)     |
-| psrr_stretch     | at least 50       | 47.56   | 48.67   | 47.71   | dB   | psrr       | missed (stretch)  |
-| gm_tracking      | at most 0.79      | 1.31    |         |         | %    | gm_mismatch| missed (stretch)  |
-| slave atten      | at least 34       | 38.49   | 38.56   | 38.29   | dB   | ladder     | met               |
-
-The macro configuration ended SIGNOFF FAIL in that run for one reason only:
-gain_2m_mismatch, listed as pending, was met, and signoff asks for a pending
-row under which nothing fails to be removed, which the next commit did. The
-whole run on commit f33fbaa gives the same figures, with both
-configurations at SIGNOFF PASS, in 32.0 minutes. The
-tt mismatch samples lock within -88.88 to -89.38 degrees while their gain
-spreads from -3.250 to -2.778 dB, so the spread is master-to-slave tracking
-error. With Magic's per-finger netlists the same row is missed (three
-sigma -3.758 to -2.259 dB over 16 tt samples, against sigma 0.150 dB for
-the same seeds merged, while one cell's spread is the same in both), and
-at ss_cold, where the row is not applied, 30 merged samples give three
-sigma -3.709 to -2.637 dB; the item stays in the pending list as
-gain_2m_spread (Dintaf design notes, section 1.5). The worst psrr comes from
-mismatch sample 1 at every corner, with the merged netlists as with the
-per-finger ones (section 3.22 of the notes). The slave configuration passed
-DRC, LVS and extraction of gm_cell (7894 um2), cmfb (3624 um2), clamp
-(2502 um2) and the two capacitor arrays of that commit, its atten row was
-met and its planted layout fault was caught. The macro configuration's
-planted faults are caught in the same run (cmfb_tail by cmfb_pm,
-triode_side by model_offset). .ci/run took 35.8 minutes on 8 cores. Rows
-that are not met stand in signoff/pending with their figures and reasons.
-The review table is in the Dintaf design review, the failures met on the
-way in the Dintaf design notes, and every figure with its conditions in
-the Dintaf datasheet.
-
-Since that run the two arrays are one common-centroid cell, cap_array
-(147379 um2, Dintaf capacitor array layout). On commit 02df3b0 the slave
-configuration ends SIGNOFF PASS (atten 39.78 dB at worst, ff_hot), and on
-the same layout (commit b8b9268) the macro bench gives gain_2m -2.777 dB
-at tt and -2.462 dB at ff_hot with atten 39.94 and 39.60 dB (signoff sim,
-one run each). The array's wiring
-raises the gain by about 0.25 dB, which is not centred, and the macro
-configuration has not had a whole run on it.
 
 ## 4 Use
 
@@ -234,6 +144,32 @@ because bias, refdrv, phase_detect and tune_vi enter it as schematics. The
 drawn cells inside the same run are the extracted netlists of the table.
 `-D netlists=extracted` runs Magic's per-finger netlists of gm_cell, cmfb
 and the clamp instead of the merged ones.
+
+### Drawn cells and model
+
+The slave's core is drawn: gm_cell with its V_B sources and a common-
+centroid input quad, cmfb, the node clamp, and the integrating capacitors of
+the slave and the master as one common-centroid array of one unit cap_cmim
+(cap_array). Both sign-off configurations simulate these cells from their
+extracted netlists, in the master as in the slave. The macro configuration
+takes gm_cell, cmfb and the clamp from signoff's extraction (`signoff
+extract`, which writes nothing for a layout that does not match its
+schematic) with the fingers of each MOS device merged into one by
+layout/merge_fingers.py (`make merged`), which halves the time of a macro
+transient; every wire capacitor is kept. The other blocks (bias, refdrv,
+phase_detect, tune_vi) are schematics with junction areas and estimated wire
+loads.
+
+A Verilog-A model of gm_cell (model/gm_cell.va, compiled by OpenVAF) has the
+cell's ports. Its output current is 2 K V_B V_id at low frequency, with V_B
+set by the mirrored tuning current, and its offset gates lag the input
+through the V_B source, which gives the cell's excess phase. It also has a
+folded-cascode pole, tanh compression, output conductance and input and
+output capacitance, and its output common mode is held by the real cmfb. At
+each corner the model bench sweeps one extracted gm_cell, fits the model
+(model/fit.py), locks the slave and master on both views by a search for
+master quadrature at 2.00 MHz and prints the model's gain error. The long
+sweeps run on the model, with transistor check points.
 
 Other targets are given in the following table.
 
