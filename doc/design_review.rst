@@ -453,7 +453,7 @@ model_thd, and the mismatch part of D6 as gain_2m_spread.
      - ``make main`` runs the macro bench once at tt with no mismatch and
        prints its rows. The README gives its time and the meaning of each
        figure
-     - ``make main`` (MAIN_TIME_REVIEW)
+     - ``make main``: 3 min 48 s of one thread on commit 27faf91
    * - D2
      - CI took 32 to 34 minutes and one extracted macro transient about
        7 minutes of one thread, against 30 and 5 minutes

@@ -109,7 +109,7 @@ Two commands do all the set-up.
 
 | Command      | What it does                                                                 |
 |--------------|-------------------------------------------------------------------------------|
-| `make main`  | builds the netlists and the drawn cells, and runs the locked macro bench once at the typical corner with no mismatch, printing its rows (about MAIN_TIME of one thread) |
+| `make main`  | builds the netlists and the drawn cells, and runs the locked macro bench once at the typical corner with no mismatch, printing its rows (3 min 48 s of one thread on commit 27faf91, with six other runs sharing the 8 cores) |
 | `make check` | builds the netlists and the drawn cells, runs pytest, runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending (this is what .ci/run calls) |
 
 The macro bench prints these figures.
