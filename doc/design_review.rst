@@ -482,8 +482,8 @@ model_thd, and the mismatch part of D6 as gain_2m_spread.
        whose loads were almost all MOS gate charge. Block decks that
        stopped in 17 of 24 seeds at trtol 7 run to the end, and the
        options are unchanged (design notes 4.2)
-     - crossings record (make crossings on the mended design), every
-       run of .ci/run
+     - crossings record (make crossings on commit 4ff4d18: all 49 runs
+       of seven benches at seven crossings finish), every run of .ci/run
    * - D7
      - The input quad was common-centroid to first order only
      - Moderate
