@@ -288,21 +288,21 @@ ladder       atten (slave configuration)                    drawn slave alone, e
 -------------
 
 The crossings that the specification's ranges allow were run once outside
-CI by make crossings on commit 5dc119c (doc/records/crossings.txt), with
-gm_cell, cmfb and the clamp extracted with their fingers merged, the
-capacitor arrays extracted and every other block schematic. Its figures
+CI by make crossings on commit 4ff4d18 (crossings record), with gm_cell,
+cmfb and the clamp extracted with their fingers merged, cap_array
+extracted and every other block schematic. Its figures
 are given in the following table.
 
 ===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
 Crossing     gain_2m    atten  wake   idd    ipd    cmfb_pm  startup  overload  headroom  vcm
 ===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
-ss_hot       -3.103     38.46  10.37  1.051  0.027  58.24    0.475    1.059     0.178     1.535
-ff_hot_low   -2.706     38.14  5.730  1.175  0.031  51.55    0.406    1.157     0.247     1.413
-ff_cold      no figure  -      1.121  0.976  0.018  50.31    0.409    1.050     0.175     1.406
-ss_cold_bcs  -2.897     38.65  3.123  0.996  0.016  52.42    0.381    1.053     0.200     1.522
-ff_hot_wcs   -3.078     38.48  9.401  1.024  0.034  56.37    0.513    1.057     0.198     1.420
-sf           -3.128     38.76  6.178  1.023  0.021  55.16    0.452    1.058     0.199     1.512
-fs           -2.902     38.43  6.828  0.954  0.021  53.87    0.453    1.053     0.188     1.434
+ss_hot       -3.092     39.38  10.30  1.064  0.017  60.56    0.658    1.059     0.178     1.535
+ff_hot_low   -2.682     39.19  5.676  1.186  0.023  54.10    0.534    1.165     0.247     1.413
+ff_cold      -2.846     39.80  6.679  0.988  0.011  53.38    0.536    1.048     0.175     1.406
+ss_cold_bcs  -2.866     39.72  1.731  1.006  0.007  55.63    0.505    1.051     0.200     1.522
+ff_hot_wcs   -3.070     39.39  7.277  1.034  0.027  58.59    0.700    1.057     0.198     1.420
+sf           -3.112     39.76  4.609  1.033  0.012  57.79    0.597    1.057     0.199     1.512
+fs           -2.886     39.40  4.668  0.963  0.011  56.54    0.604    1.053     0.188     1.434
 Unit         dB         dB     us     mA     uA     deg      us       us        V         V
 ===========  =========  =====  =====  =====  =====  =======  =======  ========  ========  =====
 
@@ -320,11 +320,8 @@ sf           sf       3.3 V   27 C   typical
 fs           fs       3.3 V   27 C   typical
 ===========  =======  ======  =====  ==================
 
-The master locks within 1.2 degrees of quadrature at every crossing whose
-macro run finished. The macro run at ff_cold stopped with "timestep too
-small" 0.9 ns into a falling clock edge; the same deck rerun by hand gives
--2.857 dB with trtol 1 and -2.869 dB with the KLU solver (Dintaf design
-notes, section 4.2). idd passes 1 mA at four crossings; its row holds at
+The master locks within 1.2 degrees of quadrature at every crossing, and
+every run finished. idd passes 1 mA at five crossings; its row holds at
 the typical corner only. headroom is the smallest margin over vdsat of the
 conducting signal-path devices of gm_cell.
 

@@ -937,8 +937,11 @@ to 0.19 degrees and idd by 1.2 uA. The runs show the stop rate falling
 from more than half of the block decks to none of the 24 run, at the
 kit's default trtol and so with longer steps than the configuration
 takes. They do not show that
-no stop is left, so the configuration keeps trtol 3, and make crossings,
-make mismatch and make duty are still to be rerun on this design.
+no stop is left, so the configuration keeps trtol 3. make crossings on
+commit 4ff4d18, with the capacitors, the redrawn cells and cap_array,
+ran all 49 runs to the end, the macro bench at ff, -20 C, 3.6 V, bcs
+included (-2.846 dB, 39.80 dB). make mismatch and make duty are not
+rerun on this design.
 
 4.3 Benches stopped on the settled lock
 ---------------------------------------
