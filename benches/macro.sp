@@ -78,8 +78,9 @@ save v(inp) v(inn) v(outp) v(outn) v(xdut.refp) v(xdut.refn) v(xdut.lpp) v(xdut.
 
 * Lock wait
 * vc is averaged over two reference periods, so that its ripple drops out.
-* The lock has settled once two such means 3 us apart differ by less than
-* 0.2 mV. A run that never settles stops at 50 us, and the post script
+* The lock has settled once three such means 1.5 us apart agree within
+* 0.2 mV, so that a loop ringing through its final value is not taken
+* as settled. A run that never settles stops at 50 us, and the post script
 * then finds it unlocked or drifting. The means start at values that fail,
 * because a failed meas keeps its old value, and print nothing.
 let window = 5u
@@ -91,12 +92,20 @@ while settled eq 0
   let t_then = t_now - 4u
   let t_then_end = t_now - 3u
   let t_now_start = t_now - 1u
+  let t_mid = t_now - 2.5u
+  let t_mid_end = t_now - 1.5u
   let vc_then = -1
   let vc_now = 1
+  let vc_mid = 0
   meas tran vc_then avg v(xdut.vc) from=$&t_then to=$&t_then_end > /dev/null
   meas tran vc_now avg v(xdut.vc) from=$&t_now_start to=$&t_now > /dev/null
+  meas tran vc_mid avg v(xdut.vc) from=$&t_mid to=$&t_mid_end > /dev/null
   if abs(vc_now - vc_then) lt 0.2m
-    let settled = 1
+    if abs(vc_mid - vc_then) lt 0.2m
+      if abs(vc_now - vc_mid) lt 0.2m
+        let settled = 1
+      end
+    end
   end
   if t_now gt 50u
     let settled = 2
