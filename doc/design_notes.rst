@@ -960,6 +960,16 @@ against -3.023 dB and 38.61 dB from the fixed deck, and ends at about
 24 us in 236 s of one thread against 364 s (signoff sim of macro at tt,
 before the array and the straps).
 
+The first whole run of .ci/run with the redrawn core (commit 01a5739)
+lost psrr tt sample 1: its post script found vc drifting 1.05 mV across
+the window from 9.0 us. The loop was ringing through its final value, and
+the 1 us means of 5 to 6 us and 8 to 9 us happened to agree within
+0.2 mV while vc fell from 1654.5 to 1652.7 mV over the next 2 us. The
+check now asks three means, 1.5 us apart, to agree within 0.2 mV in
+every pair. The same sample then runs on and gives 69.66 dB, and sample
+2 gives 57.82 dB (signoff sim of psrr at tt, two samples, commit
+8804a4a's decks).
+
 4.4 Whole runs before the redrawn core
 --------------------------------------
 The whole run of .ci/run on a clean clone at commit ead554d, with the
