@@ -459,7 +459,7 @@ model_thd, and the mismatch part of D6 as gain_2m_spread.
        7 minutes of one thread, against 30 and 5 minutes
      - Moderate
      - The macro-length benches start their probes at 1 us and stop once
-       the 1 us means of vc 3 us apart differ by less than 0.2 mV (bound
+       three 1 us means of vc, 1.5 us apart, agree within 0.2 mV (bound
        50 us), with DFT windows of whole periods (5 us macro, 4 us thd
        and psrr). The wake benches end 3 us after their settling (design
        notes 4.3)
