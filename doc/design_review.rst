@@ -463,7 +463,9 @@ model_thd, and the mismatch part of D6 as gain_2m_spread.
        50 us), with DFT windows of whole periods (5 us macro, 4 us thd
        and psrr). The wake benches end 3 us after their settling (design
        notes 4.3)
-     - CI_TIME_REVIEW
+     - .ci/run on a clean clone: 39.6 minutes on commit 5b2748a, over the
+       30 minute aim and listed as run_time; one macro run 3 min 48 s of
+       one thread (make main)
    * - D4
      - The merged and per-finger netlists gave sigma 0.150 and 0.250 dB
        of gain_2m over 16 tt samples, while one cell's spread was the same

@@ -50,7 +50,50 @@ The blocks of the macro and their main signals are shown below.
 
 ## 2 Results
 
-@@RESULTS@@
+The rows of the specification and of the project are given in the following
+table, from the whole run of .ci/run on a clean clone at commit 5b2748a
+(39.6 minutes on 8 cores). gm_cell, cmfb and the clamp are simulated from
+signoff's extraction with the fingers of each device merged, cap_array from
+its extraction, and bias, refdrv, phase_detect and tune_vi from their
+schematics (ngspice, method gear, reltol 1e-3, trtol 3). psrr is the worst
+of eight mismatch samples at each corner, and n/a marks a corner that a row
+does not name. The table is printed from the run's report by
+doc/run_figures.py.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Status |
+|---|---|---|---|---|---|---|
+| function_tt | -3.6 to -2.4 | -3.007 | n/a | n/a | dB | met |
+| gain_2m | -3.6 to -2.4 | -3.007 | -3.22 | -2.686 | dB | met |
+| atten | at least 34 | 39.58 | 39.71 | 39.23 | dB | met |
+| thd | at most -38 | -51.25 | -46.71 | -58.8 | dBc | met |
+| thd_level | at least 200 | 214.1 | 215 | 212.7 | mVpp | met |
+| thd_stretch | at most -46 | -51.25 | -46.71 | -58.8 | dBc | met (stretch) |
+| psrr | at least 40 | 52.63 | 52.66 | 53.65 | dB | met |
+| psrr_stretch | at least 50 | 52.63 | 52.66 | 53.65 | dB | met (stretch) |
+| wake | at most 40 | 3.683 | 11.5 | 8.104 | us | met |
+| idd | at most 1 | 0.9982 | n/a | n/a | mA | met |
+| ipd | at most 2 | n/a | n/a | 0.02722 | uA | met |
+| cmfb_pm | at least 45 | 57.18 | 60.15 | 53.89 | deg | met |
+| startup | at most 5 | 0.6006 | 0.6508 | 0.5449 | us | met |
+| model_gain | -0.5 to 0.5 | -0.02876 | -0.02165 | -0.03922 | dB | met |
+| wake_pulse | at most 40 | n/a | 12.01 | n/a | us | met |
+| wake_late_clock | at most 40 | n/a | 11.73 | n/a | us | met |
+| power_on | at most 40 | 2.077 | 9.954 | 0 | us | met |
+| startup_ramp | at most 5 | 0.5324 | 0.5867 | 0.4981 | us | met |
+| gain_2m_mismatch | -3.6 to -2.4 | -3.754 to -2.455 | n/a | n/a | dB | missed, pending |
+| overload_recover | at most 2 | 1.055 | 1.048 | 1.169 | us | met |
+| overload_gain | -3.6 to -2.4 | -3.007 | -3.223 | -2.687 | dB | met |
+| clock_pause | at most 5 | 2.39 | 0 | 2.767 | us | met |
+| gm_tracking | at most 0.79 | 1.26 | n/a | n/a | % | missed (stretch) |
+| model_offset | at most 2 | 6.171e-06 | 4.925e-05 | 5.789e-06 | % | met |
+
+The macro configuration ends SIGNOFF OPEN: gain_2m_mismatch is missed and
+stands in signoff/pending. Its eight tt samples (-3.457 to -2.826, mean
+-3.105, sigma 0.2166) are each inside the row's limits. The slave
+configuration ends SIGNOFF PASS, with DRC and LVS clean on gm_cell, cmfb,
+the clamp and cap_array. Every row not met stands in signoff/pending with
+its figures and reasons, the review findings in the Dintaf design review,
+and the failures met on the way in the Dintaf design notes.
 
 ## 3 Ports
 
