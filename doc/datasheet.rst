@@ -139,43 +139,43 @@ rejection. Every run uses ngspice with method gear, reltol 1e-3 and trtol 3.
 The rows of the specification and of the project are given in the following
 table with their limits and their figures at each corner. The figures and
 verdicts come from the whole run of .ci/run on a clean clone, commit
-ead554d, with gm_cell, cmfb and clamp extracted with the fingers of each
-device merged, the capacitor arrays extracted and every other block
+5b2748a, with the redrawn gm_cell, cmfb and clamp extracted with the
+fingers of each device merged, cap_array extracted and every other block
 schematic. The table is printed from that run's report by
 doc/run_figures.py. A cell marked n/a is a corner that the row does not
-name. The macro configuration's verdict in that run is SIGNOFF FAIL for
-one reason only: gain_2m_mismatch, then still in the pending list, was
-met, and signoff asks for such a pending row to be removed, which the
-following commit did. The whole run on commit f33fbaa gives the same
-figures with the verdict SIGNOFF PASS. With the per-finger netlists of
-commit 1ebf414 the same row was missed (three sigma -3.878 to -2.202 dB),
-and it is missed on them over 16 samples too (section 5.2).
+name. The macro configuration's verdict in that run is SIGNOFF OPEN:
+gain_2m_mismatch is missed (three sigma of eight tt samples -3.754 to
+-2.455 dB, each sample inside the limits) and stands in the pending list.
+The paragraphs below the table and section 5.2 describe the earlier run
+on commit ead554d and are not yet redone for this one.
 
 ================  ============  ================  =========  =========  ====  ================
 Row               Limit         tt                ss_cold    ff_hot     Unit  Status
 ================  ============  ================  =========  =========  ====  ================
-function_tt       -3.6 to -2.4  -3.022            n/a        n/a        dB    met
-gain_2m           -3.6 to -2.4  -3.022            -3.232     -2.708     dB    met
-atten             at least 34   38.61             38.78      38.19      dB    met
-thd               at most -38   -51.41            -46.82     -59.36     dBc   met
-thd_level         at least 200  214.5             215.2      213.2      mVpp  met
-thd_stretch       at most -46   -51.41            -46.82     -59.36     dBc   met (stretch)
-psrr              at least 40   47.56             48.67      47.71      dB    met
-psrr_stretch      at least 50   47.56             48.67      47.71      dB    missed (stretch)
-wake              at most 40    5.57              12.43      5.769      us    met
-idd               at most 1     0.9884            n/a        n/a        mA    met
-ipd               at most 2     n/a               n/a        0.03421    uA    met
-cmfb_pm           at least 45   54.54             57.33      51.32      deg   met
-startup           at most 5     0.4482            0.4724     0.4251     us    met
-model_gain        -0.5 to 0.5   -0.02853          -0.02185   -0.03815   dB    met
-wake_pulse        at most 40    n/a               12.43      n/a        us    met
-wake_late_clock   at most 40    n/a               11.05      n/a        us    met
-gain_2m_mismatch  -3.6 to -2.4  -3.482 to -2.438  n/a        n/a        dB    met
-overload_recover  at most 2     1.056             1.048      1.163      us    met
-overload_gain     -3.6 to -2.4  -3.022            -3.232     -2.709     dB    met
-clock_pause       at most 5     2.437             0          2.754      us    met
-gm_tracking       at most 0.79  1.312             n/a        n/a        %     missed (stretch)
-model_offset      at most 2     6.171e-06         4.925e-05  5.788e-06  %     met
+function_tt       -3.6 to -2.4  -3.007            n/a        n/a        dB    met
+gain_2m           -3.6 to -2.4  -3.007            -3.22      -2.686     dB    met
+atten             at least 34   39.58             39.71      39.23      dB    met
+thd               at most -38   -51.25            -46.71     -58.8      dBc   met
+thd_level         at least 200  214.1             215        212.7      mVpp  met
+thd_stretch       at most -46   -51.25            -46.71     -58.8      dBc   met (stretch)
+psrr              at least 40   52.63             52.66      53.65      dB    met
+psrr_stretch      at least 50   52.63             52.66      53.65      dB    met (stretch)
+wake              at most 40    3.683             11.5       8.104      us    met
+idd               at most 1     0.9982            n/a        n/a        mA    met
+ipd               at most 2     n/a               n/a        0.02722    uA    met
+cmfb_pm           at least 45   57.18             60.15      53.89      deg   met
+startup           at most 5     0.6006            0.6508     0.5449     us    met
+model_gain        -0.5 to 0.5   -0.02876          -0.02165   -0.03922   dB    met
+wake_pulse        at most 40    n/a               12.01      n/a        us    met
+wake_late_clock   at most 40    n/a               11.73      n/a        us    met
+power_on          at most 40    2.077             9.954      0          us    met
+startup_ramp      at most 5     0.5324            0.5867     0.4981     us    met
+gain_2m_mismatch  -3.6 to -2.4  -3.754 to -2.455  n/a        n/a        dB    missed, pending
+overload_recover  at most 2     1.055             1.048      1.169      us    met
+overload_gain     -3.6 to -2.4  -3.007            -3.223     -2.687     dB    met
+clock_pause       at most 5     2.39              0          2.767      us    met
+gm_tracking       at most 0.79  1.26              n/a        n/a        %     missed (stretch)
+model_offset      at most 2     6.171e-06         4.925e-05  5.789e-06  %     met
 ================  ============  ================  =========  =========  ====  ================
 
 gain_2m is the locked slave gain at 2.00 MHz relative to 200 kHz, and
