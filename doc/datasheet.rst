@@ -146,8 +146,6 @@ doc/run_figures.py. A cell marked n/a is a corner that the row does not
 name. The macro configuration's verdict in that run is SIGNOFF OPEN:
 gain_2m_mismatch is missed (three sigma of eight tt samples -3.754 to
 -2.455 dB, each sample inside the limits) and stands in the pending list.
-The paragraphs below the table and section 5.2 describe the earlier run
-on commit ead554d and are not yet redone for this one.
 
 ================  ============  ================  =========  =========  ====  ================
 Row               Limit         tt                ss_cold    ff_hot     Unit  Status
@@ -186,50 +184,60 @@ both views by a search for master quadrature), and model_offset the output
 current of the swept gm_cell at zero input, in % of its largest transfer
 current.
 
-Against the whole run on commit 2f8b615, master node B has one unit
-capacitor less, which moved gain_2m from -2.798 to -3.025 dB at tt and
-from -2.482 to -2.710 dB at ff_hot, and the refdrv timer carries half its
-former current, which brought idd from 1.003 to 0.988 mA (Dintaf design
-notes, sections 1.13 and 1.14). Against the run on commit 1ebf414, whose
-netlists had a device for each finger, the merged netlists move the
-nominal figures by at most 0.003 dB in gain_2m and change every mismatch
-draw (Dintaf design notes, section 4.1). The worst psrr sample is sample 1
-at every corner in both runs (44.93 dB on 1ebf414, 47.56 dB here), so the
-psrr_stretch row is missed while the psrr row is met; a rerun of that
-sample with the former timer widths gave the same figure (section 3.22 of
-the notes).
+The psrr_stretch row is missed (stretch) over mismatch and is not
+claimed, although the table, printed from the run's report, marks it met;
+section 5.2 gives the samples. The psrr row of 40 dB is met. The nominal
+gain_2m of -3.007 dB at tt comes with cap_array, whose master node B has
+35 units a side to centre it (Dintaf capacitor array layout, section 5).
 
 5.2 Mismatch
 ------------
 
 The rows that take fixed-seed mismatch samples are given in the following
-table, from the same run.
+table, from the same run (commit 5b2748a).
 
 ================  ======  =======  =====================================================  ================
 Row               Corner  Samples  Figure                                                 Status
 ================  ======  =======  =====================================================  ================
-gain_2m_mismatch  tt      8        -3.482 to -2.438 dB, three sigma about the mean        met
-psrr              each    8        worst sample 47.56 dB (tt)                             met
-psrr_stretch      each    8        worst sample 47.56 dB (tt), 3 of 24 below 50 dB        missed (stretch)
-gm_tracking       tt      2        sigma(G)/G of 1.20 and 1.31 % over 64 extracted cells  missed (stretch)
+gain_2m_mismatch  tt      8        -3.754 to -2.455 dB, three sigma about the mean        missed, pending
+psrr              each    8        worst sample 52.63 dB (tt)                             met
+psrr_stretch      each    8        worst sample 52.63 dB (tt), none of 24 below 50 dB     missed (stretch)
+gm_tracking       tt      2        sigma(G)/G 1.26 %, worst of two, 64 extracted cells    missed (stretch)
 ================  ======  =======  =====================================================  ================
 
-The eight gain samples spread from -3.250 to -2.778 dB (mean -2.960 dB,
-sigma 0.174 dB) while the master locks within -88.88 to -89.38 degrees in
-every sample, so the spread is random tracking error between master and
-slave cells. These sample figures are read from the runs' own output with
-doc/run_figures.py --samples macro tt. make mismatch on commit 5dc119c
-(doc/records/mismatch.txt) ran 30 samples at tt and at ss_cold with the
-same netlists: three sigma about the mean is -3.504 to -2.422 dB at tt and
+The eight gain samples spread from -3.457 to -2.826 dB (mean -3.105 dB,
+sigma 0.217 dB), each inside the row's limits, while three sigma about the
+mean passes the -3.6 dB limit, so the row is missed and stands in the
+pending list. In the first whole run on the redrawn core (commit 01a5739,
+three sigma -3.754 to -2.457 dB) the master locked within -88.74 to
+-89.58 degrees in every sample, so the spread is random tracking error
+between master and slave cells. doc/run_figures.py --samples macro tt
+reads the sample figures from a run's own output.
+
+The 50 dB stretch of supply rejection is met by the eight samples per
+corner of this run (worst 52.63 dB at tt), but other fixed-seed samples
+fall below it. The whole runs on commits ead554d and 1ebf414, before the
+core was redrawn, gave worst samples of 47.56 dB (3 of 24 below 50 dB)
+and 44.93 dB (6 of 24), and the psrr bench at tt on the redrawn gm_cell
+with its device lines put back in the former order gave 46.68 dB in
+sample 1 (Dintaf design notes, section 3.22). Each netlist order draws new
+samples of the same seeds, so one set of eight that clears 50 dB does not
+show that the design does, and the stretch is not claimed. The psrr row
+of 40 dB is met in every one of these samples.
+
+The runs before the redrawn core, with the former gm_cell, cmfb and clamp
+and the separate capacitor arrays, name their commits. make mismatch on
+commit 5dc119c (doc/records/mismatch.txt) ran 30 merged samples at tt and
+at ss_cold: three sigma about the mean is -3.504 to -2.422 dB at tt and
 -3.709 to -2.637 dB at ss_cold, where the row is not applied and the tail
-passes the -3.6 dB limit by 0.11 dB. With the per-finger netlists of
-commit 1ebf414 the eight tt samples gave sigma 0.28 dB and the row was
-missed, and 16 per-finger samples (eight rerun by hand) give sigma
-0.250 dB and three sigma -3.758 to -2.259 dB against sigma 0.150 dB for
-the same seeds merged. The cell-level spread sigma(G)/G is the same in
-both netlists, the cause of the difference was not found, and the item
-stays in the pending list; the three attempts on the row are listed in the
-Dintaf design notes (section 1.5).
+passes the -3.6 dB limit by 0.11 dB. 16 per-finger tt samples (runs on
+commits 1ebf414 and 5dc119c) gave sigma 0.250 dB and three sigma -3.758
+to -2.259 dB against sigma 0.150 dB for the same seeds merged; the cause
+of the difference was not found. On the redrawn gm_cell, make merge-stats
+gives sigma(G)/G of 1.205 % merged and 1.257 % per finger over 8 and 8 tt
+samples (doc/records/merge_stats.txt), so one cell's spread is the same in
+both netlists. make mismatch was not rerun on the redrawn core. The three
+attempts on the row are listed in the Dintaf design notes (section 1.5).
 
 5.3 Drawn slave alone
 ---------------------
@@ -580,33 +588,35 @@ same run.
 11 Open items
 =============
 
-The release is held by the items below, each of which stands in the
-project's pending list.
+The release is held by the items below. Each stands in the project's
+pending list, except the psrr_stretch row, as its paragraph says.
 
-The gain_2m_mismatch row, judged at tt, is met with the merged netlists
-(three sigma -3.482 to -2.438 dB over eight samples, -3.504 to -2.422 dB
-over 30), but not with Magic's per-finger netlists (-3.758 to -2.259 dB
-over 16 samples), for a reason not found, and at ss_cold 30 merged samples
-give three sigma -3.709 to -2.637 dB, past the -3.6 dB limit (section 5.2).
+The gain_2m_mismatch row, judged at tt, is missed in the whole run on
+commit 5b2748a: three sigma about the mean of its eight samples is -3.754
+to -2.455 dB, past the -3.6 dB limit, although each sample is inside the
+limits. The runs before the redrawn core also missed it with per-finger
+netlists (-3.758 to -2.259 dB over 16 samples) and, at ss_cold where the
+row is not applied, with 30 merged samples (-3.709 to -2.637 dB); the
+cause of the per-finger difference was not found (section 5.2).
 
-The psrr_stretch row is missed in mismatch sample 1 at every corner (worst
-47.56 dB at tt against 50 dB), and the gm_tracking stretch row is missed
-(1.31 % against 0.79 %). The psrr row itself is met.
+The psrr_stretch row (at least 50 dB) is missed over mismatch: the eight
+samples per corner of the run on commit 5b2748a clear it (worst
+52.63 dB), but other fixed-seed samples fall below it (worst 47.56 dB in
+the whole run on commit ead554d), so it is not claimed (section 5.2). It
+is not in the pending list, because the run on commit 5b2748a fails none
+of its samples. The psrr row of 40 dB is met. The gm_tracking stretch row
+is missed (1.26 % against 0.79 % in the run on commit 5b2748a).
 
 The Verilog-A model overstates the THD of the transistors by about 8.6 dB,
 because its compression is fitted to the large-signal dc transfer only.
 Section 9 therefore takes its linearity figures from the transistor sweeps.
 
-One run of the 117 of make crossings, make mismatch and make duty stopped
-with "timestep too small" (the macro bench at ff_cold). The stop came from
-the internal clock nodes of refdrv, which now carry 20 fF capacitors, and
-the same run then reaches its end. The three records are not yet rerun on
-that design.
-
-The lock depends on the clock duty cycle: gain_2m holds at 40 and 60 % at
-the three corners, with 0.06 dB to its limit at ss_cold and 40 %, and
+The lock depends on the clock duty cycle: in make duty on commit 6ee7102
+(section 7.3), before the core was redrawn, gain_2m holds at 40 and 60 %
+at the three corners, with 0.06 dB to its limit at ss_cold and 40 %, and
 removing the dependence needs a half-period delay or a duty-cycle loop,
-which is not built.
+which is not built. make duty and make mismatch were not rerun on the
+redrawn core.
 
 The wake preset lands -34.7 % (ss_cold) and +14.8 % (ff_hot) from the
 locked value in the whole run on commit ead554d, and -31.7 % and -30.2 %
@@ -614,15 +624,6 @@ at the two hot crossings with wcs passives; these ends are outside the
 30 % of the plan, because the preset is close to a fixed level while the
 locked vc spreads with the capacitor corner.
 
-One extracted macro run takes about 7 minutes of one thread with eight
-runs sharing the machine, over the 5 minute aim, and .ci/run took 35.8
-minutes on 8 cores, over the 30 minute aim.
-
-One more item is not in the pending list, because no whole run has judged
-it yet. The figures of sections 5 to 10 come from runs with the two separate
-capacitor arrays. With cap_array the macro bench gives gain_2m -2.777 dB
-at tt and -2.462 dB at ff_hot (signoff sim on commit b8b9268, one run
-each), about 0.25 dB above the earlier runs, because the master nodes
-carry relatively more wiring than the slave nodes (Dintaf capacitor array
-layout, section 5). The gain is not centred again, and the macro
-configuration has not had a whole run on the merged array.
+One extracted macro run at tt takes 3 min 48 s of one thread (make main on
+commit 27faf91), inside the 5 minute aim, and .ci/run on a clean clone
+took 39.6 minutes on 8 cores on commit 5b2748a, over the 30 minute aim.

@@ -696,7 +696,11 @@ bias or refdrv. No change was made for it.
 With cap_array (note 5.9) the flattened macro lists the master's cells
 without capacitors, then tune, the slave and the array last. By the same
 reading the master keeps its draws, while tune, the slave and the
-capacitors take new ones. No mismatch run has been made on this order.
+capacitors take new ones. The whole run of .ci/run on commit 5b2748a, on
+this order, gives worst samples of 52.63 dB (tt), 52.66 dB (ss_cold) and
+53.65 dB (ff_hot), none of the 24 below 50 dB. The earlier draws above
+fall below 50 dB, so that one draw does not show that the design meets
+the 50 dB stretch, and the datasheet does not claim it.
 
 3.23 Power-on deadlock of the missing-edge timer
 ------------------------------------------------

@@ -559,6 +559,12 @@ model_thd, and the mismatch part of D6 as gain_2m_spread.
      - A 750 kHz in-band probe whose gain is checked, and the lock check
        of the macro post in every post of a macro-length bench
      - tests of the posts with dead and unlocked records
+   * - D17
+     - psrr_stretch stated met from one draw of eight samples per corner;
+       earlier draws (ead554d, 1ebf414) gave 47.56 and 44.93 dB
+     - Minor
+     - Stated as missed over mismatch, not claimed; psrr of 40 dB met
+     - Dintaf datasheet, sections 5.1, 5.2 and 11
 
 7 Figures
 =========

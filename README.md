@@ -87,6 +87,16 @@ doc/run_figures.py.
 | gm_tracking | at most 0.79 | 1.26 | n/a | n/a | % | missed (stretch) |
 | model_offset | at most 2 | 6.171e-06 | 4.925e-05 | 5.789e-06 | % | met |
 
+The psrr_stretch row is missed (stretch) over mismatch and is not claimed,
+although the table, printed from the run's report, marks it met. The
+eight samples per corner of this run clear 50 dB (worst 52.63 dB), but
+other fixed-seed samples fall below it: the whole runs on commits ead554d
+and 1ebf414, before the core was redrawn, gave worst samples of 47.56 dB
+(3 of 24 below 50 dB) and 44.93 dB (6 of 24), the redrawn gm_cell with
+its devices in the former order 46.68 dB (tt sample 1), and each netlist
+order draws new samples (Dintaf design notes, section 3.22). The psrr row
+of 40 dB is met.
+
 The macro configuration ends SIGNOFF OPEN: gain_2m_mismatch is missed and
 stands in signoff/pending. Its eight tt samples (-3.457 to -2.826, mean
 -3.105, sigma 0.2166) are each inside the row's limits. The slave
